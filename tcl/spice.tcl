@@ -1,0 +1,70 @@
+# ngspice runs for studies and tests: one process a run, one thread, its own folder
+
+namespace eval asaki::spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc asaki::spice::library {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "cannot read the kit's model library $path"
+    }
+    return $path
+}
+
+# the lines in front of a bench: models of one process section, temperature and supply
+proc asaki::spice::header {section temp vdd} {
+    if {![regexp {^(tt|ss|ff|sf|fs)(_mm)?$} $section]} {
+        error "unknown process section '$section'"
+    }
+    return [join [list ".lib [library] $section" ".temp $temp" ".param vdd=$vdd"] \n]
+}
+
+proc asaki::spice::prepare {folder text} {
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+}
+
+# the command that runs a prepared folder; its exit status is printed last
+proc asaki::spice::command {folder} {
+    return [list sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b deck.sp > run.log 2>&1; echo \$?"]
+}
+
+# runs one deck and returns the log; fails on a non-zero exit or an ngspice error
+proc asaki::spice::run {folder text} {
+    prepare $folder $text
+    set code [string trim [exec {*}[command $folder]]]
+    set log [read_log $folder]
+    if {$code ne "0"} {
+        error "ngspice exited $code in $folder"
+    }
+    if {[regexp -line {^(Error|ERROR)\b.*$} $log line]} {
+        error "ngspice in $folder: $line"
+    }
+    return $log
+}
+
+proc asaki::spice::read_log {folder} {
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    return $log
+}
+
+# the value printed as "name = number", or an error when it is missing
+proc asaki::spice::value {log name} {
+    if {![regexp -line "^(?:\\w+\\.)?$name\\s+=\\s+(\\S+)" $log -> value]
+            || ![string is double -strict $value]} {
+        error "no value of $name in the ngspice log"
+    }
+    return $value
+}
