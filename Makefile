@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CELL = asaki_sram6t
 SIZES = layout/sizes.tcl
 
-.PHONY: all schematic layout lef views benches sweep test signoff clean
+.PHONY: all schematic layout lef views benches sweep test signoff bench clean
 
 all: schematic layout lef signoff
 
@@ -35,6 +35,7 @@ benches: schematic layout
 	signoff run $(CONFIG) --only spec
 
 sweep:
+	mkdir -p build/sweep
 	tclsh benches/sweep.tcl benches/plans/write_corner.tcl -jobs $(JOBS) -dir build/sweep/write_corner > build/sweep/write_corner.txt
 	tclsh benches/sweep.tcl benches/plans/finalists.tcl -jobs $(JOBS) -dir build/sweep/finalists > build/sweep/finalists.txt
 
@@ -43,6 +44,12 @@ test: schematic layout
 
 signoff: schematic layout
 	signoff run $(CONFIG)
+
+# CPU time of a whole CI run on two cores
+bench:
+	mkdir -p build/bench
+	/usr/bin/time -v -o build/bench/ci.time taskset -c 0,1 bash .ci/run > build/bench/ci.out 2>&1
+	grep -E 'User time|System time|Elapsed' build/bench/ci.time
 
 clean:
 	rm -rf build

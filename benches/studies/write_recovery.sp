@@ -13,10 +13,12 @@ vwl wl 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0 {5.1n + gap} 0 {5.2n + gap} {vd
 
 .control
 let top = @vvdd[dc]
-tran 10p 400n uic
+tran 10p 3u uic
 meas tran qb_at_close find v(xdut.qb) at=5.1n
-meas tran q_after_read find v(xdut.q) at=399n
-meas tran qb_after_read find v(xdut.qb) at=399n
+meas tran qb_in_read find v(xdut.qb) at=10n
+meas tran q_in_read find v(xdut.q) at=10n
+meas tran q_settled find v(xdut.q) at=2.99u
+meas tran qb_settled find v(xdut.qb) at=2.99u
 alterparam gap=300n
 reset
 tran 10p 400n uic

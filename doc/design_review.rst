@@ -1,0 +1,99 @@
+Design review
+=============
+
+The findings of the design review of the architecture, R1 to R12, and the cases of a second reading of it, R13 and R14. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R1
+     - The write trip voltage of the starting cell (PD 0.84/0.35, PG 1.26/0.50, PU 0.42/3.0) falls from 111 mV at fs, 27 C, 0.6 V to 67 mV at fs, -40 C, 0.57 V, and the crossings as first planned never ran fs.
+     - serious
+     - Locked row ``write_trip_range`` at every corner and both ends of temperature and supply. The cell was grown to PU 0.42/6.0 and PG 1.68/0.80, which give 112 mV there on the schematic (``doc/bitcell.md``).
+     - ``write_trip_range`` on the extracted cell in ``signoff run signoff/sram6t.toml``
+     - yes
+   * - R2
+     - Dummies tied by a single rule short WL[7:0] to VSS and BL/BLB to VDD, because mirrored neighbours share word-line poly and bit-line contacts.
+     - serious
+     - Dummy ties follow the dummy's place in the ring, and the placing script writes the tile's schematic.
+     - lvs of ``asaki_array8x8`` with every WL, BL and BLB on its own net; pattern test with half-selected side dummies
+     - no, the tile is not built
+   * - R3
+     - Halving the pull-down or doubling the pass gate cannot fail a read row, and a size patch against a hand-written schematic fails LVS instead.
+     - serious
+     - The schematic is written from ``layout/sizes.tcl``, so a size patch changes both views. One ``[[fault]]`` entry per row. The cell is not weakened to catch them, and the four entries stand as listed misses in ``signoff/pending`` with the read SNM of the patched cell.
+     - signoff faults ``halved_pull_down``, ``halved_pull_down_tt``, ``doubled_pass_gate``, ``doubled_pass_gate_tt``
+     - yes
+   * - R4
+     - A compact model without a bulk terminal puts the read SNM about 12.7 mV low at tt.
+     - serious
+     - Bulk-referenced EKV model with a body-effect term; ``lib build`` sweeps three source-to-bulk voltages.
+     - model test at Vg = Vd = 0.6 V, Vs = 0.1 V, Vb = 0; paired ``check``
+     - no, the sizing tool is not built
+   * - R5
+     - The usage commands act on different cells, and the model bench at signoff's header has no mismatch.
+     - serious
+     - A current cell record read by ``check``, ``size`` and ``osc size``; the model bench loads the ``_mm`` section itself.
+     - tcltest of the six usage commands in order from an empty work folder
+     - no, the sizing tool is not built
+   * - R6
+     - CI as first planned takes about 100 minutes on two cores.
+     - serious
+     - CI budgeted in CPU minutes and held to 100; libraries committed as fixtures.
+     - ``/usr/bin/time`` of a whole ``.ci/run``; the figure is recorded in ``doc/ci.md``
+     - yes, measured outside CI
+   * - R7
+     - ``asaki size -area 4.5`` has no legal candidate to rank.
+     - serious
+     - Every candidate ranked with misses flagged, and the smallest area that meets every row printed.
+     - the usage line prints a non-empty table; an area under the smallest cell fails
+     - no, the sizing tool is not built
+   * - R8
+     - nfet_01v8 mismatch does not follow 1/sqrt(WL), so scaled libraries understate its sigma about twofold.
+     - moderate
+     - The spread at each size is measured from 100 mismatch instances.
+     - scaled spread at two sizes against a 150-instance ngspice spread, within 15 %
+     - no, the sizing tool is not built
+   * - R9
+     - The ring tracks the n-channel read path but precharge is p-channel, so at sf a precharge counted in ring edges leaves the bit line low.
+     - moderate
+     - Precharge has its own count sized at sf; the bench checks each bit line above 0.9 vdd at every word-line rise.
+     - pattern test at sf
+     - no, the sequencer is not built
+   * - R10
+     - A one-pair replica moves each oscillator by the read-current sigma of 10 %.
+     - moderate
+     - Replica of 16 pairs, ``osc size`` aims for 1.6, and a project row holds tracking under 30 mismatch samples.
+     - track bench at tt with 30 samples
+     - no, the oscillator is not built
+   * - R11
+     - A 0.42 um mirror diode clamps the bias branch, so pulse over read time spans a factor of 3.25 over the corners.
+     - moderate
+     - Mirror diode of at least 4.2 um and a scaled bias branch that runs only under EN.
+     - track bench at every corner and the crossings
+     - no, the oscillator is not built
+   * - R12
+     - ``cell eval`` of 1000 cells at five corners takes about 45 s on one core against 10 s.
+     - moderate
+     - One write N-curve for the trip voltage, worker processes, and the budget stated per core.
+     - ``make bench`` timing of ``cell eval -mc 1000``
+     - no, the sizing tool is not built
+   * - R13
+     - A row read right after it is written starts with a half-charged storage node. The n-channel pass gate cannot lift the 1 side at 0.6 V, so the 6 um pull-up alone finishes the write: after a 4 ns write the new 1 is at 20 mV at sf and needs 300 ns to reach 0.9 vdd, and a read 1 ns later leaves Q at 0.18 V and QB at 0.21 V (``benches/studies/write_recovery.sp``, schematic cell, ``doc/bitcell.md``). A pattern that writes every row before reading any reports no error.
+     - serious
+     - Rule for the sequencer: a write is followed by its own recovery count before the next access, sized at sf and -40 C with the pull-up as drawn. The pattern test reads a row right after writing it, also at the ends of the operating range.
+     - pattern test with a read of the row just written at sf; ``benches/studies/write_recovery.sp`` outside CI
+     - the study exists; the pattern test does not, the sequencer is not built
+   * - R14
+     - The first word-line pulse after EN rises from idle is set while the mirror gates still settle, so it can fall outside 1.2 to 3.0 read times; a bench of the settled ring, or a pattern test with EN held high, passes. Nobody is named to drive EN, and a ring clocked by CLK alone cannot restart its sequencer. Found by reading; not simulated, since the oscillator is not built.
+     - moderate
+     - Rule for the oscillator and sequencer: the requester holds EN until precharge ends, and the word line opens only after a fixed number of start-up edges. The track bench measures the first pulse after EN rises from idle.
+     - track bench from idle at every corner
+     - no, the oscillator is not built

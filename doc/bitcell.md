@@ -1,0 +1,66 @@
+# asaki_sram6t
+
+`asaki_sram6t` is a 6T cell of nfet_01v8_lvt pull-downs and pass gates and pfet_01v8_lvt pull-ups, for a 0.6 V supply. Its sizes are held in `layout/sizes.tcl`, from which `layout/schematic.tcl` writes `cells/asaki_sram6t.spice` and `layout/asaki_sram6t.tcl` draws the layout.
+
+| device | type | W/L (um) |
+|---|---|---|
+| pull-down PD0, PD1 | nfet_01v8_lvt | 0.84/0.35 |
+| pass gate PG0, PG1 | nfet_01v8_lvt | 1.68/0.80 |
+| pull-up PU0, PU1 | pfet_01v8_lvt | 0.42/6.0 |
+
+| port | direction | meaning |
+|---|---|---|
+| WL | input | word line, active high |
+| BL, BLB | inout | bit lines |
+| VDD | supply | 0.6 V |
+| VSS | supply | ground |
+
+The storage nodes are Q (on the BL side) and QB, labelled in the layout so that a bench can probe `xdut.q`.
+
+## Choice of sizes
+
+The cell was grown from the third line of the preliminary table (PD 0.84/0.35, PG 1.26/0.50, PU 0.42/3.0), whose write trip voltage at fs, -40 C and 0.57 V is 67 mV against the 100 mV of `write_trip_range`. At fs the p-channel pull-up is fast and the n-channel pass gate slow, so only a longer pull-up or a wider or longer pass gate raises the trip voltage, and the latter two lower the read margin at sf.
+
+The figures below are from `make sweep` (`benches/sweep.tcl` with the plans in `benches/plans/`), run on 2026-12-25 with ngspice 45 and the kit's `combined/sky130.lib.spice`, on the schematic cell without parasitics. Each figure is one ngspice run of the project's own bench deck (`benches/write.sp`, `hold.sp`, `read.sp`, `leak.sp`) with one cell in the deck. The pull-down stayed at 0.84/0.35.
+
+Write trip voltage in mV at fs, -40 C, 0.57 V (plan `write_corner.tcl`), by pull-up length in um and pass-gate W/L:
+
+| PU L | 1.26/0.35 | 1.26/0.5 | 1.26/0.65 | 1.68/0.35 | 1.68/0.5 | 1.68/0.65 | 2.1/0.35 | 2.1/0.5 | 2.1/0.65 |
+|---|---|---|---|---|---|---|---|---|---|
+| 3 | 52 | 67 | 75 | 67 | 81 | 89 | 78 | 91 | 99 |
+| 4 | 61 | 76 | 84 | 76 | 90 | 98 | 87 | 100 | 108 |
+| 5 | 66 | 82 | 90 | 81 | 95 | 103 | 92 | 105 | 113 |
+| 6 | 71 | 86 | 94 | 86 | 100 | 107 | 96 | 109 | 117 |
+| 8 | 78 | 93 | 101 | 92 | 107 | 114 | 103 | 116 | 124 |
+
+Candidates that came near the row, with the read margin that they give up (plans `finalists.tcl` and `margin.tcl`; the finalists also ran every corner at 27 C and 0.6 V and all twenty range ends, and the worst range end was fs, -40 C, 0.57 V for each):
+
+| PU L | PG W/L | write trip at fs, -40 C, 0.57 V | read SNM tt | read SNM sf (worst) | hold SNM sf (worst) | leakage tt |
+|---|---|---|---|---|---|---|
+| 3.0 | 1.26/0.50 | 67 | 124 | 74 | 191 | 4.9 pA |
+| 4.0 | 1.68/0.80 | 102 | 112 | 65 | 185 | 4.7 pA |
+| 5.0 | 1.68/0.65 | 103 | 110 | 62 | 181 | 4.7 pA |
+| 5.0 | 1.68/0.80 | 107 | 109 | 63 | 181 | 4.6 pA |
+| 6.0 | 1.68/0.65 | 107 | 108 | 61 | 178 | 4.7 pA |
+| **6.0** | **1.68/0.80** | **112** | **107** | **62** | **178** | **4.6 pA** |
+| 6.0 | 1.68/1.00 | 114 | 108 | 63 | | |
+| 4.0 | 2.10/0.65 | 108 | 107 | 59 | 185 | 5.1 pA |
+| 5.0 | 2.10/0.80 | 117 | 104 | 58 | | |
+| 8.0 | 1.68/0.65 | 114 | 105 | 58 | 173 | 4.6 pA |
+
+PU 0.42/6.0 with PG 1.68/0.80 was chosen. It clears `write_trip_range` by 12 mV, which the shorter pull-ups do not, and keeps the pass gate narrow enough that the read margin at sf stays above 60 mV. A longer pass gate buys 2 mV more for a longer cell, and a 2.1 um pass gate costs 4 mV of read margin at sf.
+
+Schematic figures of the chosen cell (plan `finalists.tcl`):
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| hold SNM (mV) | 256 | 241 | 258 | 178 | 223 |
+| read SNM (mV) | 107 | 91 | 119 | 62 | 150 |
+| write trip, 27 C, 0.6 V (mV) | 225 | 248 | 215 | 316 | 158 |
+| write trip, worst range end (mV) | 197 | 227 | 175 | 300 | 112 |
+
+The worst range end is -40 C and 0.57 V at every corner. Leakage at tt is 4.6 pA at 27 C and 44 pA at 85 C, and the read SNM at tt and a 0.4 V supply is 67 mV.
+
+## Write completion
+
+A write pulls the 0 side down through its pass gate, but an n-channel pass gate cannot lift the other node far at 0.6 V, so the 1 side is raised by its 6 um pull-up alone after the cell has tipped. `benches/studies/write_recovery.sp` writes Q from 1 to 0 with a 4 ns word-line pulse on the schematic cell. QB is still at 0 V (tt) and 20 mV (sf) when the word line falls, and reaches 0.9 vdd 74 ns later at tt and 300 ns later at sf (ngspice 45, 27 C, 0.6 V, 2026-12-25). A 4 ns read that starts 1 ns after the write at sf, with both bit lines held at vdd, ends with Q at 0.18 V and QB at 0.21 V, so the read sees a differential of 32 mV across the cell and a pull-down with 0.2 V on its gate. The cell then settles in the written state within 3 us. The sequencer must give a write its own recovery count before the next access to the same row, sized at sf with this pull-up (design review R13).
