@@ -38,6 +38,7 @@ sweep:
 	mkdir -p build/sweep
 	tclsh benches/sweep.tcl benches/plans/write_corner.tcl -jobs $(JOBS) -dir build/sweep/write_corner > build/sweep/write_corner.txt
 	tclsh benches/sweep.tcl benches/plans/finalists.tcl -jobs $(JOBS) -dir build/sweep/finalists > build/sweep/finalists.txt
+	tclsh benches/sweep.tcl benches/plans/margin.tcl -jobs $(JOBS) -dir build/sweep/margin > build/sweep/margin.txt
 
 test: schematic layout
 	tclsh tests/all.tcl

@@ -66,32 +66,42 @@ proc finish {channel job} {
     close $channel
     incr running -1
     lassign $job name bench corner temp vdd run
+    set log [asaki::spice::read_log $run]
     set values {}
-    foreach line [split [asaki::spice::read_log $run] \n] {
-        if {[regexp {^(\w+_(?:mv|pa))\s+=\s+(\S+)} $line -> figure value]} {
-            dict set values $figure $value
+    if {$code ne "0"} {
+        dict set values failed "ngspice exited $code"
+    } elseif {[regexp -line {^Error\M.*$} $log problem]} {
+        dict set values failed $problem
+    } else {
+        foreach line [split $log \n] {
+            if {[regexp {^(\w+_(?:mv|pa))\s+=\s+(\S+)} $line -> figure value]} {
+                dict set values $figure $value
+            }
+        }
+        if {$bench in {hold read}} {
+            if {[catch {exec tclsh [file join $root benches snm.tcl] ${bench}_snm_mv $run $vdd} line]} {
+                dict set values failed $line
+            } elseif {[regexp {=\s+(\S+)} $line -> value]} {
+                dict set values ${bench}_snm_mv $value
+            }
+        }
+        if {[dict size $values] == 0} {
+            dict set values failed "no figure in the log"
         }
     }
-    if {$bench in {hold read}} {
-        if {[catch {exec tclsh [file join $root benches snm.tcl] ${bench}_snm_mv $run} line]} {
-            set line "${bench}_snm_mv = nan"
-        }
-        regexp {=\s+(\S+)} $line -> value
-        dict set values ${bench}_snm_mv $value
-    }
-    if {[dict size $values] == 0} {
-        dict set values failed $code
-    }
-    lappend results [list $name $bench $corner $temp $vdd $values]
+    lappend results [list $name $bench $corner $temp $vdd $values $run]
     puts stderr [format "%-12s %-6s %-3s %5s %5s %s" $name $bench $corner $temp $vdd $values]
     start
 }
 
 start
 vwait done
-foreach result [lsort -index 0 $results] {
+foreach result [lsort -index 6 $results] {
     lassign $result name bench corner temp vdd values
     dict for {figure value} $values {
-        puts [format "%-12s %-6s %-3s %5s %5s %-16s %10.2f" $name $bench $corner $temp $vdd $figure $value]
+        if {[string is double -strict $value]} {
+            set value [format %10.2f $value]
+        }
+        puts [format "%-12s %-6s %-3s %5s %5s %-16s %s" $name $bench $corner $temp $vdd $figure $value]
     }
 }

@@ -62,8 +62,9 @@ proc asaki::spice::read_log {folder} {
 
 # the value printed as "name = number", or an error when it is missing
 proc asaki::spice::value {log name} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     if {![regexp -line "^(?:\\w+\\.)?$name\\s+=\\s+(\\S+)" $log -> value]
-            || ![string is double -strict $value]} {
+            || ![regexp $number $value]} {
         error "no value of $name in the ngspice log"
     }
     return $value
