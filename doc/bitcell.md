@@ -61,6 +61,32 @@ Schematic figures of the chosen cell (plan `finalists.tcl`):
 
 The worst range end is -40 C and 0.57 V at every corner. Leakage at tt is 4.6 pA at 27 C and 44 pA at 85 C, and the read SNM at tt and a 0.4 V supply is 67 mV.
 
+## Layout
+
+`layout/asaki_sram6t.tcl` paints the devices directly in Magic from the sizes, with the positions and the cell's box computed in `layout/geometry.tcl` (`geometry::cell_size` and `geometry::cell_area` need no Magic). Both pull-ups stand side by side in an n-well column in the middle with their channels vertical, so the pull-up length sets the cell's height. Each side has one n-diffusion strip that holds, from the bottom up, the VSS contact, the pull-down, the storage node, the pass gate and the bit-line contact. The cross-coupling runs on local interconnect through two poly stubs between the pull-ups. WL, VDD and VSS are metal1 rails across the full width, BL and BLB are metal2 lines over the full height, and Q and QB are labelled on local interconnect. The cell holds its own n-tap and p-taps.
+
+At the sizes above the cell is 6.86 um wide and 6.93 um high, 47.5 um2. The n-diffusion columns are mostly empty above the pass gates, so the area is set by the 6 um pull-up and the n-well spacing rather than by the n-channel devices. A mirrored 3x3 array written by Magic was clean in Magic's full rules and the kit's KLayout deck. Across mirrored edges the generated n+ and p+ implants sit 0.02 to 0.11 um apart, which Magic's hierarchical GDS bridges, so a tile assembled outside Magic must be checked for nsd and psd spacing.
+
+## Sign-off figures
+
+From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit d5d254d (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance. Every figure is the worst over the corners that the row names.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| hold_snm | at least 100 mV | 177.9 mV | sf |
+| read_snm_tt | at least 60 mV | 107.4 mV | tt |
+| read_snm | at least 20 mV | 61.7 mV | sf |
+| read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (mean 102.2 mV, sigma 3.72 mV, least 93.5 mV, 30 samples) | tt |
+| write_trip | at least 100 mV | 158.3 mV | fs |
+| write_trip_range | at least 100 mV | 111.8 mV | fs, -40 C, 0.57 V |
+| leakage_tt | at most 200 pA | 4.5 pA | tt |
+| read_snm_0v4 (stretch) | at least 60 mV | 67.3 mV | tt, 0.4 V |
+| leakage_85c (stretch) | at most 200 pA | 45.8 pA | tt, 85 C |
+
+The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage is 1 % lower at 27 C and 5 % higher at 85 C; the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
+
+The write bench sweeps BL with Q storing 1 and does not sweep BLB. The drawn cell is mirrored and its rows are judged without mismatch, so both sides give the same trip voltage. A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
+
 ## Write completion
 
 A write pulls the 0 side down through its pass gate, but an n-channel pass gate cannot lift the other node far at 0.6 V, so the 1 side is raised by its 6 um pull-up alone after the cell has tipped. `benches/studies/write_recovery.sp` writes Q from 1 to 0 with a 4 ns word-line pulse on the schematic cell. QB is still at 0 V (tt) and 20 mV (sf) when the word line falls, and reaches 0.9 vdd 74 ns later at tt and 300 ns later at sf (ngspice 45, 27 C, 0.6 V, 2026-12-25). A 4 ns read that starts 1 ns after the write at sf, with both bit lines held at vdd, ends with Q at 0.18 V and QB at 0.21 V, so the read sees a differential of 32 mV across the cell and a pull-down with 0.2 V on its gate. The cell then settles in the written state within 3 us. The sequencer must give a write its own recovery count before the next access to the same row, sized at sf with this pull-up (design review R13).
