@@ -17,7 +17,7 @@ The findings of the design review of the architecture, R1 to R12, and the cases 
      - The write trip voltage of the starting cell (PD 0.84/0.35, PG 1.26/0.50, PU 0.42/3.0) falls from 111 mV at fs, 27 C, 0.6 V to 67 mV at fs, -40 C, 0.57 V, and the crossings as first planned never ran fs.
      - serious
      - Locked row ``write_trip_range`` at every corner and both ends of temperature and supply. The cell was grown to PU 0.42/6.0 and PG 1.68/0.80, which give 112 mV there on the schematic (``doc/bitcell.md``).
-     - ``write_trip_range`` on the extracted cell in ``signoff run signoff/sram6t.toml``
+     - ``write_trip_range`` on the extracted cell in ``signoff run signoff/sram6t.toml``, 111.8 mV at fs, -40 C, 0.57 V
      - yes
    * - R2
      - Dummies tied by a single rule short WL[7:0] to VSS and BL/BLB to VDD, because mirrored neighbours share word-line poly and bit-line contacts.
@@ -29,7 +29,7 @@ The findings of the design review of the architecture, R1 to R12, and the cases 
      - Halving the pull-down or doubling the pass gate cannot fail a read row, and a size patch against a hand-written schematic fails LVS instead.
      - serious
      - The schematic is written from ``layout/sizes.tcl``, so a size patch changes both views. One ``[[fault]]`` entry per row. The cell is not weakened to catch them, and the four entries stand as listed misses in ``signoff/pending`` with the read SNM of the patched cell.
-     - signoff faults ``halved_pull_down``, ``halved_pull_down_tt``, ``doubled_pass_gate``, ``doubled_pass_gate_tt``
+     - signoff faults ``halved_pull_down``, ``halved_pull_down_tt``, ``doubled_pass_gate``, ``doubled_pass_gate_tt``. The patched cells give 106.9 mV (tt) and 58.6 mV (sf) with the pull-down halved, and 92.4 mV (tt) and 44.7 mV (sf) with the pass gate doubled. ``short_pfet_lvt`` is caught by drc (poly.1b).
      - yes
    * - R4
      - A compact model without a bulk terminal puts the read SNM about 12.7 mV low at tt.
@@ -47,7 +47,7 @@ The findings of the design review of the architecture, R1 to R12, and the cases 
      - CI as first planned takes about 100 minutes on two cores.
      - serious
      - CI budgeted in CPU minutes and held to 100; libraries committed as fixtures.
-     - ``/usr/bin/time`` of a whole ``.ci/run``; the figure is recorded in ``doc/ci.md``
+     - ``/usr/bin/time`` of a whole ``.ci/run`` pinned to two cores, as ``make bench`` runs it. On a clean clone of commit 35f8da2 with an empty HOME and ``taskset -c 0,1``, it took 2.5 CPU minutes (143 s user, 9 s system) and 1 min 55 s of wall time.
      - yes, measured outside CI
    * - R7
      - ``asaki size -area 4.5`` has no legal candidate to rank.
