@@ -79,20 +79,22 @@ test sweep-failed-run {a run that prints no figure is reported as failed, never 
 } -match glob -result {failed *}
 
 # cell geometry without Magic
-test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZE that Magic wrote into the LEF} -body {
-    source layout/geometry.tcl
+source layout/geometry.tcl
+
+proc tests::tools::cell_size {changes} {
     source layout/sizes.tcl
+    array set sizes $changes
+    list {*}[geometry::cell_size sizes] [format %.2f [geometry::cell_area sizes]]
+}
+
+test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZE that Magic wrote into the LEF} -body {
     set channel [open lef/asaki_sram6t.lef]
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [read $channel] -> width height
     close $channel
-    lassign [geometry::cell_size sizes] computed_width computed_height
-    list [expr {abs($computed_width - $width) < 0.0005}] [expr {abs($computed_height - $height) < 0.0005}] \
-        [format %.2f [geometry::cell_area sizes]]
+    lassign [tests::tools::cell_size {}] computed_width computed_height area
+    list [expr {abs($computed_width - $width) < 0.0005}] [expr {abs($computed_height - $height) < 0.0005}] $area
 } -result {1 1 47.54}
 
 test geometry-short-pull-up {a pull-up too short for the floorplan's gate stubs fails and names its length} -body {
-    source layout/geometry.tcl
-    source layout/sizes.tcl
-    set sizes(pu_l) 0.5
-    geometry::cell_area sizes
+    tests::tools::cell_size {pu_l 0.5}
 } -returnCodes error -match glob -result {pu_l 0.5 is too short*}
