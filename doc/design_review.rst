@@ -47,7 +47,7 @@ The findings of the design review of the architecture, R1 to R12, and the cases 
      - CI as first planned takes about 100 minutes on two cores.
      - serious
      - CI budgeted in CPU minutes and held to 100; libraries committed as fixtures.
-     - ``/usr/bin/time`` of a whole ``.ci/run`` pinned to two cores, as ``make bench`` runs it. On a clean clone of commit 35f8da2 with an empty HOME and ``taskset -c 0,1``, it took 2.5 CPU minutes (143 s user, 9 s system) and 1 min 55 s of wall time.
+     - ``/usr/bin/time`` of a whole ``.ci/run`` pinned to two cores, as ``make bench`` runs it. On a clean clone of commit b0000c3 with an empty HOME and ``taskset -c 0,1``, it took 3.1 CPU minutes (176 s user, 10 s system) and 2 min 22 s of wall time.
      - yes, measured outside CI
    * - R7
      - ``asaki size -area 4.5`` has no legal candidate to rank.
