@@ -5,12 +5,12 @@
 # DIR and VDD default to SIGNOFF_DIR and SIGNOFF_VDD. A cell with one stable state gives
 # a negative figure.
 
-namespace eval snm {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spice.tcl]
+
+namespace eval snm {}
 
 proc snm::read_curve {path vdd} {
-    variable number
+    set number $::asaki::spice::number
     if {![file readable $path]} {
         error "snm: cannot read $path"
     }
@@ -83,7 +83,8 @@ proc snm::at {curve u} {
 # squares of the lobe with q low and the lobe with q high, in volts. Along u the gap
 # between the curves is positive in the first lobe and negative in the second, so a
 # positive gap before a negative one means two stable states. Otherwise the lobe that
-# closed is given as minus the closest approach of the curves where it was.
+# closed is given as minus the closest approach of the curves where it was, or minus the
+# open lobe where the curves have no such approach.
 proc snm::lobes {a b} {
     set ua [rotate $a 0]
     set ub [rotate $b 1]
@@ -139,7 +140,10 @@ proc snm::lobes {a b} {
     set closed [expr {[llength $closest] ? [::tcl::mathfunc::min {*}$closest] : max($positive, $negative)}]
     set open [expr {max($positive, $negative) / $root}]
     set closed [expr {-$closed / $root}]
-    return [expr {$sign > 0 ? [list $open $closed] : [list $closed $open]}]
+    if {$sign > 0} {
+        return [list $open $closed]
+    }
+    return [list $closed $open]
 }
 
 proc snm::margin {folder vdd} {

@@ -30,11 +30,11 @@ set base [array get sizes]
 
 # queue of runs
 set queue {}
-set number 0
+set count 0
 foreach {name values} $candidates {
     foreach condition $conditions {
         lassign $condition bench corner temp vdd
-        set run [file join $folder [format "%04d" [incr number]]]
+        set run [file join $folder [format "%04d" [incr count]]]
         asaki::spice::prepare $run [join [list "* sweep $name $bench $corner $temp $vdd" \
             [asaki::spice::header $corner $temp $vdd] \
             [schematic_text [dict merge $base $values]] \
@@ -74,14 +74,17 @@ proc finish {channel job} {
         dict set values failed $problem
     } else {
         foreach line [split $log \n] {
-            if {[regexp {^(\w+_(?:mv|pa))\s+=\s+(\S+)} $line -> figure value]} {
+            if {![regexp {^(\w+_(?:mv|pa))\s+=\s+(\S+)} $line -> figure value]} continue
+            if {[regexp $asaki::spice::number $value]} {
                 dict set values $figure $value
+            } else {
+                dict set values failed "$figure printed as $value"
             }
         }
         if {$bench in {hold read}} {
             if {[catch {exec tclsh [file join $root benches snm.tcl] ${bench}_snm_mv $run $vdd} line]} {
                 dict set values failed $line
-            } elseif {[regexp {=\s+(\S+)} $line -> value]} {
+            } elseif {[regexp {=\s+(\S+)} $line -> value] && [regexp $asaki::spice::number $value]} {
                 dict set values ${bench}_snm_mv $value
             }
         }
@@ -99,7 +102,7 @@ vwait done
 foreach result [lsort -index 6 $results] {
     lassign $result name bench corner temp vdd values
     dict for {figure value} $values {
-        if {[string is double -strict $value]} {
+        if {[regexp $asaki::spice::number $value]} {
             set value [format %10.2f $value]
         }
         puts [format "%-12s %-6s %-3s %5s %5s %-16s %s" $name $bench $corner $temp $vdd $figure $value]

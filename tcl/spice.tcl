@@ -2,6 +2,7 @@
 
 namespace eval asaki::spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc asaki::spice::library {} {
@@ -62,7 +63,7 @@ proc asaki::spice::read_log {folder} {
 
 # the value printed as "name = number", or an error when it is missing
 proc asaki::spice::value {log name} {
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number
     if {![regexp -line "^(?:\\w+\\.)?$name\\s+=\\s+(\\S+)" $log -> value]
             || ![regexp $number $value]} {
         error "no value of $name in the ngspice log"
