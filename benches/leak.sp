@@ -10,6 +10,10 @@ vblb blb 0 {vdd}
 .param high=1
 .nodeset v(xdut.q)={high * vdd} v(xdut.qb)={(1 - high) * vdd}
 
+* the default gmin of 1e-12 S puts about 0.6 pA across each reverse-biased junction,
+* 3 pA in all, twice the cell's own leakage at 27 C
+.option gmin=1e-15
+
 .control
 let top = @vvdd[dc]
 op

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/snm.tcl FIGURE [DIR [VDD]]
-# reads DIR/curve_qb.txt (QB against forced Q) and DIR/curve_q.txt (Q against forced QB),
-# each swept from 0 to VDD, and prints FIGURE = side of the smaller lobe's square in mV.
-# DIR and VDD default to SIGNOFF_DIR and SIGNOFF_VDD. A cell with one stable state gives
-# a negative figure.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spice.tcl]
 
@@ -11,6 +7,7 @@ namespace eval snm {}
 
 proc snm::read_curve {path vdd} {
     set number $::asaki::spice::number
+    supply $vdd
     if {![file readable $path]} {
         error "snm: cannot read $path"
     }
@@ -33,18 +30,31 @@ proc snm::read_curve {path vdd} {
         if {[llength $points] && $x <= [lindex $points end-1]} {
             error "snm: $path:$row: the forced node does not rise"
         }
-        if {[llength $points] && $y > [lindex $points end] + 1e-4} {
+
+        # against the lowest level so far, so that a slow climb adds up
+        if {[llength $points] && $y > $lowest + 1e-4} {
             error "snm: $path:$row: the transfer curve rises"
+        }
+        if {![llength $points] || $y < $lowest} {
+            set lowest $y
         }
         lappend points $x $y
     }
-    if {[llength $points] < 20} {
-        error "snm: $path holds [expr {[llength $points] / 2}] points, too few for a transfer curve"
+    set count [expr {[llength $points] / 2}]
+    if {$count < 20} {
+        error "snm: $path holds $count points, too few for a transfer curve"
     }
     if {abs([lindex $points 0]) > 1e-4 || abs([lindex $points end-1] - $vdd) > 1e-4} {
         error "snm: $path runs from [lindex $points 0] to [lindex $points end-1] V, not from 0 to $vdd V"
     }
     return $points
+}
+
+# a supply in volts as a plain number; ngspice's 600m would be read as 600 V
+proc snm::supply {vdd} {
+    if {![regexp $::asaki::spice::number $vdd] || $vdd <= 0 || $vdd > 10} {
+        error "snm: the supply '$vdd' is not a plain number of volts"
+    }
 }
 
 # a curve turned 45 degrees, as {u w ...} with u across the diagonal rising and w along it;
@@ -79,13 +89,9 @@ proc snm::at {curve u} {
     return [expr {$w0 + ($w1 - $w0) * ($u - $u0) / ($u1 - $u0)}]
 }
 
-# curve a is {q qb ...} with q forced, curve b is {qb q ...} with qb forced. Returns the
-# squares of the lobe with q low and the lobe with q high, in volts. Along u the gap
-# between the curves is positive in the first lobe and negative in the second, so a
-# positive gap before a negative one means two stable states. Otherwise the lobe that
-# closed is given as minus the closest approach of the curves where it was, or minus the
-# open lobe where the curves have no such approach.
-proc snm::lobes {a b} {
+# gap between the curves along u, as {u gap ...}; curve a is {q qb ...} with q forced,
+# curve b is {qb q ...} with qb forced
+proc snm::gaps {a b} {
     set ua [rotate $a 0]
     set ub [rotate $b 1]
     set low [expr {max([lindex $ua 0], [lindex $ub 0])}]
@@ -101,55 +107,154 @@ proc snm::lobes {a b} {
     }
     set gaps {}
     foreach u [lsort -real -unique $grid] {
-        lappend gaps [expr {[at $ua $u] - [at $ub $u]}]
+        lappend gaps $u [expr {[at $ua $u] - [at $ub $u]}]
     }
+    return $gaps
+}
 
+# stretches of one sign of the gap, as {sign first last ...} over point indices. a gap
+# under 0.1 uV has no sign, so a touch without a crossing does not split a stretch
+proc snm::runs {gaps} {
     set least 1e-7
-    set first ""
-    set last ""
-    for {set index 0} {$index < [llength $gaps]} {incr index} {
-        if {$first eq "" && [lindex $gaps $index] > $least} {
-            set first $index
-        }
-        if {[lindex $gaps $index] < -$least} {
-            set last $index
+    set runs {}
+    set index -1
+    foreach {u gap} $gaps {
+        incr index
+        if {abs($gap) <= $least} continue
+        set sign [expr {$gap > 0 ? 1 : -1}]
+        if {[llength $runs] && [lindex $runs end-2] == $sign} {
+            lset runs end $index
+        } else {
+            lappend runs $sign $index $index
         }
     }
+    if {![llength $runs]} {
+        error "snm: the two transfer curves lie on each other"
+    }
+    return $runs
+}
+
+# the butterfly's crossings and the square of each stored state's lobe, in volts.
+# the gap is positive in the lobe with q low and negative in the lobe with q high, so a
+# crossing from a negative to a positive gap is a stable point, and so is an end of the
+# range beyond which the curves must still meet. the state with q low is the stable point
+# with q - qb at most -vdd/2, its lobe the stretch that follows; the state with q high is
+# the mirror. a state that is not there is given as minus the closest approach of the
+# curves on its side, or minus the widest gap there when they have no such approach
+proc snm::butterfly {a b vdd} {
+    set gaps [gaps $a $b]
+    set runs [runs $gaps]
     set root [expr {sqrt(2.0)}]
+    set count [expr {[llength $runs] / 3}]
 
-    # a wedge of the wrong sign lies beyond each stable point, so both lobes are taken
-    # from the first positive gap to the last negative one
-    if {$first ne "" && $last ne "" && $first < $last} {
-        set inside [lrange $gaps $first $last]
-        return [list [expr {[::tcl::mathfunc::max {*}$inside] / $root}] \
-            [expr {-[::tcl::mathfunc::min {*}$inside] / $root}]]
+    set stable {}
+    if {[lindex $runs 0] > 0} {
+        lappend stable [list [lindex $gaps 0] {} 0]
+    }
+    for {set run 1} {$run < $count} {incr run} {
+        set before [lindex $runs [expr {3 * $run - 1}]]
+        set after [lindex $runs [expr {3 * $run + 1}]]
+        if {[lindex $runs [expr {3 * $run}]] > 0} {
+            lassign [lrange $gaps [expr {2 * $before}] [expr {2 * $before + 1}]] u0 g0
+            lassign [lrange $gaps [expr {2 * $after}] [expr {2 * $after + 1}]] u1 g1
+            lappend stable [list [expr {$u0 + ($u1 - $u0) * $g0 / ($g0 - $g1)}] [expr {$run - 1}] $run]
+        }
+    }
+    if {[lindex $runs end-2] < 0} {
+        lappend stable [list [lindex $gaps end-1] [expr {$count - 1}] {}]
+    }
+    set crossings [expr {$count - 1 + ([lindex $runs 0] > 0) + ([lindex $runs end-2] < 0)}]
+
+    set edge [expr {$vdd / (2 * $root)}]
+    set low {}
+    foreach point $stable {
+        if {[lindex $point 0] <= -$edge} {
+            set low $point
+            break
+        }
+    }
+    set high {}
+    foreach point [lreverse $stable] {
+        if {[lindex $point 0] >= $edge} {
+            set high $point
+            break
+        }
     }
 
-    # one stable state: the open lobe is the largest gap of its sign, the closed one
-    # is the closest interior approach of the curves on the other side of it
-    set positive [::tcl::mathfunc::max {*}$gaps]
-    set negative [expr {-[::tcl::mathfunc::min {*}$gaps]}]
-    set sign [expr {$positive >= $negative ? 1 : -1}]
+    # lobe of each state found
+    if {$low ne ""} {
+        set run [lindex $low 2]
+        set side_low [expr {[extreme $gaps $runs $run max] / $root}]
+    } else {
+        set side_low [expr {-[approach [side $gaps < [lindex $stable 0 0]]] / $root}]
+    }
+    if {$high ne ""} {
+        set run [lindex $high 1]
+        set side_high [expr {-[extreme $gaps $runs $run min] / $root}]
+    } else {
+        set side_high [expr {-[approach [side $gaps > [lindex $stable end 0]]] / $root}]
+    }
+    return [dict create low $side_low high $side_high crossings $crossings]
+}
+
+# greatest or least gap of one stretch
+proc snm::extreme {gaps runs run function} {
+    lassign [lrange $runs [expr {3 * $run + 1}] [expr {3 * $run + 2}]] first last
+    set values {}
+    foreach {u gap} [lrange $gaps [expr {2 * $first}] [expr {2 * $last + 1}]] {
+        lappend values $gap
+    }
+    return [::tcl::mathfunc::$function {*}$values]
+}
+
+# the points on one side of a stable point
+proc snm::side {gaps relation u} {
+    set points {}
+    foreach {point gap} $gaps {
+        if {[expr "\$point $relation \$u"]} {
+            lappend points $point $gap
+        }
+    }
+    return $points
+}
+
+# smallest interior local minimum of the gap's size, else its largest size
+proc snm::approach {gaps} {
+    set sizes {}
+    foreach {u gap} $gaps {
+        lappend sizes [expr {abs($gap)}]
+    }
+    if {![llength $sizes]} {
+        error "snm: no points on the side of a lost state"
+    }
     set closest {}
-    for {set index 1} {$index < [llength $gaps] - 1} {incr index} {
-        lassign [lmap gap [lrange $gaps $index-1 $index+1] {expr {$sign * $gap}}] before here after
-        if {$here > $least && $here <= $before && $here <= $after} {
+    for {set index 1} {$index < [llength $sizes] - 1} {incr index} {
+        lassign [lrange $sizes $index-1 $index+1] before here after
+        if {$here > 1e-7 && $here <= $before && $here <= $after} {
             lappend closest $here
         }
     }
-    set closed [expr {[llength $closest] ? [::tcl::mathfunc::min {*}$closest] : max($positive, $negative)}]
-    set open [expr {max($positive, $negative) / $root}]
-    set closed [expr {-$closed / $root}]
-    if {$sign > 0} {
-        return [list $open $closed]
+    if {[llength $closest]} {
+        return [::tcl::mathfunc::min {*}$closest]
     }
-    return [list $closed $open]
+    return [::tcl::mathfunc::max {*}$sizes]
+}
+
+# the squares of the lobe with q low and the lobe with q high, in volts
+proc snm::lobes {a b vdd} {
+    set result [butterfly $a $b $vdd]
+    list [dict get $result low] [dict get $result high]
+}
+
+proc snm::read_pair {folder vdd} {
+    set a [read_curve [file join $folder curve_qb.txt] $vdd]
+    set b [read_curve [file join $folder curve_q.txt] $vdd]
+    butterfly $a $b $vdd
 }
 
 proc snm::margin {folder vdd} {
-    set a [read_curve [file join $folder curve_qb.txt] $vdd]
-    set b [read_curve [file join $folder curve_q.txt] $vdd]
-    return [::tcl::mathfunc::min {*}[lobes $a $b]]
+    set result [read_pair $folder $vdd]
+    expr {min([dict get $result low], [dict get $result high])}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -163,9 +268,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "snm: give DIR and VDD, or set SIGNOFF_DIR and SIGNOFF_VDD"
         exit 2
     }
-    if {[catch {snm::margin $folder $vdd} side]} {
-        puts stderr $side
+    if {[catch {snm::read_pair $folder $vdd} result]} {
+        puts stderr $result
         exit 1
     }
+    set side [expr {min([dict get $result low], [dict get $result high])}]
     puts [format "%s = %.3f" [lindex $argv 0] [expr {1000.0 * $side}]]
+    puts "crossings = [dict get $result crossings]"
 }

@@ -1,108 +1,153 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/sweep.tcl PLAN [-jobs N] [-dir FOLDER]
-# runs the schematic benches for every size and condition that PLAN lists,
-# one ngspice process a run, each in its own folder, and prints a table of figures
-#
-# PLAN is a Tcl file that sets
-#   candidates  {name {pd_w .. pd_l .. pg_w .. pg_l .. pu_w .. pu_l ..} ...}
-#   conditions  {{bench corner temp vdd} ...}
+
+package require cmdline
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root tcl spice.tcl]
+source [file join $root layout schematic.tcl]
+source [file join $root layout sizes.tcl]
 
-proc usage {} {
+proc usage {{problem ""}} {
+    if {$problem ne ""} {
+        puts stderr "sweep: $problem"
+    }
     puts stderr "usage: tclsh benches/sweep.tcl PLAN \[-jobs N\] \[-dir FOLDER\]"
     exit 2
 }
 
-if {$argc < 1} usage
-set plan [lindex $argv 0]
-set options [dict merge [dict create -jobs 4 -dir build/sweep] [lrange $argv 1 end]]
-set jobs [dict get $options -jobs]
-set folder [file normalize [dict get $options -dir]]
-if {![string is integer -strict $jobs] || $jobs < 1} usage
-source $plan
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
 
-source [file join $root tcl spice.tcl]
-source [file join $root layout schematic.tcl]
-source [file join $root layout sizes.tcl]
+# a failure inside a file event would otherwise leave the loop waiting for ever
+interp bgerror {} [list apply {{message options} {fail $message}}]
+
+# arguments
+set arguments [lassign $argv plan]
+if {$plan eq ""} {
+    usage
+}
+if {[string match -* $plan]} {
+    usage "the plan comes before the options"
+}
+set options [dict create jobs 4 dir build/sweep]
+while {[set status [cmdline::getopt arguments {jobs.arg dir.arg} option value]] > 0} {
+    dict set options $option $value
+}
+if {$status < 0} {
+    usage $value
+}
+if {[llength $arguments]} {
+    usage "unexpected argument '[lindex $arguments 0]'"
+}
+set jobs [dict get $options jobs]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    usage "-jobs takes a whole number of at least 1, not '$jobs'"
+}
+set folder [file normalize [dict get $options dir]]
+
+# plan: candidates {name {size value ...} ...} and conditions {{bench corner temp vdd} ...}
+if {[catch {namespace eval plan [list source $plan]} problem]} {
+    fail "plan $plan: $problem"
+}
+foreach name {candidates conditions} {
+    if {![info exists plan::$name]} {
+        fail "plan $plan sets no $name"
+    }
+}
+if {[catch {dict size $plan::candidates}]} {
+    fail "plan $plan: candidates must be pairs of name and sizes"
+}
+foreach condition $plan::conditions {
+    if {[llength $condition] != 4} {
+        fail "plan $plan: condition '$condition' is not bench corner temp vdd"
+    }
+}
+
+# one folder and deck a run
 set base [array get sizes]
-
-# queue of runs
 set queue {}
 set count 0
-foreach {name values} $candidates {
-    foreach condition $conditions {
+foreach {name values} $plan::candidates {
+    foreach condition $plan::conditions {
         lassign $condition bench corner temp vdd
         set run [file join $folder [format "%04d" [incr count]]]
-        asaki::spice::prepare $run [join [list "* sweep $name $bench $corner $temp $vdd" \
-            [asaki::spice::header $corner $temp $vdd] \
-            [schematic_text [dict merge $base $values]] \
-            ".include [file join $root benches $bench.sp]"] \n]
+        if {[catch {
+            set deck [join [list "* sweep $name $bench $corner $temp $vdd" \
+                [asaki::spice::header $corner $temp $vdd] \
+                [schematic_text [dict merge $base $values]] \
+                ".include [file join $root benches $bench.sp]"] \n]
+        } problem]} {
+            fail "$name $bench $corner $temp $vdd: $problem"
+        }
+        file delete -force $run
+        asaki::spice::prepare $run $deck
         lappend queue [list $name $bench $corner $temp $vdd $run]
     }
 }
 
+# runs
 set running 0
 set results {}
+
 proc start {} {
-    global queue running
-    while {$running < $::jobs && [llength $queue]} {
-        set job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set run [lindex $job end]
-        set channel [open |[asaki::spice::command $run] r]
+    global queue running jobs
+    while {$running < $jobs && [llength $queue]} {
+        set queue [lassign $queue job]
+        set channel [open |[asaki::spice::command [lindex $job end]] r]
         fileevent $channel readable [list finish $channel $job]
         incr running
     }
-    if {$running == 0} {
-        set ::done 1
+}
+
+proc figures {bench vdd run code} {
+    global root
+    set log [asaki::spice::read_log $run]
+    asaki::spice::check $run $code $log
+    set values [asaki::spice::figures $log]
+    if {$bench in {hold read}} {
+        set figure ${bench}_snm_mv
+        set printed [asaki::spice::figures \
+            [exec [info nameofexecutable] [file join $root benches snm.tcl] $figure $run $vdd]]
+        if {![dict exists $printed $figure]} {
+            error "snm.tcl printed no $figure"
+        }
+        dict set values $figure [dict get $printed $figure]
     }
+    if {[dict size $values] == 0} {
+        error "no figure in the log"
+    }
+    return $values
 }
 
 proc finish {channel job} {
-    global running results root
-    set code [string trim [read $channel]]
-    close $channel
-    incr running -1
+    global running results
     lassign $job name bench corner temp vdd run
-    set log [asaki::spice::read_log $run]
-    set values {}
-    if {$code ne "0"} {
-        dict set values failed "ngspice exited $code"
-    } elseif {[regexp -line {^Error\M.*$} $log problem]} {
-        dict set values failed $problem
-    } else {
-        foreach line [split $log \n] {
-            if {![regexp {^(\w+_(?:mv|pa))\s+=\s+(\S+)} $line -> figure value]} continue
-            if {[regexp $asaki::spice::number $value]} {
-                dict set values $figure $value
-            } else {
-                dict set values failed "$figure printed as $value"
-            }
-        }
-        if {$bench in {hold read}} {
-            if {[catch {exec tclsh [file join $root benches snm.tcl] ${bench}_snm_mv $run $vdd} line]} {
-                dict set values failed $line
-            } elseif {[regexp {=\s+(\S+)} $line -> value] && [regexp $asaki::spice::number $value]} {
-                dict set values ${bench}_snm_mv $value
-            }
-        }
-        if {[dict size $values] == 0} {
-            dict set values failed "no figure in the log"
-        }
+    set code [string trim [read $channel]]
+    if {[catch {close $channel} problem]} {
+        set code $problem
+    }
+    if {[catch {figures $bench $vdd $run $code} values]} {
+        set values [dict create failed $values]
     }
     lappend results [list $name $bench $corner $temp $vdd $values $run]
     puts stderr [format "%-12s %-6s %-3s %5s %5s %s" $name $bench $corner $temp $vdd $values]
+    incr running -1
     start
 }
 
 start
-vwait done
+while {$running > 0} {
+    vwait running
+}
+
+# table
 foreach result [lsort -index 6 $results] {
     lassign $result name bench corner temp vdd values
     dict for {figure value} $values {
-        if {[regexp $asaki::spice::number $value]} {
+        if {$figure ne "failed"} {
             set value [format %10.2f $value]
         }
         puts [format "%-12s %-6s %-3s %5s %5s %-16s %s" $name $bench $corner $temp $vdd $figure $value]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, and the cases of a second reading of it, R13 and R14. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, and the cases found with the repairs of the bitcell tools, R15 and R16. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,15 @@ The findings of the design review of the architecture, R1 to R12, and the cases 
      - Rule for the oscillator and sequencer: the requester holds EN until precharge ends, and the word line opens only after a fixed number of start-up edges. The track bench measures the first pulse after EN rises from idle.
      - track bench from idle at every corner
      - no, the oscillator is not built
+   * - R15
+     - At sf (27 C and every range end) and at ss (27 C and the -40 C ends) the read butterfly crosses five times, and its middle point is stable: at sf, 27 C, 0.6 V it lies at Q = QB = 0.285 V, where each curve has a slope of about -0.78, a loop gain of about 0.61. The inner lobes reach 19.7 mV at sf, -40 C, 0.57 V (13.8 mV at 27 C, 0.6 V; read bench on the schematic cell), and 28 of 30 sf mismatch samples show them, a count taken from the probe behind the repair issue and not run again. The SNM routine took the largest square over every lobe between the first and the last crossing, so an inner lobe that grew larger than an outer one would have been reported as the margin. A read that starts with less than about 0.25 V between Q and QB is captured by the middle point: at sf, 27 C, 0.6 V the cell started at 0.405/0.165 V returns to 0.285 V, and started at 0.415/0.155 V leaves for Q high (``benches/studies/read_middle.sp``, schematic cell, outside CI). The read right after a write in R13 starts there.
+     - serious
+     - The margin of each stored state is the square in the lobe next to that state, found as the stable crossing with Q - QB beyond vdd/2 on its side, and ``benches/snm.tcl`` prints the number of crossings. R13's recovery count keeps a read away from the middle point.
+     - ``snm-five-inner-smaller``, ``snm-five-inner-larger``, ``snm-script-five-crossings`` and ``bench-read-sf-crossings`` in ``make test``; pattern test at sf with a read of the row just written
+     - the tests of the routine exist; the pattern test does not
+   * - R16
+     - Under mismatch the write trip at fs, -40 C, 0.57 V has a mean of 112.6 mV and a sigma of 4.85 mV on the BL side over 60 samples (seeds 9201 to 9260, schematic cell, from the probe behind the repair issue and not run again here), so the 100 mV limit lies 2.5 sigma below the mean, and one sample of the 60 gives 99.4 mV on the BLB side. The nominal row ``write_trip_range`` passes at 111.8 mV and hides it.
+     - serious
+     - Locked row ``write_trip_range_mc``: mean minus three sigma of 30 samples at fs, -40 C, 0.57 V, at least 100 mV. The cell is not changed here. ``asaki size`` judges every row under mismatch and chooses the next cell.
+     - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 96.3 mV on the extracted cell, open in ``signoff/pending``
+     - yes, the row misses

@@ -45,13 +45,20 @@ proc asaki::spice::run {folder text} {
     prepare $folder $text
     set code [string trim [exec {*}[command $folder]]]
     set log [read_log $folder]
+    check $folder $code $log
+    return $log
+}
+
+# ngspice exits 0 after a failed measure or a bad line, so its error lines are read too.
+# note that \b is a backspace in a Tcl regular expression and \M ends a word
+proc asaki::spice::check {folder code log} {
+    set found [regexp -line {^(?:Error|ERROR)\M.*$} $log line]
     if {$code ne "0"} {
-        error "ngspice exited $code in $folder"
+        error "ngspice exited $code in $folder[expr {$found ? ": $line" : ""}]"
     }
-    if {[regexp -line {^(Error|ERROR)\b.*$} $log line]} {
+    if {$found} {
         error "ngspice in $folder: $line"
     }
-    return $log
 }
 
 proc asaki::spice::read_log {folder} {
@@ -69,4 +76,18 @@ proc asaki::spice::value {log name} {
         error "no value of $name in the ngspice log"
     }
     return $value
+}
+
+# the figures printed in mV or pA as a dict. A figure printed as no number fails.
+proc asaki::spice::figures {log} {
+    variable number
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(?:\w+\.)?(\w+_(?:mv|pa))[ \t]*=(.*)$} $log] {
+        set value [string trim $value]
+        if {![regexp $number $value]} {
+            error "$name printed as '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
 }

@@ -23,7 +23,11 @@ proc tests::benches::contents {path} {
 
 # a deck at 27 C and 0.6 V: title, the kit's section, then the given lines
 proc tests::benches::deck {title section args} {
-    join [list "* $title" [asaki::spice::header $section 27 0.6] {*}$args] \n
+    deck_at $title $section 27 0.6 {*}$args
+}
+
+proc tests::benches::deck_at {title section temp vdd args} {
+    join [list "* $title" [asaki::spice::header $section $temp $vdd] {*}$args] \n
 }
 
 proc tests::benches::include {path} {
@@ -53,19 +57,20 @@ proc tests::benches::resize {cell device length} {
     return $cell
 }
 
-proc tests::benches::write_against_transient {section} {
+proc tests::benches::write_against_transient {section temp vdd} {
     set cell [schematic_text [sizes]]
-    set log [run write_$section [deck "write trip at $section" $section $cell [include benches/write.sp]]]
+    set name ${section}_${temp}_$vdd
+    set log [run write_$name [deck_at "write trip at $section" $section $temp $vdd $cell [include benches/write.sp]]]
     set trip [expr {[asaki::spice::value $log write_trip_mv] / 1000.0}]
 
-    set log [run held_$section [deck "bit line held either side of the write trip at $section" $section $cell \
-        [format ".param above=%.4f below=%.4f" [expr {$trip + 0.005}] [expr {$trip - 0.005}]] \
-        [include tests/cases/write_hold.sp] .end]]
-    set above [asaki::spice::value $log above_held]
-    set below [asaki::spice::value $log below_held]
-    puts [format "write trip at %s: DC %.2f mV, q - qb after 5 us at trip + 5 mV %.3f V, at trip - 5 mV %.3f V" \
-        $section [expr {1000 * $trip}] $above $below]
-    list [expr {$above > 0.3 ? "held" : "flipped"}] [expr {$below < -0.3 ? "flipped" : "held"}]
+    foreach side {above below} offset {0.005 -0.005} {
+        set log [run ${side}_$name [deck_at "bit line held $side the write trip at $section" $section $temp $vdd $cell \
+            [format ".param level=%.4f" [expr {$trip + $offset}]] [include tests/cases/write_hold.sp] .end]]
+        set held($side) [asaki::spice::value $log held]
+    }
+    puts [format "write trip at %s %s C %s V: DC %.2f mV, q - qb after 5 us at trip + 5 mV %.3f V, at trip - 5 mV %.3f V" \
+        $section $temp $vdd [expr {1000 * $trip}] $held(above) $held(below)]
+    list [expr {$held(above) > 0.3 ? "held" : "flipped"}] [expr {$held(below) < -0.3 ? "flipped" : "held"}]
 }
 
 # the bench's figure against both states by op, with one pull-up at L 0.5 um
@@ -95,31 +100,67 @@ proc tests::benches::leak_against_states {device} {
     return [list $worse [format "bench %.3f pA" $bench]]
 }
 
-# read snm by a second method
-test bench-read-rotated {read SNM of the bench at tt agrees within 1 mV with rotated axes in ngspice} -body {
-    set sizes [tests::benches::sizes]
-    tests::benches::run read [tests::benches::deck "read butterfly at tt" tt [schematic_text $sizes] \
-        [tests::benches::include benches/read.sp]]
-    set bench [expr {1000 * [snm::margin [file join $tests::benches::folder read] 0.6]}]
+# butterflies by a second method
+proc tests::benches::against_rotated {bench wordline} {
+    set sizes [sizes]
+    run $bench [deck "$bench butterfly at tt" tt [schematic_text $sizes] [include benches/$bench.sp]]
+    variable folder
+    set figure [expr {1000 * [snm::margin [file join $folder $bench] 0.6]}]
 
-    set map {}
+    set map [list %wordline% $wordline]
     foreach {name value} $sizes {
         lappend map %$name% $value
     }
-    set text [string map $map [tests::benches::contents tests/cases/rotated_read.sp]]
-    set log [tests::benches::run rotated [tests::benches::deck "read snm by rotated axes" tt $text .end]]
+    set text [string map $map [contents tests/cases/rotated_butterfly.sp]]
+    set log [run rotated_$bench [deck "$bench snm by rotated axes" tt $text .end]]
     set rotated [expr {min([asaki::spice::value $log upper_lobe_mv], [asaki::spice::value $log lower_lobe_mv])}]
-    tests::benches::compare "read snm at tt, bench against rotated axes, mV" $bench $rotated 1.0
+    compare "$bench snm at tt, bench against rotated axes, mV" $figure $rotated 1.0
+}
+
+test bench-read-rotated {read SNM of the bench at tt agrees within 1 mV with rotated axes in ngspice} -body {
+    tests::benches::against_rotated read {{vdd}}
 } -result within
+
+test bench-hold-rotated {hold SNM of the bench at tt agrees within 1 mV with rotated axes in ngspice} -body {
+    tests::benches::against_rotated hold 0
+} -result within
+
+# the outer lobes at sf, where the read curves cross five times
+test bench-read-sf-crossings {at sf the read curves cross five times and the figure is the outer lobes' 61.7 mV} -body {
+    tests::benches::run read_sf [tests::benches::deck "read butterfly at sf" sf \
+        [schematic_text [tests::benches::sizes]] [tests::benches::include benches/read.sp]]
+    set path [file join $tests::benches::folder read_sf]
+    lassign [split [exec [info nameofexecutable] benches/snm.tcl read_snm_mv $path 0.6] \n] figure crossings
+    list [expr {abs([lindex $figure end] - 61.7) < 0.5}] $crossings
+} -result {1 {crossings = 5}}
 
 # write trip against a transient
 test bench-write-transient-tt {at tt the bit line 5 mV above the DC write trip holds and 5 mV below writes} -body {
-    tests::benches::write_against_transient tt
+    tests::benches::write_against_transient tt 27 0.6
 } -result {held flipped}
 
 test bench-write-transient-fs {at fs the bit line 5 mV above the DC write trip holds and 5 mV below writes} -body {
-    tests::benches::write_against_transient fs
+    tests::benches::write_against_transient fs 27 0.6
 } -result {held flipped}
+
+test bench-write-transient-fs-cold {at fs, -40 C and 0.57 V, the corner that sets the cell, the transient agrees with the DC trip} -body {
+    tests::benches::write_against_transient fs -40 0.57
+} -result {held flipped}
+
+# write bench start
+# with the word line high QB sits at the read level, some tens of mV
+test bench-write-start {the write bench prints the cell's state at the first point, Q high and QB low} -body {
+    set log [tests::benches::run write_start [tests::benches::deck "write trip at tt" tt \
+        [schematic_text [tests::benches::sizes]] [tests::benches::include benches/write.sp]]]
+    list [expr {[asaki::spice::value $log write_start_q_mv] > 590}] [expr {[asaki::spice::value $log write_start_qb_mv] < 100}]
+} -result {1 1}
+
+test bench-write-start-flipped {a cell that starts with Q low gives no write trip} -body {
+    set log [tests::benches::run write_flipped [tests::benches::deck "write trip with Q tied low" tt \
+        [schematic_text [tests::benches::sizes]] [tests::benches::include tests/cases/write_flipped.sp] \
+        [tests::benches::include benches/write.sp]]]
+    list [regexp -line {^write: the cell did not start with q high} $log] [catch {asaki::spice::value $log write_trip_mv}]
+} -result {1 1}
 
 # leakage
 test bench-leak-short-pu1 {with PU1 short state one leaks more and the bench reports it} -body {
@@ -135,7 +176,7 @@ test bench-leak-sense {the committed cell leaks a few pA into the cell at tt} -b
         [schematic_text [tests::benches::sizes]] [tests::benches::include benches/leak.sp]]]
     set leak [asaki::spice::value $log cell_leakage_pa]
     puts [format "leakage at tt: %.3f pA" $leak]
-    expr {$leak > 1 && $leak < 20 ? "a few pA" : "$leak pA"}
+    expr {$leak > 0.5 && $leak < 5 ? "a few pA" : "$leak pA"}
 } -result {a few pA}
 
 # mismatch

@@ -18,30 +18,30 @@ proc tests::snm::level {corners x} {
     return [lindex $corners end]
 }
 
-# the curve sampled every 10 mV from 0 to 0.6 V, in the two columns that wrdata writes
-proc tests::snm::write_curve {path corners} {
+# the curve sampled at count points from 0 to 0.6 V, in the two columns that wrdata writes
+proc tests::snm::write_curve {path corners {count 61}} {
     set channel [open $path w]
-    for {set step 0} {$step <= 60} {incr step} {
-        set x [expr {$step / 100.0}]
+    for {set step 0} {$step < $count} {incr step} {
+        set x [expr {0.6 * $step / ($count - 1)}]
         puts $channel [format " %.8e  %.8e " $x [level $corners $x]]
     }
     close $channel
 }
 
 # a bench folder: qb against forced q, and q against forced qb
-proc tests::snm::butterfly {name qb q} {
+proc tests::snm::butterfly {name qb q {count 61}} {
     variable folder
     set path [file join $folder $name]
     file mkdir $path
-    write_curve [file join $path curve_qb.txt] $qb
-    write_curve [file join $path curve_q.txt] $q
+    write_curve [file join $path curve_qb.txt] $qb $count
+    write_curve [file join $path curve_q.txt] $q $count
     return $path
 }
 
 proc tests::snm::lobes {path} {
     variable vdd
     set sides [snm::lobes [snm::read_curve [file join $path curve_qb.txt] $vdd] \
-        [snm::read_curve [file join $path curve_q.txt] $vdd]]
+        [snm::read_curve [file join $path curve_q.txt] $vdd] $vdd]
     lmap side $sides {format %.1f [expr {1000 * $side}]}
 }
 
@@ -190,7 +190,8 @@ test snm-truncated-curve {a sweep that stopped half way fails rather than giving
 # script form
 test snm-script-value {the script prints the figure in mV} -body {
     tests::snm::script read_snm_mv $tests::snm::unequal 0.6
-} -result {0 {read_snm_mv = 116.667} {}}
+} -result {0 {read_snm_mv = 116.667
+crossings = 3} {}}
 
 test snm-script-missing {the script exits 1 on a missing curve and prints nothing on stdout} -body {
     lassign [tests::snm::script read_snm_mv $tests::snm::empty 0.6] status output errors
@@ -223,4 +224,130 @@ test snm-script-environment {the script takes its folder and supply from SIGNOFF
     array unset env SIGNOFF_*
     array set env $saved
     set result
-} -result {0 {read_snm_mv = 116.667} {}}
+} -result {0 {read_snm_mv = 116.667
+crossings = 3} {}}
+
+# five crossings. one curve serves both inverters, falling steeply from the top, then with
+# slope -0.6 or -0.5 through a stable middle point at q = qb = 0.3 V, then steeply to 0.
+# every square runs from a knee of one curve to a knee of the other. in the first pair the
+# outer lobe runs from (0, 0.5) to (0.1, 0.6), 100 mV, and the inner lobe from (0.2, 0.35)
+# to (0.25, 0.4), 50 mV. in the second the outer lobe runs from (0, 0.56) to (0.04, 0.6),
+# 40 mV, and the inner lobe from (0.1, 0.42) to (0.18, 0.5), 80 mV. either way the stored
+# states keep only the outer lobes.
+set tests::snm::inner_smaller [tests::snm::butterfly inner_smaller \
+    {0 0.6 0.1 0.6 0.2 0.35 0.4 0.25 0.5 0 0.6 0} {0 0.6 0.1 0.6 0.2 0.35 0.4 0.25 0.5 0 0.6 0}]
+set tests::snm::inner_larger [tests::snm::butterfly inner_larger \
+    {0 0.6 0.04 0.6 0.1 0.42 0.5 0.18 0.56 0 0.6 0} {0 0.6 0.04 0.6 0.1 0.42 0.5 0.18 0.56 0 0.6 0}]
+
+# every stretch of one sign of the gap, as the square of its widest point in mV
+proc tests::snm::stretches {path} {
+    variable vdd
+    set gaps [snm::gaps [snm::read_curve [file join $path curve_qb.txt] $vdd] \
+        [snm::read_curve [file join $path curve_q.txt] $vdd]]
+    set runs [snm::runs $gaps]
+    set sides {}
+    for {set run 0} {$run < [llength $runs] / 3} {incr run} {
+        set function [expr {[lindex $runs [expr {3 * $run}]] > 0 ? "max" : "min"}]
+        lappend sides [format %.1f [expr {1000 * abs([snm::extreme $gaps $runs $run $function]) / sqrt(2)}]]
+    }
+    return $sides
+}
+
+test snm-five-inner-smaller {five crossings with the inner lobes smaller give the outer lobes, 100 mV} -body {
+    list [tests::snm::stretches $tests::snm::inner_smaller] [tests::snm::lobes $tests::snm::inner_smaller]
+} -result {{100.0 50.0 50.0 100.0} {100.0 100.0}}
+
+test snm-five-inner-larger {five crossings with the inner lobes larger still give the outer lobes, 40 mV} -body {
+    list [tests::snm::stretches $tests::snm::inner_larger] [tests::snm::lobes $tests::snm::inner_larger]
+} -result {{40.0 80.0 80.0 40.0} {40.0 40.0}}
+
+test snm-script-five-crossings {the script counts five crossings} -body {
+    tests::snm::script read_snm_mv $tests::snm::inner_larger 0.6
+} -result {0 {read_snm_mv = 40.000
+crossings = 5} {}}
+
+# the mirror of one_lobe in q = qb: the curves change places and the q-high lobe is gone
+test snm-monostable-mirror {with the one-lobe pair mirrored the other lobe is the lost one} -body {
+    set path [file join $tests::snm::folder one_lobe_mirror]
+    file mkdir $path
+    file copy -force [file join $tests::snm::one_lobe curve_qb.txt] [file join $path curve_q.txt]
+    file copy -force [file join $tests::snm::one_lobe curve_q.txt] [file join $path curve_qb.txt]
+    set original [tests::snm::lobes $tests::snm::one_lobe]
+    set mirror [tests::snm::lobes $path]
+    list [expr {[lindex $original 0] < 0 && [lindex $original 1] > 0}] [expr {$mirror eq [lreverse $original]}] \
+        [expr {[snm::margin $path 0.6] < 0}]
+} -result {1 1 1}
+
+# point count; 19 points pass the other checks, so only the count can stop them
+test snm-points-19 {curves of 19 points fail as too few} -body {
+    snm::margin [tests::snm::butterfly points_19 {0 0.6 0.1 0.6 0.4 0 0.6 0} {0 0.6 0.1 0.6 0.4 0 0.6 0} 19] 0.6
+} -returnCodes error -match glob -result {snm: */points_19/curve_qb.txt holds 19 points, too few*}
+
+test snm-points-20 {curves of 20 points give a margin} -body {
+    set side [snm::margin [tests::snm::butterfly points_20 {0 0.6 0.1 0.6 0.4 0 0.6 0} {0 0.6 0.1 0.6 0.4 0 0.6 0} 20] 0.6]
+    expr {$side > 0.1 ? "margin" : $side}
+} -result margin
+
+# a slow climb. the first curve of the unequal pair at 1 mV a point, its last 200 points
+# climbing 0.09 mV each, 18 mV in all; no single step reaches the 0.1 mV allowed
+test snm-slow-climb {a curve that climbs 0.09 mV a point for 200 points fails} -body {
+    set path [file join $tests::snm::folder slow_climb]
+    file mkdir $path
+    file copy -force [file join $tests::snm::unequal curve_q.txt] $path
+    set channel [open [file join $path curve_qb.txt] w]
+    for {set step 0} {$step <= 600} {incr step} {
+        set x [expr {$step / 1000.0}]
+        set y [tests::snm::level {0 0.6 0.1 0.6 0.4 0 0.6 0} $x]
+        if {$step > 400} {
+            set y [expr {$y + 0.00009 * ($step - 400)}]
+        }
+        puts $channel [format " %.8e  %.8e " $x $y]
+    }
+    close $channel
+    snm::margin $path 0.6
+} -returnCodes error -match glob -result {snm: */slow_climb/curve_qb.txt:*: the transfer curve rises}
+
+# one step of just under and just over 0.1 mV in the flat foot of the first curve
+test snm-rise-under {a rise of 0.099 mV in one step is allowed} -body {
+    tests::snm::margin [tests::snm::garble $tests::snm::unequal rise_under curve_qb.txt 50 " 4.90000000e-01  9.90000000e-05 "]
+} -result 116.7
+
+test snm-rise-over {a rise of 0.101 mV in one step fails} -body {
+    snm::margin [tests::snm::garble $tests::snm::unequal rise_over curve_qb.txt 50 " 4.90000000e-01  1.01000000e-04 "] 0.6
+} -returnCodes error -match glob -result {snm: */rise_over/curve_qb.txt:50: the transfer curve rises}
+
+# ends of the sweep against a 0.6 V supply, allowed 0.1 mV either way
+test snm-end-inside {a sweep that ends at 0.59991 V passes} -body {
+    tests::snm::margin [tests::snm::garble $tests::snm::unequal end_inside curve_q.txt 61 " 5.99910000e-01  0.00000000e+00 "]
+} -result 116.7
+
+test snm-end-outside {a sweep that ends at 0.59989 V fails} -body {
+    snm::margin [tests::snm::garble $tests::snm::unequal end_outside curve_q.txt 61 " 5.99890000e-01  0.00000000e+00 "] 0.6
+} -returnCodes error -match glob -result {snm: */end_outside/curve_q.txt runs from * to 5.99890000e-01 V, not from 0 to 0.6 V}
+
+test snm-start-late {a sweep that starts at 1 mV fails} -body {
+    snm::margin [tests::snm::garble $tests::snm::unequal start_late curve_qb.txt 1 " 1.00000000e-03  6.00000000e-01 "] 0.6
+} -returnCodes error -match glob -result {snm: */start_late/curve_qb.txt runs from 1.00000000e-03 to * V, not from 0 to 0.6 V}
+
+# impossible points
+test snm-out-of-range {a level of 11 V fails naming the file and line} -body {
+    snm::margin [tests::snm::garble $tests::snm::unequal out_of_range curve_q.txt 3 " 2.00000000e-02  1.10000000e+01 "] 0.6
+} -returnCodes error -match glob -result {snm: */out_of_range/curve_q.txt:3: value out of range in *}
+
+test snm-forced-repeats {a forced level that repeats fails naming the file and line} -body {
+    snm::margin [tests::snm::garble $tests::snm::unequal repeats curve_qb.txt 8 " 6.00000000e-02  6.00000000e-01 "] 0.6
+} -returnCodes error -match glob -result {snm: */repeats/curve_qb.txt:8: the forced node does not rise}
+
+# qb held at 0 puts the first curve right of the diagonal, q held at -0.1 V the second left of it
+test snm-no-overlap {curves that share no point along the diagonal fail} -body {
+    snm::margin [tests::snm::butterfly no_overlap {0 0 0.6 0} {0 -0.1 0.6 -0.1}] 0.6
+} -returnCodes error -result {snm: the two transfer curves do not overlap}
+
+# supply
+test snm-supply-prefix {a supply written as 600m is refused, not read as 600 V} -body {
+    snm::margin $tests::snm::unequal 600m
+} -returnCodes error -result {snm: the supply '600m' is not a plain number of volts}
+
+test snm-script-supply-prefix {the script exits 1 on a supply of 600m and prints nothing on stdout} -body {
+    tests::snm::script read_snm_mv $tests::snm::unequal 600m
+} -result {1 {} {snm: the supply '600m' is not a plain number of volts}}

@@ -1,7 +1,9 @@
 source tcl/spice.tcl
+source layout/schematic.tcl
 
 namespace eval tests::tools {
     variable folder [file normalize build/tests/tools]
+    variable usage {usage: tclsh benches/sweep.tcl PLAN [-jobs N] [-dir FOLDER]}
     file delete -force $folder
     file mkdir $folder
 }
@@ -15,18 +17,67 @@ proc tests::tools::plan {name text} {
     return $path
 }
 
+proc tests::tools::contents {path} {
+    set channel [open $path]
+    set text [read -nonewline $channel]
+    close $channel
+    return $text
+}
+
+# exit status, output and errors of one sweep. no time limit is set, so a sweep that
+# hangs holds make test until CI's own limit ends it
+proc tests::tools::call {name arguments} {
+    variable folder
+    set output [file join $folder $name.out]
+    set errors [file join $folder $name.err]
+    set status 0
+    if {[catch {exec [info nameofexecutable] benches/sweep.tcl {*}$arguments \
+            > $output 2> $errors} problem options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            error $problem
+        }
+    }
+    list $status [contents $output] [contents $errors]
+}
+
 # the sweep prints one row a figure: name bench corner temp vdd figure value
 proc tests::tools::sweep {name text} {
     variable folder
-    set errors [file join $folder $name.err]
-    if {[catch {exec [info nameofexecutable] benches/sweep.tcl [plan $name $text] -jobs 2 \
-            -dir [file join $folder $name] 2> $errors} rows]} {
-        set channel [open $errors]
-        set message [read -nonewline $channel]
-        close $channel
-        error $message
+    lassign [call $name [list [plan $name $text] -jobs 2 -dir [file join $folder $name]]] status rows errors
+    if {$status != 0} {
+        error $errors
     }
     return $rows
+}
+
+# one read run under the given options
+proc tests::tools::refused {name args} {
+    set plan [plan $name {
+        set candidates {committed {}}
+        set conditions {{read tt 27 0.6}}
+    }]
+    call $name [list $plan {*}$args]
+}
+
+# one bench deck on the committed sizes
+proc tests::tools::bench {bench section temp vdd} {
+    variable folder
+    source layout/sizes.tcl
+    set run [file join $folder bench_$bench]
+    set log [asaki::spice::run $run [join [list "* $bench bench at $section $temp $vdd" \
+        [asaki::spice::header $section $temp $vdd] \
+        [schematic_text [array get sizes]] \
+        ".include [file normalize benches/$bench.sp]"] \n]]
+    return [list $run $log]
+}
+
+proc tests::tools::compare {figure sweep bench} {
+    puts [format "%s: sweep %.2f, bench %.3f" $figure $sweep $bench]
+    if {abs($sweep - $bench) <= 0.1} {
+        return within
+    }
+    return [format "%.3f against %.3f" $sweep $bench]
 }
 
 # printed values
@@ -43,14 +94,50 @@ test spice-value-garbled {a figure printed as no number fails} -body {
     asaki::spice::value "write_trip_mv = nan" write_trip_mv
 } -returnCodes error -result {no value of write_trip_mv in the ngspice log}
 
+# ngspice prints an Error line for a failed measure and still exits 0
+test spice-run-failed-measure {a deck whose measure fails makes the run fail with ngspice's Error line} -body {
+    asaki::spice::run [file join $tests::tools::folder failed_measure] [tests::tools::contents tests/cases/failed_meas.sp]
+} -returnCodes error -match glob -result {ngspice in */failed_measure: Error: measure*t1*}
+
+test spice-check-exit {a non-zero exit fails and carries the Error line} -body {
+    asaki::spice::check run 1 "Circuit: x\nError: unknown subckt: xdut\n"
+} -returnCodes error -result {ngspice exited 1 in run: Error: unknown subckt: xdut}
+
+test spice-check-clean {a log without an Error line and exit 0 passes} -body {
+    asaki::spice::check run 0 "Circuit: x\nno Errors here\n"
+} -result {}
+
+test spice-figures-found {every figure in mV or pA is read, with or without its plot name} -body {
+    asaki::spice::figures "x\nwrite_trip_mv = 1.117998e+02\nop2.cell_leakage_pa = 4.5e+00\ncrossings = 2\ntrip = 0.1\n"
+} -result {write_trip_mv 1.117998e+02 cell_leakage_pa 4.5e+00}
+
+test spice-figures-garbled {a figure printed as no number fails and names the figure} -body {
+    asaki::spice::figures "read_snm_mv = 107.4\nwrite_trip_mv = nan\n"
+} -returnCodes error -result {write_trip_mv printed as 'nan'}
+
+test spice-figures-none {a log without figures gives an empty dict} -body {
+    asaki::spice::figures "trip = 0.1\nno simulations run!\n"
+} -result {}
+
 # sizing sweep
-test sweep-against-bench {the sweep's read SNM at tt equals the read bench on the committed sizes} -body {
+test sweep-against-bench {the sweep's read SNM at tt and write trip at fs equal the bench decks within 0.1 mV} -body {
     set rows [tests::tools::sweep committed {
         set candidates {committed {}}
         set conditions {{read tt 27 0.6} {write fs -40 0.57}}
     }]
-    lmap row [split $rows \n] {lrange $row 1 end}
-} -result {{read tt 27 0.6 read_snm_mv 107.40} {write fs -40 0.57 write_trip_mv 111.78}}
+    foreach row [split $rows \n] {
+        dict set sweep [lindex $row 5] [lindex $row 6]
+    }
+
+    lassign [tests::tools::bench read tt 27 0.6] run log
+    set printed [exec [info nameofexecutable] benches/snm.tcl read_snm_mv $run 0.6]
+    set read [asaki::spice::value $printed read_snm_mv]
+    lassign [tests::tools::bench write fs -40 0.57] run log
+    set write [asaki::spice::value $log write_trip_mv]
+
+    list read_snm_mv [tests::tools::compare "read snm at tt, mV" [dict get $sweep read_snm_mv] $read] \
+        write_trip_mv [tests::tools::compare "write trip at fs, -40 C, 0.57 V, mV" [dict get $sweep write_trip_mv] $write]
+} -result {read_snm_mv within write_trip_mv within}
 
 test sweep-candidate-sizes {a candidate's sizes reach the deck, and a longer pull-up raises the write trip} -body {
     set rows [tests::tools::sweep longer {
@@ -78,6 +165,38 @@ test sweep-failed-run {a run that prints no figure is reported as failed, never 
     lrange [lindex [split $rows \n] 0] 5 end
 } -match glob -result {failed *}
 
+test sweep-no-candidates {a plan without candidates finishes with an empty table} -body {
+    set plan [tests::tools::plan no_candidates {
+        set candidates {}
+        set conditions {{read tt 27 0.6}}
+    }]
+    tests::tools::call no_candidates [list $plan -dir [file join $tests::tools::folder no_candidates]]
+} -result {0 {} {}}
+
+test sweep-no-conditions {a plan without conditions finishes with an empty table} -body {
+    set plan [tests::tools::plan no_conditions {
+        set candidates {committed {}}
+        set conditions {}
+    }]
+    tests::tools::call no_conditions [list $plan -dir [file join $tests::tools::folder no_conditions]]
+} -result {0 {} {}}
+
+test sweep-unknown-option {an unknown option is refused with the usage line} -body {
+    tests::tools::refused unknown_option -job 1
+} -result [list 2 {} "sweep: Illegal option \"-job\"\n$tests::tools::usage"]
+
+test sweep-jobs-no-value {an option without its value is refused with the usage line, not a Tcl trace} -body {
+    tests::tools::refused jobs_no_value -jobs
+} -result [list 2 {} "sweep: Option \"jobs\" requires an argument\n$tests::tools::usage"]
+
+test sweep-jobs-zero {zero jobs are refused with the usage line} -body {
+    tests::tools::refused jobs_zero -jobs 0
+} -result [list 2 {} "sweep: -jobs takes a whole number of at least 1, not '0'\n$tests::tools::usage"]
+
+test sweep-jobs-word {a job count that is no number is refused with the usage line} -body {
+    tests::tools::refused jobs_word -jobs x
+} -result [list 2 {} "sweep: -jobs takes a whole number of at least 1, not 'x'\n$tests::tools::usage"]
+
 # cell geometry without Magic
 source layout/geometry.tcl
 
@@ -87,10 +206,12 @@ proc tests::tools::cell_size {changes} {
     list {*}[geometry::cell_size sizes] [format %.2f [geometry::cell_area sizes]]
 }
 
-test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZE that Magic wrote into the LEF} -body {
-    set channel [open lef/asaki_sram6t.lef]
-    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [read $channel] -> width height
-    close $channel
+test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZE that Magic wrote into the built LEF} -body {
+    set path build/lef/asaki_sram6t.lef
+    if {![file readable $path]} {
+        error "$path is missing, make layout builds it"
+    }
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [tests::tools::contents $path] -> width height
     lassign [tests::tools::cell_size {}] computed_width computed_height area
     list [expr {abs($computed_width - $width) < 0.0005}] [expr {abs($computed_height - $height) < 0.0005}] $area
 } -result {1 1 47.54}
@@ -98,3 +219,11 @@ test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZ
 test geometry-short-pull-up {a pull-up too short for the floorplan's gate stubs fails and names its length} -body {
     tests::tools::cell_size {pu_l 0.5}
 } -returnCodes error -match glob -result {pu_l 0.5 is too short*}
+
+test geometry-off-grid {a size off the 5 nm grid fails and names the size} -body {
+    tests::tools::cell_size {pd_w 0.843}
+} -returnCodes error -result {0.843 um is off the 5 nm grid}
+
+test geometry-short-pull-down {a pull-down too short to separate the gate stubs fails and names its length} -body {
+    tests::tools::cell_size {pd_l 0.04}
+} -returnCodes error -result {pd_l 0.04 leaves no room between the gate stubs}

@@ -14,6 +14,7 @@ vblzero blzero 0 {vdd}
 vblbzero blbzero 0 {vdd}
 
 vwl wl 0 0
+.option gmin=1e-15
 .nodeset v(xone.q)={vdd} v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)={vdd}
 
 .control

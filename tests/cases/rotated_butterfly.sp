@@ -1,8 +1,9 @@
-* read butterfly of asaki_sram6t by rotated axes, after Seevinck
-* the test replaces each %name% by the device name or size from layout/sizes.tcl
+* read or hold butterfly of asaki_sram6t by rotated axes, after Seevinck
+* the test replaces each %name% by the device name or size from layout/sizes.tcl,
+* and %wordline% by the word-line level
 
 vvdd vdd 0 {vdd}
-vwl wl 0 {vdd}
+vwl wl 0 %wordline%
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vu u 0 0

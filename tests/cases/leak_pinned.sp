@@ -1,0 +1,3 @@
+* benches/leak.sp with one storage node of xdut held at ground through 1 ohm, so one stored state cannot hold
+
+rpin xdut.%node% 0 1

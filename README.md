@@ -4,12 +4,14 @@ Asaki is a near-threshold SRAM cell library for the always-on memory of an impla
 
 ## Set-up
 
-The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, on PATH. `signoff` is a tool the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcllib`, GNU make, `patch`, `rsync` and `/usr/bin/time`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, on PATH. `signoff` is a tool the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
     make        # builds the schematic, layout and LEF from source and runs signoff run signoff/sram6t.toml
     make test   # builds the views and runs the tcltest suites
 
-CI runs `.ci/run`, which installs missing Debian packages, runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
+`make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
+
+CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -35,3 +37,5 @@ CI runs `.ci/run`, which installs missing Debian packages, runs `make test`, run
 | `sweep` | reruns the schematic sizing sweep of `doc/bitcell.md` |
 | `test` | the tcltest suites |
 | `signoff` | the whole sign-off run |
+| `bench` | times a whole `.ci/run` on two cores, into `build/bench/ci.time` |
+| `clean` | removes `build/` |

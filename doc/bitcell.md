@@ -37,16 +37,16 @@ Candidates that came near the row, with the read margin that they give up (plans
 
 | PU L | PG W/L | write trip at fs, -40 C, 0.57 V | read SNM tt | read SNM sf (worst) | hold SNM sf (worst) | leakage tt |
 |---|---|---|---|---|---|---|
-| 3.0 | 1.26/0.50 | 67 | 124 | 74 | 191 | 4.9 pA |
-| 4.0 | 1.68/0.80 | 102 | 112 | 65 | 185 | 4.7 pA |
-| 5.0 | 1.68/0.65 | 103 | 110 | 62 | 181 | 4.7 pA |
-| 5.0 | 1.68/0.80 | 107 | 109 | 63 | 181 | 4.6 pA |
-| 6.0 | 1.68/0.65 | 107 | 108 | 61 | 178 | 4.7 pA |
-| **6.0** | **1.68/0.80** | **112** | **107** | **62** | **178** | **4.6 pA** |
+| 3.0 | 1.26/0.50 | 67 | 124 | 74 | 191 | 1.9 pA |
+| 4.0 | 1.68/0.80 | 102 | 112 | 65 | 185 | 1.7 pA |
+| 5.0 | 1.68/0.65 | 103 | 110 | 62 | 181 | 1.7 pA |
+| 5.0 | 1.68/0.80 | 107 | 109 | 63 | 181 | 1.6 pA |
+| 6.0 | 1.68/0.65 | 107 | 108 | 61 | 178 | 1.7 pA |
+| **6.0** | **1.68/0.80** | **112** | **107** | **62** | **178** | **1.6 pA** |
 | 6.0 | 1.68/1.00 | 114 | 108 | 63 | | |
-| 4.0 | 2.10/0.65 | 108 | 107 | 59 | 185 | 5.1 pA |
+| 4.0 | 2.10/0.65 | 108 | 107 | 59 | 185 | 2.1 pA |
 | 5.0 | 2.10/0.80 | 117 | 104 | 58 | | |
-| 8.0 | 1.68/0.65 | 114 | 105 | 58 | 173 | 4.6 pA |
+| 8.0 | 1.68/0.65 | 114 | 105 | 58 | 173 | 1.6 pA |
 
 PU 0.42/6.0 with PG 1.68/0.80 was chosen. It clears `write_trip_range` by 12 mV, which the shorter pull-ups do not, and keeps the pass gate narrow enough that the read margin at sf stays above 60 mV. A longer pass gate buys 2 mV more for a longer cell, and a 2.1 um pass gate costs 4 mV of read margin at sf.
 
@@ -59,7 +59,55 @@ Schematic figures of the chosen cell (plan `finalists.tcl`):
 | write trip, 27 C, 0.6 V (mV) | 225 | 248 | 215 | 316 | 158 |
 | write trip, worst range end (mV) | 197 | 227 | 175 | 300 | 112 |
 
-The worst range end is -40 C and 0.57 V at every corner. Leakage at tt is 4.6 pA at 27 C and 44 pA at 85 C, and the read SNM at tt and a 0.4 V supply is 67 mV.
+The worst range end is -40 C and 0.57 V at every corner. Leakage at tt is 1.6 pA at 27 C and 41 pA at 85 C, and the read SNM at tt and a 0.4 V supply is 67 mV.
+
+## Leakage
+
+`benches/leak.sp` holds the word line low and both bit lines at vdd, solves the operating point with each state stored, and reports the larger of the two currents drawn from the supply and the bit lines. A held cell has five reverse-biased junctions, and ngspice's default gmin of 1e-12 S puts 0.6 pA across each of them, 3 pA in all. That is twice the cell's own leakage at tt and 27 C and 15 to 55 times it at -40 C, so the bench sets `.option gmin=1e-15`. Only figures taken with the small gmin are physical. The 3 fA that remains is at most 6 % of the -40 C figures and negligible elsewhere.
+
+Leakage in pA of the schematic cell with gmin at 1e-15 S, the worse of both states (test `leak-corners` in `tests/leak.test`, ngspice 45):
+
+| corner | 27 C, 0.6 V | -40 C, 0.57 V | -40 C, 0.63 V | 85 C, 0.57 V | 85 C, 0.63 V |
+|---|---|---|---|---|---|
+| tt | 1.56 | 0.058 | 0.058 | 40.3 | 40.9 |
+| ss | 0.59 | 0.055 | 0.055 | 14.4 | 14.7 |
+| ff | 7.77 | 0.079 | 0.079 | 176 | 178 |
+| sf | 3.76 | 0.073 | 0.074 | 69.8 | 71.3 |
+| fs | 25.0 | 0.192 | 0.194 | 384 | 386 |
+
+Both states hold at every point, each within 5 % of the supply. The n-channel devices carry most of the current, so fs and ff leak most.
+
+Biased alone as in the stored state, the devices of the cell give the bench's figure (test `leak-device-sum`, tt, 27 C, 0.6 V, Q storing 1):
+
+| device | bias | current (pA) |
+|---|---|---|
+| PD0 | off, vdd from drain to source | 0.406 |
+| PG1 | off, vdd from BLB to QB | 0.795 |
+| PU1 | off, vdd from source to drain | 0.338 |
+| PG0, PD1, PU0 | no voltage across the channel | 0.021 |
+| all six | | 1.560 |
+| bench | | 1.560 |
+
+The remainder is junction current of PG0, whose drain and source both sit at vdd. The models carry no gate current. State zero mirrors state one and gives the same figures. With PU1 at L 0.5 um (test `leak-device-sum-short-pu1`), state one reads 41.06 pA on the bench against 41.04 pA from its three off devices.
+
+## Read butterfly
+
+`benches/snm.tcl` turns both transfer curves by 45 degrees and follows the gap between them along the diagonal, Q - QB. A stored state is a stable crossing of the curves with Q - QB beyond vdd/2 on its side, and its margin is the largest square in the lobe next to it. The script prints the smaller of the two margins and the number of crossings. A state that has no such crossing is given as minus the closest approach of the curves on its side.
+
+At tt, ff and fs the read curves cross three times at 27 C, 0.6 V and at every range end. At sf at every point, and at ss at 27 C and at -40 C, they cross five times, because a third stable point sits in the middle. At sf, 27 C, 0.6 V it lies at Q = QB = 0.285 V, where each curve falls with a slope of about -0.78, so the loop gain is about 0.61. The inner lobes on either side of it are smaller than the outer ones at every point (`tclsh benches/studies/crossings.tcl`, schematic cell, ngspice 45):
+
+| corner | temperature, supply | crossings | outer lobes (mV) | inner lobes (mV) |
+|---|---|---|---|---|
+| ss | 27 C, 0.6 V | 5 | 91.4 | 0.6 |
+| ss | -40 C, 0.57 V | 5 | 77.6 | 5.1 |
+| ss | -40 C, 0.63 V | 5 | 96.2 | 4.0 |
+| sf | 27 C, 0.6 V | 5 | 61.7 | 13.8 |
+| sf | -40 C, 0.57 V | 5 | 48.9 | 19.7 |
+| sf | -40 C, 0.63 V | 5 | 66.9 | 18.4 |
+| sf | 85 C, 0.57 V | 5 | 52.2 | 10.5 |
+| sf | 85 C, 0.63 V | 5 | 63.1 | 10.6 |
+
+The middle point captures a read that starts with the storage nodes close together. `benches/studies/read_middle.sp` reads the cell at sf, 27 C, 0.6 V from Q/QB = 0.405/0.165 V, which returns to 0.285 V, and from 0.415/0.155 V, which leaves for Q high (Q at 0.54 V after 5 us). A read that comes right after a write at sf starts closer than that (Write completion below), so the recovery count of design review R13 also keeps reads away from the middle point (R15). Note that the transient must start from an operating point with the nodes held, not with `uic`, which starts every other charge at zero and throws the cell off the middle point at once.
 
 ## Layout
 
@@ -83,9 +131,9 @@ From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit d
 | read_snm_0v4 (stretch) | at least 60 mV | 67.3 mV | tt, 0.4 V |
 | leakage_85c (stretch) | at most 200 pA | 45.8 pA | tt, 85 C |
 
-The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage is 1 % lower at 27 C and 5 % higher at 85 C; the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
+The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. The two leakage rows predate the bench's small gmin and each holds about 3 pA of gmin current. With that default on both, leakage of the extracted cell was 1 % lower than the schematic's at 27 C and 5 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
 
-The write bench sweeps BL with Q storing 1 and does not sweep BLB. The drawn cell is mirrored and its rows are judged without mismatch, so both sides give the same trip voltage. A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
+The write bench sweeps BL with Q storing 1 and does not sweep BLB. It prints Q and QB at the first point of the sweep and gives no trip when the cell did not start with Q above vdd/2 and QB below it. The drawn cell is mirrored and its rows are judged without mismatch, so both sides give the same trip voltage. A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
 
 ## Write completion
 
