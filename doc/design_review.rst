@@ -107,5 +107,5 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - Under mismatch the write trip at fs, -40 C, 0.57 V has a mean of 112.6 mV and a sigma of 4.85 mV on the BL side over 60 samples (seeds 9201 to 9260, schematic cell, from the probe behind the repair issue and not run again here), so the 100 mV limit lies 2.5 sigma below the mean, and one sample of the 60 gives 99.4 mV on the BLB side. The nominal row ``write_trip_range`` passes at 111.8 mV and hides it.
      - serious
      - Locked row ``write_trip_range_mc``: mean minus three sigma of 30 samples at fs, -40 C, 0.57 V, at least 100 mV. The cell is not changed here. ``asaki size`` judges every row under mismatch and chooses the next cell.
-     - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 96.3 mV on the extracted cell, open in ``signoff/pending``
+     - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 94.2 mV on the extracted cell, open in ``signoff/pending``. The write bench first wrote only the BL side and gave 96.3 mV. It now writes each side from its own stored state and reports the lower (``bench-write-sides-pu0``, ``bench-write-sides-pu1``), so a sample that is weaker on the BLB side counts.
      - yes, the row misses

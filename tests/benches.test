@@ -155,12 +155,42 @@ test bench-write-start {the write bench prints the cell's state at the first poi
     list [expr {[asaki::spice::value $log write_start_q_mv] > 590}] [expr {[asaki::spice::value $log write_start_qb_mv] < 100}]
 } -result {1 1}
 
-test bench-write-start-flipped {a cell that starts with Q low gives no write trip} -body {
-    set log [tests::benches::run write_flipped [tests::benches::deck "write trip with Q tied low" tt \
-        [schematic_text [tests::benches::sizes]] [tests::benches::include tests/cases/write_flipped.sp] \
-        [tests::benches::include benches/write.sp]]]
-    list [regexp -line {^write: the cell did not start with q high} $log] [catch {asaki::spice::value $log write_trip_mv}]
+proc tests::benches::write_flipped {node} {
+    variable folder
+    set name write_flipped_$node
+    catch {run $name [deck "write trip with $node tied low" tt [schematic_text [sizes]] \
+        [string map [list %node% $node] [contents tests/cases/write_flipped.sp]] [include benches/write.sp]]}
+    set log [asaki::spice::read_log [file join $folder $name]]
+    list [regexp -line "^write: the cell did not start with $node high" $log] \
+        [catch {asaki::spice::value $log write_trip_mv}]
+}
+
+test bench-write-start-flipped-q {a cell whose Q is tied low gives no write trip} -body {
+    tests::benches::write_flipped q
 } -result {1 1}
+
+test bench-write-start-flipped-qb {a cell whose QB is tied low gives no write trip} -body {
+    tests::benches::write_flipped qb
+} -result {1 1}
+
+# the lower side, in both orders: a shorter pull-up holds its 1 harder and lowers that side's trip
+proc tests::benches::write_sides {device} {
+    set log [run write_short_$device [deck "write trip with $device short" tt \
+        [resize [schematic_text [sizes]] $device 3] [include benches/write.sp]]]
+    set bl [asaki::spice::value $log write_trip_bl_mv]
+    set blb [asaki::spice::value $log write_trip_blb_mv]
+    set cell [asaki::spice::value $log write_trip_mv]
+    puts [format "write trip with %s at L 3: BL side %.2f mV, BLB side %.2f mV, cell %.2f mV" $device $bl $blb $cell]
+    list [expr {$bl < $blb ? "bl lower" : "blb lower"}] [expr {abs($cell - min($bl, $blb)) < 0.001 ? "lower side" : $cell}]
+}
+
+test bench-write-sides-pu0 {with PU0 short the BL side has the lower trip and gives the cell's figure} -body {
+    tests::benches::write_sides PU0
+} -result {{bl lower} {lower side}}
+
+test bench-write-sides-pu1 {with PU1 short the BLB side has the lower trip and gives the cell's figure} -body {
+    tests::benches::write_sides PU1
+} -result {{blb lower} {lower side}}
 
 # leakage
 test bench-leak-short-pu1 {with PU1 short state one leaks more and the bench reports it} -body {
@@ -194,6 +224,25 @@ test bench-read-mismatch-draw {under mismatch both read curves come from one dra
     set last [asaki::spice::value $log last_draw_mv]
     expr {$first == $last ? "one draw" : "delvto $first mV for curve_qb, $last mV for curve_q"}
 } -result {one draw}
+
+# the write bench resets between its sides; with the seed option, as signoff sets it,
+# the reset parses again with the same draw
+test bench-write-mismatch-draw {under mismatch both sides of the write bench come from one draw} -body {
+    set sizes [tests::benches::sizes]
+    set device "@m.xdut.xpd1.m[dict get $sizes nfet]\[delvto\]"
+    set log [tests::benches::run write_mismatch [tests::benches::deck "write trip under mismatch" tt_mm \
+        [schematic_text $sizes] ".option seed=7" \
+        .control "let first_draw_mv = 1000 * $device" "print first_draw_mv" .endc \
+        [tests::benches::include benches/write.sp] \
+        .control "let last_draw_mv = 1000 * $device" "print last_draw_mv" .endc .end]]
+    set first [asaki::spice::value $log first_draw_mv]
+    set last [asaki::spice::value $log last_draw_mv]
+    set bl [asaki::spice::value $log write_trip_bl_mv]
+    set blb [asaki::spice::value $log write_trip_blb_mv]
+    puts [format "write trip under one draw at tt: BL side %.2f mV, BLB side %.2f mV, delvto of PD1 %.3f mV" $bl $blb $first]
+    list [expr {$first == $last ? "one draw" : "delvto $first mV for the BL side, $last mV for the BLB side"}] \
+        [expr {$first != 0 ? "drawn" : "no mismatch"}] [expr {$bl != $blb ? "sides differ" : "sides equal"}]
+} -result {{one draw} drawn {sides differ}}
 
 # committed views
 test cell-schematic-committed {schematic_text of layout/sizes.tcl is cells/asaki_sram6t.spice} -body {

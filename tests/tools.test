@@ -145,7 +145,9 @@ test sweep-candidate-sizes {a candidate's sizes reach the deck, and a longer pul
         set conditions {{write fs -40 0.57}}
     }]
     foreach row [split $rows \n] {
-        dict set trip [lindex $row 0] [lindex $row end]
+        if {[lindex $row 5] eq "write_trip_mv"} {
+            dict set trip [lindex $row 0] [lindex $row end]
+        }
     }
     expr {[dict get $trip short] < [dict get $trip long] ? "longer is higher" : $trip}
 } -result {longer is higher}

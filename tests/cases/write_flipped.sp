@@ -1,3 +1,3 @@
-* asaki_sram6t write bench with Q tied to ground through 1 ohm, so the cell starts flipped
+* asaki_sram6t write bench with one storage node tied to ground through 1 ohm, so one side starts flipped
 
-rpin xdut.q 0 1
+rpin xdut.%node% 0 1

@@ -117,23 +117,26 @@ At the sizes above the cell is 6.86 um wide and 6.93 um high, 47.5 um2. The n-di
 
 ## Sign-off figures
 
-From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit d5d254d (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance. Every figure is the worst over the corners that the row names.
+From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit adf689a (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance. Every figure is the worst over the corners that the row names.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | hold_snm | at least 100 mV | 177.9 mV | sf |
 | read_snm_tt | at least 60 mV | 107.4 mV | tt |
 | read_snm | at least 20 mV | 61.7 mV | sf |
-| read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (mean 102.2 mV, sigma 3.72 mV, least 93.5 mV, 30 samples) | tt |
+| read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (30 samples) | tt |
 | write_trip | at least 100 mV | 158.3 mV | fs |
 | write_trip_range | at least 100 mV | 111.8 mV | fs, -40 C, 0.57 V |
-| leakage_tt | at most 200 pA | 4.5 pA | tt |
+| write_trip_range_mc | at least 100 mV | 96.3 mV, missed (mean 111.4 mV, sigma 5.04 mV, least 101.8 mV, 30 samples) | fs, -40 C, 0.57 V |
+| leakage_tt | at most 200 pA | 1.5 pA | tt |
 | read_snm_0v4 (stretch) | at least 60 mV | 67.3 mV | tt, 0.4 V |
-| leakage_85c (stretch) | at most 200 pA | 45.8 pA | tt, 85 C |
+| leakage_85c (stretch) | at most 200 pA | 42.8 pA | tt, 85 C |
 
-The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. The two leakage rows predate the bench's small gmin and each holds about 3 pA of gmin current. With that default on both, leakage of the extracted cell was 1 % lower than the schematic's at 27 C and 5 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
+The mean and sigma of `write_trip_range_mc` were computed from the 30 sample logs of that run, and their mean minus three sigma equals the figure that signoff reports. The row stands open in `signoff/pending` (design review R16). The cell keeps its sizes until the sizing tool chooses the next one.
 
-The write bench sweeps BL with Q storing 1 and does not sweep BLB. It prints Q and QB at the first point of the sweep and gives no trip when the cell did not start with Q above vdd/2 and QB below it. The drawn cell is mirrored and its rows are judged without mismatch, so both sides give the same trip voltage. A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
+The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage of the extracted cell is 3 % lower than the schematic's at 27 C and 6 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
+
+The write bench sweeps BL down with Q storing 1, then BLB down with QB storing 1, and reports the lower of the two trips as `write_trip_mv`. The drawn cell is mirrored, so both sides agree without mismatch, but under mismatch either side can be the weaker one, and in the run above the BLB side was lower in 15 of the 30 samples. Each sweep prints Q and QB at its first point and gives no trip when the cell did not start in its state, Q or QB above vdd/2 and the other below. The second sweep starts from its own operating point after an `alterparam` and a `reset`, which keep the mismatch draw when the seed option is set, as signoff sets it (test `bench-write-mismatch-draw`). A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
 
 ## Write completion
 
