@@ -11,6 +11,16 @@ The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcl
 
 `make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
 
+Wall-clock times on an 8-core machine (2026-12-25, commit e72b971), and of `.ci/run` held to two cores by `make bench`:
+
+| command | time | cores used |
+|---|---|---|
+| `make` from a clean tree | 12 s | all |
+| `make test` | 3 min | one |
+| `make sweep` | 3 min | all |
+| `.ci/run` | 3.2 min | all |
+| `make bench` | 3.7 min | two |
+
 CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
 
 ## Layout of the repository

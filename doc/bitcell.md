@@ -117,7 +117,7 @@ At the sizes above the cell is 6.86 um wide and 6.93 um high, 47.5 um2. The n-di
 
 ## Sign-off figures
 
-From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit adf689a (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance. Every figure is the worst over the corners that the row names.
+From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit e72b971 (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance. Every figure is the worst over the corners that the row names.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -127,12 +127,12 @@ From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit a
 | read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (30 samples) | tt |
 | write_trip | at least 100 mV | 158.3 mV | fs |
 | write_trip_range | at least 100 mV | 111.8 mV | fs, -40 C, 0.57 V |
-| write_trip_range_mc | at least 100 mV | 96.3 mV, missed (mean 111.4 mV, sigma 5.04 mV, least 101.8 mV, 30 samples) | fs, -40 C, 0.57 V |
+| write_trip_range_mc | at least 100 mV | 94.2 mV, missed (mean 108.7 mV, sigma 4.83 mV, least 97.3 mV, 30 samples) | fs, -40 C, 0.57 V |
 | leakage_tt | at most 200 pA | 1.5 pA | tt |
 | read_snm_0v4 (stretch) | at least 60 mV | 67.3 mV | tt, 0.4 V |
 | leakage_85c (stretch) | at most 200 pA | 42.8 pA | tt, 85 C |
 
-The mean and sigma of `write_trip_range_mc` were computed from the 30 sample logs of that run, and their mean minus three sigma equals the figure that signoff reports. The row stands open in `signoff/pending` (design review R16). The cell keeps its sizes until the sizing tool chooses the next one.
+The mean and sigma of `write_trip_range_mc` were computed from the 30 sample logs of that run, and their mean minus three sigma equals the figure that signoff reports. Taken on the BL side alone, the same samples give 96.3 mV (mean 111.4 mV, sigma 5.04 mV). The row stands open in `signoff/pending` (design review R16). The cell keeps its sizes until the sizing tool chooses the next one.
 
 The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage of the extracted cell is 3 % lower than the schematic's at 27 C and 6 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
 
