@@ -186,13 +186,13 @@ proc snm::butterfly {a b vdd} {
         set run [lindex $low 2]
         set side_low [expr {[extreme $gaps $runs $run max] / $root}]
     } else {
-        set side_low [expr {-[approach [side $gaps < [lindex $stable 0 0]]] / $root}]
+        set side_low [expr {-[approach [side $gaps -1 [lindex $stable 0 0]]] / $root}]
     }
     if {$high ne ""} {
         set run [lindex $high 1]
         set side_high [expr {-[extreme $gaps $runs $run min] / $root}]
     } else {
-        set side_high [expr {-[approach [side $gaps > [lindex $stable end 0]]] / $root}]
+        set side_high [expr {-[approach [side $gaps 1 [lindex $stable end 0]]] / $root}]
     }
     return [dict create low $side_low high $side_high crossings $crossings]
 }
@@ -207,11 +207,11 @@ proc snm::extreme {gaps runs run function} {
     return [::tcl::mathfunc::$function {*}$values]
 }
 
-# the points on one side of a stable point
-proc snm::side {gaps relation u} {
+# the points below (direction -1) or above (+1) a stable point
+proc snm::side {gaps direction u} {
     set points {}
     foreach {point gap} $gaps {
-        if {[expr "\$point $relation \$u"]} {
+        if {$direction * ($point - $u) > 0} {
             lappend points $point $gap
         }
     }

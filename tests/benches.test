@@ -1,38 +1,16 @@
-source tcl/spice.tcl
-source layout/schematic.tcl
+source tests/common.tcl
 source benches/snm.tcl
 
 namespace eval tests::benches {
-    variable root [pwd]
+    namespace path ::tests
     variable folder [file normalize build/tests/benches]
     file delete -force $folder
     file mkdir $folder
 }
 
-proc tests::benches::sizes {} {
-    source layout/sizes.tcl
-    return [array get sizes]
-}
-
-proc tests::benches::contents {path} {
-    set channel [open $path]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
-}
-
 # a deck at 27 C and 0.6 V: title, the kit's section, then the given lines
 proc tests::benches::deck {title section args} {
     deck_at $title $section 27 0.6 {*}$args
-}
-
-proc tests::benches::deck_at {title section temp vdd args} {
-    join [list "* $title" [asaki::spice::header $section $temp $vdd] {*}$args] \n
-}
-
-proc tests::benches::include {path} {
-    variable root
-    return ".include [file join $root $path]"
 }
 
 proc tests::benches::run {name text} {
@@ -49,16 +27,8 @@ proc tests::benches::compare {figure first second tolerance} {
     return $line
 }
 
-# the cell with one device's length changed
-proc tests::benches::resize {cell device length} {
-    if {![regsub -line "^(X$device .* l=)\\S+$" $cell "\\1$length" cell]} {
-        error "no device $device in the cell"
-    }
-    return $cell
-}
-
 proc tests::benches::write_against_transient {section temp vdd} {
-    set cell [schematic_text [sizes]]
+    set cell [cell]
     set name ${section}_${temp}_$vdd
     set log [run write_$name [deck_at "write trip at $section" $section $temp $vdd $cell [include benches/write.sp]]]
     set trip [expr {[asaki::spice::value $log write_trip_mv] / 1000.0}]
@@ -75,7 +45,7 @@ proc tests::benches::write_against_transient {section temp vdd} {
 
 # the bench's figure against both states by op, with one pull-up at L 0.5 um
 proc tests::benches::leak_against_states {device} {
-    set cell [resize [schematic_text [sizes]] $device 0.5]
+    set cell [resize [cell] $device 0.5]
     set log [run leak_$device [deck "leakage with $device short" tt $cell [include benches/leak.sp]]]
     set bench [asaki::spice::value $log cell_leakage_pa]
 
@@ -105,7 +75,7 @@ proc tests::benches::against_rotated {bench wordline} {
     set sizes [sizes]
     run $bench [deck "$bench butterfly at tt" tt [schematic_text $sizes] [include benches/$bench.sp]]
     variable folder
-    set figure [expr {1000 * [snm::margin [file join $folder $bench] 0.6]}]
+    set figure [expr {1000 * [::snm::margin [file join $folder $bench] 0.6]}]
 
     set map [list %wordline% $wordline]
     foreach {name value} $sizes {
@@ -128,7 +98,7 @@ test bench-hold-rotated {hold SNM of the bench at tt agrees within 1 mV with rot
 # the outer lobes at sf, where the read curves cross five times
 test bench-read-sf-crossings {at sf the read curves cross five times and the figure is the outer lobes' 61.7 mV} -body {
     tests::benches::run read_sf [tests::benches::deck "read butterfly at sf" sf \
-        [schematic_text [tests::benches::sizes]] [tests::benches::include benches/read.sp]]
+        [tests::cell] [tests::include benches/read.sp]]
     set path [file join $tests::benches::folder read_sf]
     lassign [split [exec [info nameofexecutable] benches/snm.tcl read_snm_mv $path 0.6] \n] figure crossings
     list [expr {abs([lindex $figure end] - 61.7) < 0.5}] $crossings
@@ -151,14 +121,14 @@ test bench-write-transient-fs-cold {at fs, -40 C and 0.57 V, the corner that set
 # with the word line high QB sits at the read level, some tens of mV
 test bench-write-start {the write bench prints the cell's state at the first point, Q high and QB low} -body {
     set log [tests::benches::run write_start [tests::benches::deck "write trip at tt" tt \
-        [schematic_text [tests::benches::sizes]] [tests::benches::include benches/write.sp]]]
+        [tests::cell] [tests::include benches/write.sp]]]
     list [expr {[asaki::spice::value $log write_start_q_mv] > 590}] [expr {[asaki::spice::value $log write_start_qb_mv] < 100}]
 } -result {1 1}
 
 proc tests::benches::write_flipped {node} {
     variable folder
     set name write_flipped_$node
-    catch {run $name [deck "write trip with $node tied low" tt [schematic_text [sizes]] \
+    catch {run $name [deck "write trip with $node tied low" tt [cell] \
         [string map [list %node% $node] [contents tests/cases/write_flipped.sp]] [include benches/write.sp]]}
     set log [asaki::spice::read_log [file join $folder $name]]
     list [regexp -line "^write: the cell did not start with $node high" $log] \
@@ -176,7 +146,7 @@ test bench-write-start-flipped-qb {a cell whose QB is tied low gives no write tr
 # the lower side, in both orders: a shorter pull-up holds its 1 harder and lowers that side's trip
 proc tests::benches::write_sides {device} {
     set log [run write_short_$device [deck "write trip with $device short" tt \
-        [resize [schematic_text [sizes]] $device 3] [include benches/write.sp]]]
+        [resize [cell] $device 3] [include benches/write.sp]]]
     set bl [asaki::spice::value $log write_trip_bl_mv]
     set blb [asaki::spice::value $log write_trip_blb_mv]
     set cell [asaki::spice::value $log write_trip_mv]
@@ -203,7 +173,7 @@ test bench-leak-short-pu0 {with PU0 short state zero leaks more and the bench re
 
 test bench-leak-sense {the committed cell leaks a few pA into the cell at tt} -body {
     set log [tests::benches::run leak [tests::benches::deck "leakage at tt" tt \
-        [schematic_text [tests::benches::sizes]] [tests::benches::include benches/leak.sp]]]
+        [tests::cell] [tests::include benches/leak.sp]]]
     set leak [asaki::spice::value $log cell_leakage_pa]
     puts [format "leakage at tt: %.3f pA" $leak]
     expr {$leak > 0.5 && $leak < 5 ? "a few pA" : "$leak pA"}
@@ -213,12 +183,12 @@ test bench-leak-sense {the committed cell leaks a few pA into the cell at tt} -b
 # set rndseed in .spiceinit does not fix the first parse's draw in ngspice 45, so the deck
 # seeds with setseed and parses again before the bench starts
 test bench-read-mismatch-draw {under mismatch both read curves come from one draw} -body {
-    set sizes [tests::benches::sizes]
+    set sizes [tests::sizes]
     set device "@m.xdut.xpd1.m[dict get $sizes nfet]\[delvto\]"
     set log [tests::benches::run read_mismatch [tests::benches::deck "read butterfly under mismatch" tt_mm \
         [schematic_text $sizes] \
         .control "setseed 7" reset "let first_draw_mv = 1000 * $device" "print first_draw_mv" .endc \
-        [tests::benches::include benches/read.sp] \
+        [tests::include benches/read.sp] \
         .control "let last_draw_mv = 1000 * $device" "print last_draw_mv" .endc .end]]
     set first [asaki::spice::value $log first_draw_mv]
     set last [asaki::spice::value $log last_draw_mv]
@@ -228,12 +198,12 @@ test bench-read-mismatch-draw {under mismatch both read curves come from one dra
 # the write bench resets between its sides; with the seed option, as signoff sets it,
 # the reset parses again with the same draw
 test bench-write-mismatch-draw {under mismatch both sides of the write bench come from one draw} -body {
-    set sizes [tests::benches::sizes]
+    set sizes [tests::sizes]
     set device "@m.xdut.xpd1.m[dict get $sizes nfet]\[delvto\]"
     set log [tests::benches::run write_mismatch [tests::benches::deck "write trip under mismatch" tt_mm \
         [schematic_text $sizes] ".option seed=7" \
         .control "let first_draw_mv = 1000 * $device" "print first_draw_mv" .endc \
-        [tests::benches::include benches/write.sp] \
+        [tests::include benches/write.sp] \
         .control "let last_draw_mv = 1000 * $device" "print last_draw_mv" .endc .end]]
     set first [asaki::spice::value $log first_draw_mv]
     set last [asaki::spice::value $log last_draw_mv]
@@ -246,8 +216,8 @@ test bench-write-mismatch-draw {under mismatch both sides of the write bench com
 
 # committed views
 test cell-schematic-committed {schematic_text of layout/sizes.tcl is cells/asaki_sram6t.spice} -body {
-    schematic_text [tests::benches::sizes]
-} -result [tests::benches::contents cells/asaki_sram6t.spice]
+    schematic_text [tests::sizes]
+} -result [tests::contents cells/asaki_sram6t.spice]
 
 test spice-header-nokit {a section the kit lacks fails and names it} -body {
     asaki::spice::header nokit 27 0.6

@@ -1,42 +1,13 @@
-source tcl/spice.tcl
-source layout/schematic.tcl
+source tests/common.tcl
 
 namespace eval tests::leak {
-    variable root [pwd]
+    namespace path ::tests
     variable folder [file normalize build/tests/leak]
-}
-
-proc tests::leak::cell {} {
-    source layout/sizes.tcl
-    return [schematic_text [array get sizes]]
-}
-
-proc tests::leak::contents {path} {
-    set channel [open $path]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
-}
-
-proc tests::leak::deck {title section temp vdd args} {
-    join [list "* $title" [asaki::spice::header $section $temp $vdd] {*}$args] \n
-}
-
-proc tests::leak::include {path} {
-    variable root
-    return ".include [file join $root $path]"
 }
 
 proc tests::leak::run {name text} {
     variable folder
     asaki::spice::run [file join $folder $name] $text
-}
-
-proc tests::leak::resize {cell device length} {
-    if {![regsub -line "^(X$device .* l=)\\S+$" $cell "\\1$length" cell]} {
-        error "no device $device in the cell"
-    }
-    return $cell
 }
 
 # %PD0% and the like in a deck become that device's model and size in the cell
@@ -54,9 +25,9 @@ proc tests::leak::devices {cell text} {
 # so 3 % passes that and fails a factor of 2 or a missing off device. The committed cell is
 # symmetric, so only the cell with a short PU1 shows a swapped state
 proc tests::leak::against_devices {name cell} {
-    set log [run bench_$name [deck "leakage bench, $name" tt 27 0.6 $cell \
+    set log [run bench_$name [deck_at "leakage bench, $name" tt 27 0.6 $cell \
         [include benches/leak.sp] [include tests/cases/leak_bench_states.sp]]]
-    set devices [run devices_$name [deck "single devices of the cell, $name" tt 27 0.6 \
+    set devices [run devices_$name [deck_at "single devices of the cell, $name" tt 27 0.6 \
         [devices $cell [contents tests/cases/leak_devices.sp]] .end]]
 
     set result {}
@@ -75,7 +46,7 @@ proc tests::leak::against_devices {name cell} {
 
 # every corner and range end
 test leak-corners {the leak bench converges and holds both states at every corner and range end} -body {
-    set cell [tests::leak::cell]
+    set cell [tests::cell]
     set misses {}
     foreach section {tt ss ff sf fs} {
         set figures {}
@@ -83,9 +54,9 @@ test leak-corners {the leak bench converges and holds both states at every corne
             lassign $point temp vdd
             set name ${section}_${temp}_$vdd
             if {[catch {
-                set log [tests::leak::run $name [tests::leak::deck "leakage at $section, $temp C, $vdd V" \
-                    $section $temp $vdd $cell [tests::leak::include benches/leak.sp] \
-                    [tests::leak::include tests/cases/leak_bench_states.sp]]]
+                set log [tests::leak::run $name [tests::deck_at "leakage at $section, $temp C, $vdd V" \
+                    $section $temp $vdd $cell [tests::include benches/leak.sp] \
+                    [tests::include tests/cases/leak_bench_states.sp]]]
                 set leak [asaki::spice::value $log cell_leakage_pa]
                 set held [expr {min([asaki::spice::value $log one_state_mv], [asaki::spice::value $log zero_state_mv])}]
             } message]} {
@@ -103,16 +74,16 @@ test leak-corners {the leak bench converges and holds both states at every corne
 } -result {every point holds}
 
 test leak-device-sum {at tt, 27 C, 0.6 V each state's figure is within 3 % of its off devices' currents} -body {
-    tests::leak::against_devices committed [tests::leak::cell]
+    tests::leak::against_devices committed [tests::cell]
 } -result {one within zero within}
 
 test leak-device-sum-short-pu1 {with PU1 at L 0.5 um each state's figure is within 3 % of its off devices' currents} -body {
-    tests::leak::against_devices short_pu1 [tests::leak::resize [tests::leak::cell] PU1 0.5]
+    tests::leak::against_devices short_pu1 [tests::resize [tests::cell] PU1 0.5]
 } -result {one within zero within}
 
 # a state that cannot hold
 proc tests::leak::pinned {node} {
-    set log [run pinned_$node [deck "leakage with $node pinned to ground" tt 27 0.6 [cell] \
+    set log [run pinned_$node [deck_at "leakage with $node pinned to ground" tt 27 0.6 [cell] \
         [string map [list %node% $node] [contents tests/cases/leak_pinned.sp]] [include benches/leak.sp]]]
     set printed [regexp -line {^leak: a stored state did not hold$} $log]
     set figure [expr {[catch {asaki::spice::value $log cell_leakage_pa}] ? "no figure" : "a figure"}]

@@ -1,3 +1,4 @@
+source tests/common.tcl
 source benches/snm.tcl
 
 namespace eval tests::snm {
@@ -65,13 +66,6 @@ proc tests::snm::garble {source name file number line} {
     return $path
 }
 
-proc tests::snm::contents {path} {
-    set channel [open $path]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
-}
-
 # the script form: exit status, standard output and standard error
 proc tests::snm::script {args} {
     variable folder
@@ -82,7 +76,7 @@ proc tests::snm::script {args} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
     }
-    list $status [contents $output] [contents $errors]
+    list $status [tests::contents $output] [tests::contents $errors]
 }
 
 # every curve below holds one level, falls on a straight line, then holds another.
@@ -177,7 +171,7 @@ test snm-truncated-curve {a sweep that stopped half way fails rather than giving
     set path [file join $tests::snm::folder truncated]
     file delete -force $path
     file copy $tests::snm::unequal $path
-    set lines [split [tests::snm::contents [file join $path curve_qb.txt]] \n]
+    set lines [split [tests::contents [file join $path curve_qb.txt]] \n]
     set channel [open [file join $path curve_qb.txt] w]
     puts $channel [join [lrange $lines 0 30] \n]
     close $channel

@@ -1,7 +1,7 @@
-source tcl/spice.tcl
-source layout/schematic.tcl
+source tests/common.tcl
 
 namespace eval tests::tools {
+    namespace path ::tests
     variable folder [file normalize build/tests/tools]
     variable usage {usage: tclsh benches/sweep.tcl PLAN [-jobs N] [-dir FOLDER]}
     file delete -force $folder
@@ -15,13 +15,6 @@ proc tests::tools::plan {name text} {
     puts $channel $text
     close $channel
     return $path
-}
-
-proc tests::tools::contents {path} {
-    set channel [open $path]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
 }
 
 # exit status, output and errors of one sweep. no time limit is set, so a sweep that
@@ -63,12 +56,9 @@ proc tests::tools::refused {name args} {
 # one bench deck on the committed sizes
 proc tests::tools::bench {bench section temp vdd} {
     variable folder
-    source layout/sizes.tcl
     set run [file join $folder bench_$bench]
-    set log [asaki::spice::run $run [join [list "* $bench bench at $section $temp $vdd" \
-        [asaki::spice::header $section $temp $vdd] \
-        [schematic_text [array get sizes]] \
-        ".include [file normalize benches/$bench.sp]"] \n]]
+    set log [asaki::spice::run $run [deck_at "$bench bench at $section $temp $vdd" $section $temp $vdd \
+        [cell] [include benches/$bench.sp]]]
     return [list $run $log]
 }
 
@@ -96,7 +86,7 @@ test spice-value-garbled {a figure printed as no number fails} -body {
 
 # ngspice prints an Error line for a failed measure and still exits 0
 test spice-run-failed-measure {a deck whose measure fails makes the run fail with ngspice's Error line} -body {
-    asaki::spice::run [file join $tests::tools::folder failed_measure] [tests::tools::contents tests/cases/failed_meas.sp]
+    asaki::spice::run [file join $tests::tools::folder failed_measure] [tests::contents tests/cases/failed_meas.sp]
 } -returnCodes error -match glob -result {ngspice in */failed_measure: Error: measure*t1*}
 
 test spice-check-exit {a non-zero exit fails and carries the Error line} -body {
@@ -213,7 +203,7 @@ test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZ
     if {![file readable $path]} {
         error "$path is missing, make layout builds it"
     }
-    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [tests::tools::contents $path] -> width height
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [tests::contents $path] -> width height
     lassign [tests::tools::cell_size {}] computed_width computed_height area
     list [expr {abs($computed_width - $width) < 0.0005}] [expr {abs($computed_height - $height) < 0.0005}] $area
 } -result {1 1 47.54}
