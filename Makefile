@@ -6,9 +6,24 @@ JOBS ?= $(shell nproc)
 CELL = asaki_sram6t
 SIZES = layout/sizes.tcl
 
-.PHONY: all schematic layout lef views benches sweep test signoff bench clean
+.PHONY: all model schematic layout lef views benches sweep libs test signoff bench clean
 
-all: schematic layout lef signoff
+all: model schematic layout lef signoff
+
+# the device model and its fit, a Tcl extension against the stubs library
+TCL_CONFIG ?= $(firstword $(wildcard /usr/lib/x86_64-linux-gnu/tcl8.6/tclConfig.sh /usr/lib/tcl8.6/tclConfig.sh /usr/lib/tclConfig.sh))
+TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
+TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
+CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
+MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/asaki.c
+
+model: build/lib/asakimodel.so
+
+build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h
+	@test -n "$(TCL_CONFIG)" || { echo "no tclConfig.sh: install tcl-dev"; exit 1; }
+	mkdir -p build/lib
+	$(CC) $(CFLAGS) $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm
+	mv $@.tmp $@
 
 schematic: build/cells/$(CELL).spice
 
@@ -40,15 +55,28 @@ sweep:
 	tclsh benches/sweep.tcl benches/plans/finalists.tcl -jobs $(JOBS) -dir build/sweep/finalists > build/sweep/finalists.txt
 	tclsh benches/sweep.tcl benches/plans/margin.tcl -jobs $(JOBS) -dir build/sweep/margin > build/sweep/margin.txt
 
-test: schematic layout
+# the device libraries committed as test fixtures, outside CI. A library whose
+# rejected samples exceed the limit is still written and copied, and make fails.
+libs: model
+	mkdir -p tests/fixtures/lib
+	rm -rf build/libs
+	status=0; \
+	bin/asaki lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 200 -seed 11 -jobs $(JOBS) -dir build/libs || status=1; \
+	bin/asaki lib build -dev pfet_01v8_lvt -w 0.42 -l 0.35 -samples 200 -seed 12 -jobs $(JOBS) -dir build/libs || status=1; \
+	cp build/libs/lib/*.csv tests/fixtures/lib/; \
+	exit $$status
+
+test: model schematic layout
 	tclsh tests/all.tcl
 
 signoff: schematic layout
 	signoff run $(CONFIG)
 
-# CPU time of a whole CI run on two cores
-bench:
+# lib build against its parse bound on every core, then the CPU time of a whole CI run on two cores
+bench: model
 	mkdir -p build/bench
+	tclsh benches/speed/lib_build.tcl -jobs $(JOBS) -dir build/bench/lib > build/bench/lib_build.txt
+	tail -3 build/bench/lib_build.txt
 	/usr/bin/time -v -o build/bench/ci.time taskset -c 0,1 bash .ci/run > build/bench/ci.out 2>&1
 	grep -E 'User time|System time|Elapsed' build/bench/ci.time
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, and the cases found with the repairs of the bitcell tools, R15 and R16. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, and the cases found with the device library builder, R17 and R18. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - A compact model without a bulk terminal puts the read SNM about 12.7 mV low at tt.
      - serious
      - Bulk-referenced EKV model with a body-effect term; ``lib build`` sweeps three source-to-bulk voltages.
-     - model test at Vg = Vd = 0.6 V, Vs = 0.1 V, Vb = 0; paired ``check``
-     - no, the sizing tool is not built
+     - ``lib-model-hand``: the C model at Vg = Vd = 0.6 V, Vs = 0.1 V, Vb = 0 against a hand calculation; ``lib-model-body-sense``: the same Vgs and Vds carry less current with the source 0.1 V above the bulk; ``lib-fixture-nominal-ngspice``: the nominal fits at Vg 0.55, Vd 0.6, Vs 0.1 V against a second ngspice run (n-channel +0.1 %, p-channel -2.6 %); paired ``check``
+     - the model tests exist; the paired ``check`` does not, ``asaki check`` is not built
    * - R5
      - The usage commands act on different cells, and the model bench at signoff's header has no mismatch.
      - serious
@@ -59,8 +59,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - nfet_01v8 mismatch does not follow 1/sqrt(WL), so scaled libraries understate its sigma about twofold.
      - moderate
      - The spread at each size is measured from 100 mismatch instances.
-     - scaled spread at two sizes against a 150-instance ngspice spread, within 15 %
-     - no, the sizing tool is not built
+     - scaled spread at two sizes against a 150-instance ngspice spread, within 15 %; the spread must be that of the threshold shift, not of delvto (R17)
+     - no, it comes with ``asaki cell eval``
    * - R9
      - The ring tracks the n-channel read path but precharge is p-channel, so at sf a precharge counted in ring edges leaves the bit line low.
      - moderate
@@ -109,3 +109,15 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - Locked row ``write_trip_range_mc``: mean minus three sigma of 30 samples at fs, -40 C, 0.57 V, at least 100 mV. The cell is not changed here. ``asaki size`` judges every row under mismatch and chooses the next cell.
      - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 94.2 mV on the extracted cell, open in ``signoff/pending``. The write bench first wrote only the BL side and gave 96.3 mV. It now writes each side from its own stored state and reports the lower (``bench-write-sides-pu0``, ``bench-write-sides-pu1``), so a sample that is weaker on the BLB side counts.
      - yes, the row misses
+   * - R17
+     - In this kit ``delvto`` does not move a device's threshold by its own value. An explicit delvto of -50 and +50 mV on the nominal device moves the gate voltage at 10 nA x W/L and Vds 50 mV by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of it for pfet_01v8_lvt 0.42/0.35, in ngspice itself; every other instance parameter of a sample equals the nominal's. So the rule that a sample's fitted threshold moves by its own delvto fails for 54 of the 158 accepted p-channel library samples, by up to 7.2 mV, and a cell drawn with delvto as its threshold shift would overstate the p-channel spread by about 9 %.
+     - moderate
+     - The library carries the fitted threshold shift (``shift``) beside delvto, and ``doc/library.md`` gives the ratio. ``cell eval`` must draw the fitted shift, normalised, and ``check`` must apply to each device of a paired sample the shift its delvto gives at that device's size, not delvto itself.
+     - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss); ``lib-fixture-shift-pmos``, a listed miss
+     - yes, two listed misses
+   * - R18
+     - The EKV model does not hold the short p-channel device of the library's usage line, pfet_01v8_lvt 0.42/0.35 at tt, within the fit's limits. 42 of its 200 samples exceed the 10 % current limit against at most 10, all at Vgs 0.6 V with Vds 0.3 V or vdd and the source at the bulk, where the model overstates the on current by up to 14.0 %. The nominal fit is 11.9 % high at Vg 0.6, Vd 0.2 V, off the sweep grid. The n-channel library meets every limit.
+     - serious
+     - None yet. Twelve model variants were fitted to the same sweeps (``doc/library.md``, Attempts on the p-channel fit); none brought the nominal device under 9 % or every sample under 10 %. ``lib build`` writes the library with the rejected rows and fails, and ``asaki:lib-build`` stays open in ``signoff/pending`` with the figure. The cell's own pull-up, 0.42/6.0, fits within 7.6 % on a prototype sweep; ``cell eval`` takes nominal fits at the cell's sizes.
+     - ``make libs``, which fails on the p-channel library; ``lib-fixture-nominal-ngspice``, a listed miss
+     - yes, the build fails and the test is a listed miss

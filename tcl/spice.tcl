@@ -91,3 +91,66 @@ proc asaki::spice::figures {log} {
     }
     return $figures
 }
+
+# runs prepared folders, at most JOBS at once, and calls DONE with the folder,
+# its exit code and its log as each ends, then PROGRESS with the count done.
+# A failure in DONE stops the starts; the runs under way finish, then it is raised.
+proc asaki::spice::batch {folders jobs done {progress {}}} {
+    variable batch
+    set id [incr batch(count)]
+    set state [namespace current]::batch$id
+    upvar #0 $state run
+    array set run [list queue $folders running 0 finished 0 failed {} done $done progress $progress]
+
+    set start [list apply {{state jobs} {
+        upvar #0 $state run
+        while {$run(running) < $jobs && [llength $run(queue)] && $run(failed) eq ""} {
+            set run(queue) [lassign $run(queue) folder]
+            set channel [open |[asaki::spice::command $folder] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list asaki::spice::finished $state $channel $folder]
+            incr run(running)
+        }
+    }} $state $jobs]
+    set run(start) $start
+
+    {*}$start
+    while {$run(running) > 0} {
+        vwait ${state}(running)
+    }
+    set failed $run(failed)
+    unset run
+    if {$failed ne ""} {
+        error $failed
+    }
+}
+
+proc asaki::spice::finished {state channel folder} {
+    upvar #0 $state run
+    append run(output,$channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set code [string trim $run(output,$channel)]
+    unset run(output,$channel)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} problem]} {
+        set code $problem
+    }
+    incr run(running) -1
+    {*}$run(start)
+    if {$run(failed) eq ""} {
+        if {[catch {
+            set log [read_log $folder]
+            check $folder $code $log
+            {*}$run(done) $folder $code $log
+        } problem]} {
+            set run(failed) $problem
+        } else {
+            incr run(finished)
+            if {$run(progress) ne ""} {
+                {*}$run(progress) $run(finished)
+            }
+        }
+    }
+}

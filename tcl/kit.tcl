@@ -1,0 +1,113 @@
+# what the kit holds: fet corners, devices, their types and model bins
+
+namespace eval asaki::kit {
+    variable devices [dict create]
+    variable corners {}
+}
+
+proc asaki::kit::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# sections X whose FET parameters are their own and which have an X_mm twin
+proc asaki::kit::corners {} {
+    variable corners
+    if {[llength $corners]} {
+        return $corners
+    }
+    set text [read_text [asaki::spice::library]]
+    set found {}
+    foreach {all name body} [regexp -all -inline -line {^\.lib\s+(\S+)\s*\n((?:(?!^\.endl).*\n)*)} $text] {
+        lappend sections $name
+        if {[regexp "parameters_fet_${name}\\.spice" $body]} {
+            lappend found $name
+        }
+    }
+    foreach name $found {
+        if {"${name}_mm" in $sections} {
+            lappend corners $name
+        }
+    }
+    if {![llength $corners]} {
+        error "the kit's model library names no process corner"
+    }
+    return $corners
+}
+
+proc asaki::kit::check_corner {corner} {
+    if {$corner ni [corners]} {
+        error "unknown corner '$corner': the kit has [join [corners] {, }]"
+    }
+}
+
+# type and bins of sky130_fd_pr__NAME from the kit's continuous models
+proc asaki::kit::device {name} {
+    variable devices
+    if {[dict exists $devices $name]} {
+        return [dict get $devices $name]
+    }
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "unknown device '$name'"
+    }
+    set path [file join [file dirname [asaki::spice::library]] continuous models_fet.spice]
+    if {![file readable $path]} {
+        error "cannot read the kit's models $path"
+    }
+    set text [read_text $path]
+    if {![regexp -indices -line "^\\.subckt\\s+sky130_fd_pr__${name}\\s" $text span]} {
+        error "unknown device '$name': the kit has no sky130_fd_pr__$name"
+    }
+    set begin [lindex $span 0]
+    set end [string first .ends $text $begin]
+    set block [string range $text $begin $end]
+    if {![regexp -line "^Msky130_fd_pr__${name}\\s" $block]} {
+        error "device '$name' is not a single transistor in the kit"
+    }
+    set type ""
+    set bins {}
+    set pieces [regexp -all -inline -line -indices {^\.model\s+\S+\s+(?:nmos|pmos)} $block]
+    lappend pieces [list [string length $block] [string length $block]]
+    for {set k 0} {$k < [llength $pieces] - 1} {incr k} {
+        set body [string range $block [lindex $pieces $k 0] [expr {[lindex $pieces $k+1 0] - 1}]]
+        regexp {^\.model\s+\S+\s+(\S+)} $body -> kind
+        if {$type eq ""} {
+            set type $kind
+        } elseif {$type ne $kind} {
+            error "device '$name' mixes nmos and pmos models"
+        }
+        set bin {}
+        foreach key {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m$key\\s*=\\s*(\[-+0-9.eE\]+)" $body -> value]} {
+                error "a model of '$name' has no $key"
+            }
+            lappend bin [expr {double($value)}]
+        }
+        lappend bins $bin
+    }
+    if {$type eq ""} {
+        error "device '$name' has no model in the kit"
+    }
+    set entry [dict create type $type bins $bins]
+    dict set devices $name $entry
+    return $entry
+}
+
+# W and L in um against the bins, in m
+proc asaki::kit::check_size {name w l} {
+    set bins [dict get [device $name] bins]
+    set tolerance 1e-12
+    foreach bin $bins {
+        lassign $bin lmin lmax wmin wmax
+        if {$l * 1e-6 >= $lmin - $tolerance && $l * 1e-6 <= $lmax + $tolerance
+                && $w * 1e-6 >= $wmin - $tolerance && $w * 1e-6 <= $wmax + $tolerance} {
+            return
+        }
+    }
+    set wmin [tcl::mathfunc::min {*}[lmap bin $bins {lindex $bin 2}]]
+    set lmin [tcl::mathfunc::min {*}[lmap bin $bins {lindex $bin 0}]]
+    error [format "the kit has no model of %s at W %s L %s um (its bins start at W %g and L %g um)" \
+        $name $w $l [expr {$wmin * 1e6}] [expr {$lmin * 1e6}]]
+}

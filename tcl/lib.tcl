@@ -1,0 +1,517 @@
+# asaki lib build and asaki lib show: device libraries of fitted mismatch samples
+
+package require csv
+package require math::statistics
+
+namespace eval asaki::lib {
+    variable format "asaki-library 1"
+    variable step 0.005
+    variable drains {0.05 0.1 0.3}
+    variable sources {0 0.15 0.3 0.45}
+    variable floor 1e-11
+    variable reference 1e-8
+    variable region 0.01
+    variable limits [dict create error 0.10 ioff 0.20 rejected 0.05]
+    variable header_keys {format kit device type w l corner vdd temp seed samples floor reference command nominal accepted rejected}
+    variable figures {vt shift n ioff ion_sim ioff_sim residual max_error ioff_error}
+}
+
+proc asaki::lib::columns {} {
+    variable figures
+    set fitted [lsearch -all -inline -not -exact [asaki::model::names] n]
+    return [list sample seed delvto {*}$figures {*}$fitted accepted]
+}
+
+# the ngspice seed of one sample
+proc asaki::lib::sample_seed {seed index} {
+    return [expr {($seed * 100003 + $index) % 2147483646 + 1}]
+}
+
+proc asaki::lib::name {device w l corner temp vdd} {
+    return [format "%s_w%g_l%g_%s_%gC_%gV" $device $w $l $corner $temp $vdd]
+}
+
+# one device on its own, swept in the n-channel frame; a p-channel device is
+# driven with every voltage negated and its current negated back
+proc asaki::lib::deck {device type w l section seed temp vdd} {
+    variable step
+    variable drains
+    variable sources
+    set sign [expr {$type eq "pmos" ? -1 : 1}]
+    set source_list [lmap value $sources {format %g [expr {$value * $sign}]}]
+    set drain_list [lmap value [list {*}$drains $vdd] {format %g [expr {$value * $sign}]}]
+    set lines [list "* asaki lib build: $device W $w L $l $section seed $seed" \
+        ".lib [asaki::spice::library] $section"]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines \
+        ".option gmin=1e-15" \
+        ".temp $temp" \
+        "Xdevice d g s 0 sky130_fd_pr__$device w=$w l=$l" \
+        "Vs s 0 0" \
+        "Vg g s 0" \
+        "Vd d s 0" \
+        ".control" \
+        "set wr_singlescale" \
+        "set appendwrite" \
+        "option numdgt=7" \
+        "print @m.xdevice.msky130_fd_pr__$device\[delvto\]" \
+        "foreach vs $source_list" \
+        "  alter vs dc = \$vs" \
+        "  foreach vd $drain_list" \
+        "    alter vd dc = \$vd" \
+        "    dc vg 0 [format %g [expr {$sign * $vdd}]] [format %g [expr {$sign * $step}]]" \
+        "    let id = [expr {-$sign}]*i(vd)" \
+        "    wrdata iv.dat v(g) v(d) v(s) id" \
+        "  end" \
+        "end" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]
+}
+
+# the swept points as vg vd vs i in the n-channel frame, checked against the grid
+proc asaki::lib::points {folder type vdd} {
+    variable step
+    variable drains
+    variable sources
+    set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
+    set path [file join $folder iv.dat]
+    if {![file readable $path]} {
+        error "ngspice wrote no sweep in $folder"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set per_sweep [expr {int(round($vdd / $step)) + 1}]
+    set expected [expr {$per_sweep * ([llength $drains] + 1) * [llength $sources]}]
+    set points {}
+    set count 0
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "sweep line [expr {$count + 1}] of $folder is not five numbers: '$line'"
+        }
+        foreach field $fields {
+            if {![regexp $asaki::spice::number $field]} {
+                error "sweep line [expr {$count + 1}] of $folder holds '$field'"
+            }
+        }
+        lassign $fields sweep vg vd vs current
+        lappend points [expr {$sign * $vg}] [expr {$sign * $vd}] [expr {$sign * $vs}] [expr {double($current)}]
+        incr count
+    }
+    if {$count != $expected} {
+        error "the sweep in $folder has $count points, not $expected"
+    }
+    return $points
+}
+
+# the simulated current at one grid point
+proc asaki::lib::simulated {points vg vd vs} {
+    foreach {g d s i} $points {
+        if {abs($g - $vg) < 1e-6 && abs($d - $vd) < 1e-6 && abs($s - $vs) < 1e-6} {
+            return $i
+        }
+    }
+    error "no swept point at vg $vg vd $vd vs $vs"
+}
+
+# errors of a model against the points it was fitted to: the largest relative
+# error where the current exceeds REGION times the on current, and the error of
+# the off current
+proc asaki::lib::errors {model points vdd} {
+    variable region
+    set on [simulated $points $vdd $vdd 0]
+    set off [simulated $points 0 $vdd 0]
+    if {!($on > 0) || !($off > 0)} {
+        error "the swept on and off currents must be positive, not $on and $off A"
+    }
+    set fitted [asaki::model::currents $model $points]
+    set worst 0.0
+    foreach {vg vd vs current} $points value $fitted {
+        if {$current > $region * $on} {
+            set error [expr {abs($value / $current - 1.0)}]
+            if {!($error <= $worst)} {
+                set worst $error
+            }
+        }
+    }
+    set model_off [asaki::model::current $model 0 $vdd 0]
+    return [dict create max_error $worst ioff_error [expr {$model_off / $off - 1.0}] \
+        ioff $model_off ioff_sim $off ion_sim $on]
+}
+
+proc asaki::lib::accepted {max_error ioff_error} {
+    variable limits
+    return [expr {$max_error <= [dict get $limits error] && abs($ioff_error) <= [dict get $limits ioff]}]
+}
+
+# the most rejected samples a library of COUNT samples may hold
+proc asaki::lib::allowed {count} {
+    variable limits
+    return [expr {int(floor([dict get $limits rejected] * $count + 1e-9))}]
+}
+
+proc asaki::lib::check_rejected {count samples} {
+    if {$count > [allowed $samples]} {
+        error "$count of $samples samples fail the fit's limits, more than [allowed $samples]"
+    }
+}
+
+# a constant-current threshold: where the model carries REFERENCE times W/L at 50 mV,
+# looked for within half a volt of the swept gate range
+proc asaki::lib::threshold {model w l vdd} {
+    variable reference
+    return [asaki::model::threshold $model 0.05 [expr {$reference * $w / $l}] -0.5 [expr {$vdd + 0.5}]]
+}
+
+# fit of one run and its judgement
+proc asaki::lib::judge {points temp vdd w l} {
+    variable floor
+    set result [dict create]
+    if {[catch {asaki::model::fit $points $temp $floor} model]} {
+        return [dict create fitted 0 problem $model accepted 0]
+    }
+    if {[catch {
+        set result [errors $model $points $vdd]
+        dict set result vt [threshold $model $w $l $vdd]
+    } problem]} {
+        return [dict create fitted 0 problem $problem accepted 0]
+    }
+    dict set result model $model
+    dict set result fitted 1
+    dict set result residual [dict get $model rms]
+    dict set result n [dict get $model n]
+    dict set result accepted [accepted [dict get $result max_error] [dict get $result ioff_error]]
+    return $result
+}
+
+proc asaki::lib::delvto {log} {
+    if {![regexp -line {^@m\.xdevice\.\S+\[delvto\]\s+=\s+(\S+)} $log -> value]
+            || ![regexp $asaki::spice::number $value]} {
+        error "ngspice printed no delvto"
+    }
+    return [expr {double($value)}]
+}
+
+proc asaki::lib::build {args} {
+    variable format
+    variable floor
+    variable reference
+    set command "lib build"
+    set options [asaki::options::parse $command \
+        {dev {} w {} l {} corner tt vdd 0.6 temp 27 samples 200 seed 1} $args]
+    dict with options {}
+
+    # inputs, all checked before the work folder is touched
+    if {[catch {asaki::spice::library} problem]} {
+        error "$command: $problem"
+    }
+    set w [format %g [asaki::options::number $command w $w 0.01 1000]]
+    set l [format %g [asaki::options::number $command l $l 0.01 1000]]
+    set vdd [format %g [asaki::options::number $command vdd $vdd 0.35 1.95]]
+    set temp [format %g [asaki::options::number $command temp $temp -55 150]]
+    set samples [asaki::options::integer $command samples $samples 2 99999]
+    set seed [asaki::options::integer $command seed $seed 0 999999]
+    if {[catch {
+        set type [dict get [asaki::kit::device $dev] type]
+        asaki::kit::check_corner $corner
+        asaki::kit::check_size $dev $w $l
+    } problem]} {
+        error "$command: $problem"
+    }
+
+    set name [name $dev $w $l $corner $temp $vdd]
+    set runs [file join $dir runs $name]
+    set library [file join $dir lib $name.csv]
+    set canonical "asaki lib build -dev $dev -w $w -l $l -corner $corner -vdd $vdd -temp $temp -samples $samples -seed $seed"
+
+    # one folder and deck a run: the nominal device, then the samples
+    set folders {}
+    set plan [dict create]
+    set nominal [file join $runs nominal]
+    file delete -force $nominal
+    asaki::spice::prepare $nominal [deck $dev $type $w $l $corner "" $temp $vdd]
+    lappend folders $nominal
+    dict set plan $nominal [dict create sample 0 seed ""]
+    for {set index 1} {$index <= $samples} {incr index} {
+        set folder [file join $runs [format sample_%05d $index]]
+        set sample_seed [sample_seed $seed $index]
+        file delete -force $folder
+        asaki::spice::prepare $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd]
+        lappend folders $folder
+        dict set plan $folder [dict create sample $index seed $sample_seed]
+    }
+
+    variable results [dict create]
+    set total [llength $folders]
+    asaki::spice::batch $folders $jobs \
+        [list apply {{plan type temp vdd w l folder code log} {
+            set entry [dict get $plan $folder]
+            dict set entry delvto [asaki::lib::delvto $log]
+            set points [asaki::lib::points $folder $type $vdd]
+            set entry [dict merge $entry [asaki::lib::judge $points $temp $vdd $w $l]]
+            dict set asaki::lib::results [dict get $entry sample] $entry
+        }} $plan $type $temp $vdd $w $l] \
+        [list apply {{total done} {
+            if {$done == $total || $done % max(1, $total / 20) == 0} {
+                puts stderr "lib build: $done of $total runs"
+            }
+        }} $total]
+
+    set nominal [dict get $results 0]
+    if {![dict get $nominal fitted] || ![dict get $nominal accepted]} {
+        error "$command: the nominal device's fit fails its limits: [describe $nominal]"
+    }
+    set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
+    set rows {}
+    set rejected {}
+    for {set index 1} {$index <= $samples} {incr index} {
+        set entry [dict get $results $index]
+        if {[dict get $entry fitted]} {
+            dict set entry shift [expr {[dict get $entry vt] - [dict get $nominal vt]}]
+        }
+        if {![dict get $entry accepted]} {
+            lappend rejected $index
+            puts stderr "lib build: sample $index rejected: [describe $entry]"
+        }
+        lappend rows [row $entry]
+        dict set results $index $entry
+    }
+
+    set header [dict create format $format kit sky130A device $dev type $type w $w l $l \
+        corner $corner vdd $vdd temp $temp seed $seed samples $samples floor $floor \
+        reference $reference command $canonical \
+        nominal [nominal_text $nominal] \
+        accepted [expr {$samples - [llength $rejected]}] rejected [llength $rejected]]
+    write $library $header $rows
+
+    set summary [summarise [library $library]]
+    dict set summary file $library
+    print $summary
+    if {[catch {check_rejected [llength $rejected] $samples} problem]} {
+        error "$command: $problem; the library $library lists them"
+    }
+    return $summary
+}
+
+proc asaki::lib::describe {entry} {
+    if {![dict get $entry fitted]} {
+        return "no fit: [dict get $entry problem]"
+    }
+    format "largest error %.1f %%, off current error %+.1f %%, residual %.1f %%" \
+        [expr {100 * [dict get $entry max_error]}] [expr {100 * [dict get $entry ioff_error]}] \
+        [expr {100 * [dict get $entry residual]}]
+}
+
+proc asaki::lib::nominal_text {entry} {
+    set values [dict create]
+    foreach key {delvto vt ioff ion_sim ioff_sim residual max_error ioff_error} {
+        dict set values $key [format %.7g [dict get $entry $key]]
+    }
+    dict for {key value} [dict get $entry model] {
+        if {$key in [asaki::model::names]} {
+            dict set values $key [format %.7g $value]
+        }
+    }
+    return $values
+}
+
+proc asaki::lib::row {entry} {
+    set row {}
+    foreach column [columns] {
+        if {$column in {sample seed accepted}} {
+            lappend row [dict get $entry $column]
+        } elseif {$column eq "delvto"} {
+            lappend row [format %.7g [dict get $entry delvto]]
+        } elseif {![dict get $entry fitted]} {
+            lappend row ""
+        } elseif {[dict exists $entry $column]} {
+            lappend row [format %.7g [dict get $entry $column]]
+        } else {
+            lappend row [format %.7g [dict get $entry model $column]]
+        }
+    }
+    return $row
+}
+
+# written to a temporary name and renamed, so that no partial library is left
+proc asaki::lib::write {path header rows} {
+    variable header_keys
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    foreach key $header_keys {
+        puts $channel "# $key: [dict get $header $key]"
+    }
+    puts $channel [csv::join [columns]]
+    foreach row $rows {
+        puts $channel [csv::join $row]
+    }
+    close $channel
+    file rename -force $temporary $path
+}
+
+# a library as a dict of its header and its rows, each row a dict; anything
+# missing, unparsed or out of count fails
+proc asaki::lib::library {path} {
+    variable format
+    variable header_keys
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no library $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set lines [split $text \n]
+    if {[lindex $lines end] ne ""} {
+        error "library $path does not end with a whole line"
+    }
+    set lines [lrange $lines 0 end-1]
+    set header [dict create]
+    set number 0
+    foreach line $lines {
+        if {![string match "#*" $line]} {
+            break
+        }
+        incr number
+        if {![regexp {^# (\w+): (.*)$} $line -> key value]} {
+            error "library $path, line $number: not a header line: '$line'"
+        }
+        dict set header $key $value
+    }
+    foreach key $header_keys {
+        if {![dict exists $header $key]} {
+            error "library $path has no header line '$key'"
+        }
+    }
+    if {[dict get $header format] ne $format} {
+        error "library $path is not in the format '$format'"
+    }
+    set samples [dict get $header samples]
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "library $path: sample count '$samples' is no whole number of at least 2"
+    }
+    foreach key {w l vdd temp floor reference} {
+        if {![regexp $asaki::spice::number [dict get $header $key]]} {
+            error "library $path: header '$key' is no number"
+        }
+    }
+    set nominal [dict get $header nominal]
+    if {[catch {dict size $nominal}]} {
+        error "library $path: the nominal fit is not a list of names and values"
+    }
+    foreach key [list delvto vt ioff {*}[asaki::model::names]] {
+        if {![dict exists $nominal $key] || ![regexp $asaki::spice::number [dict get $nominal $key]]} {
+            error "library $path: the nominal fit has no number for $key"
+        }
+    }
+
+    set columns [csv::split [lindex $lines $number]]
+    if {$columns ne [columns]} {
+        error "library $path, line [expr {$number + 1}]: the columns are not [join [columns] ,]"
+    }
+    set rows {}
+    set accepted 0
+    foreach line [lrange $lines $number+1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "library $path, line [expr {$number + 1}]: [llength $fields] fields, not [llength $columns]"
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        if {[dict get $row accepted] ni {0 1}} {
+            error "library $path, line [expr {$number + 1}]: accepted is '[dict get $row accepted]'"
+        }
+        foreach column $columns {
+            set field [dict get $row $column]
+            if {$field eq "" && ![dict get $row accepted] && $column ni {sample seed delvto accepted}} {
+                continue
+            }
+            if {![regexp $asaki::spice::number $field]} {
+                error "library $path, line [expr {$number + 1}]: $column is '$field'"
+            }
+        }
+        if {[dict get $row sample] != [llength $rows] + 1} {
+            error "library $path, line [expr {$number + 1}]: sample [dict get $row sample] out of order"
+        }
+        incr accepted [dict get $row accepted]
+        lappend rows $row
+    }
+    if {[llength $rows] != $samples} {
+        error "library $path holds [llength $rows] of its $samples samples"
+    }
+    if {$accepted != [dict get $header accepted]} {
+        error "library $path: $accepted rows are accepted, the header says [dict get $header accepted]"
+    }
+    return [dict create header $header rows $rows]
+}
+
+proc asaki::lib::summarise {library} {
+    set header [dict get $library header]
+    set rows [dict get $library rows]
+    set delvto [lmap row $rows {dict get $row delvto}]
+    set sign [expr {[dict get $header type] eq "pmos" ? -1.0 : 1.0}]
+    set nominal_delvto [dict get $header nominal delvto]
+    set kept [lmap row $rows {expr {[dict get $row accepted] ? $row : [continue]}}]
+    set offsets [lmap row $kept {expr {[dict get $row shift] - $sign * ([dict get $row delvto] - $nominal_delvto)}}]
+    set residuals [lmap row $kept {dict get $row residual}]
+    set errors [lmap row $kept {dict get $row max_error}]
+    set off_errors [lmap row $kept {expr {abs([dict get $row ioff_error])}}]
+    set summary [dict create \
+        device [dict get $header device] w [dict get $header w] l [dict get $header l] \
+        corner [dict get $header corner] temp [dict get $header temp] vdd [dict get $header vdd] \
+        samples [dict get $header samples] accepted [dict get $header accepted] \
+        rejected [lmap row $rows {expr {[dict get $row accepted] ? [continue] : [dict get $row sample]}}] \
+        allowed [allowed [dict get $header samples]] \
+        delvto_mean [math::statistics::mean $delvto] \
+        delvto_sigma [math::statistics::stdev $delvto] \
+        vt [dict get $header nominal vt] \
+        ioff [dict get $header nominal ioff]]
+    if {[llength $kept] >= 2} {
+        dict set summary shift_offset_spread [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
+        dict set summary shift_offset_mean [math::statistics::mean $offsets]
+        dict set summary residual_median [math::statistics::median $residuals]
+        dict set summary residual_max [tcl::mathfunc::max {*}$residuals]
+        dict set summary error_median [math::statistics::median $errors]
+        dict set summary error_max [tcl::mathfunc::max {*}$errors]
+        dict set summary ioff_error_max [tcl::mathfunc::max {*}$off_errors]
+    }
+    return $summary
+}
+
+proc asaki::lib::print {summary} {
+    dict with summary {}
+    puts [format "%-10s %s" library [dict get $summary file]]
+    puts [format "%-10s %s W %s um L %s um, %s, %s C, %s V" device $device $w $l $corner $temp $vdd]
+    puts [format "%-10s %d, %d accepted, %d rejected (at most %d)" samples $samples $accepted [llength $rejected] $allowed]
+    puts [format "%-10s mean %.2f mV, sigma %.2f mV" delvto [expr {1e3 * $delvto_mean}] [expr {1e3 * $delvto_sigma}]]
+    puts [format "%-10s nominal %.1f mV, off current %.3g pA" threshold [expr {1e3 * $vt}] [expr {1e12 * $ioff}]]
+    if {[dict exists $summary error_max]} {
+        puts [format "%-10s shift minus delvto: mean %+.2f mV, spread %.2f mV" "" \
+            [expr {1e3 * $shift_offset_mean}] [expr {1e3 * $shift_offset_spread}]]
+        puts [format "%-10s median %.2f %%, largest %.2f %%" residual [expr {100 * $residual_median}] [expr {100 * $residual_max}]]
+        puts [format "%-10s median %.1f %%, largest %.1f %% (limit 10 %%)" "max error" [expr {100 * $error_median}] [expr {100 * $error_max}]]
+        puts [format "%-10s largest %.1f %% (limit 20 %%)" "off error" [expr {100 * $ioff_error_max}]]
+    }
+}
+
+proc asaki::lib::show {args} {
+    if {[llength $args] != 1} {
+        error "lib show: usage: asaki lib show LIBRARY"
+    }
+    set path [lindex $args 0]
+    if {[catch {library $path} library]} {
+        error "lib show: $library"
+    }
+    set summary [summarise $library]
+    dict set summary file $path
+    print $summary
+    return $summary
+}

@@ -1,0 +1,64 @@
+# options of the user's commands: one error line for each bad input
+
+namespace eval asaki::options {}
+
+proc asaki::options::cores {} {
+    if {[catch {exec getconf _NPROCESSORS_ONLN} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# defaults is a dict of option names and default values; an option whose
+# default is the empty string must be given
+proc asaki::options::parse {command defaults arguments} {
+    set defaults [dict merge [dict create dir build/asaki jobs [cores]] $defaults]
+    set values $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {![string match -* $option]} {
+            error "$command: unexpected argument '$option'"
+        }
+        set name [string range $option 1 end]
+        if {![dict exists $defaults $name]} {
+            error "$command: unknown option '$option'; it takes [join [lmap key [dict keys $defaults] {string cat - $key}] {, }]"
+        }
+        if {![llength $arguments]} {
+            error "$command: option '$option' needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set values $name $value
+    }
+    dict for {name value} $values {
+        if {$value eq ""} {
+            error "$command: option -$name must be given"
+        }
+    }
+    integer $command jobs [dict get $values jobs] 1
+    return $values
+}
+
+proc asaki::options::number {command name value {low -inf} {high inf}} {
+    if {![regexp $asaki::spice::number $value]} {
+        error "$command: -$name takes a number, not '$value'"
+    }
+    set number [expr {double($value)}]
+    if {abs($number) > 1e300} {
+        error "$command: -$name takes a finite number, not '$value'"
+    }
+    if {$number < $low || $number > $high} {
+        error "$command: -$name must lie between $low and $high, not $value"
+    }
+    return $number
+}
+
+proc asaki::options::integer {command name value {low 0} {high 2147483647}} {
+    if {![regexp {^[0-9]+$} $value] || [string length $value] > 10} {
+        error "$command: -$name takes a whole number, not '$value'"
+    }
+    scan $value %d number
+    if {$number < $low || $number > $high} {
+        error "$command: -$name must lie between $low and $high, not $value"
+    }
+    return $number
+}

@@ -1,0 +1,457 @@
+source tests/common.tcl
+lappend auto_path [file join $tests::root tcl]
+package require asaki
+package require fileutil
+
+namespace eval tests::lib {
+    namespace path ::tests
+    variable folder [file normalize build/tests/lib]
+    variable fixtures [file normalize tests/fixtures]
+    variable libraries [dict create \
+        nmos [file join $fixtures lib nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv] \
+        pmos [file join $fixtures lib pfet_01v8_lvt_w0.42_l0.35_tt_27C_0.6V.csv]]
+    file delete -force $folder
+    file mkdir $folder
+}
+
+# exit status, output and errors of bin/asaki
+proc tests::lib::asaki {name args} {
+    variable folder
+    set output [file join $folder $name.out]
+    set errors [file join $folder $name.err]
+    set status 0
+    if {[catch {exec {*}$args > $output 2> $errors} problem options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            error $problem
+        }
+    }
+    list $status [contents $output] [contents $errors]
+}
+
+proc tests::lib::command {} {
+    list [info nameofexecutable] [file join $::tests::root bin asaki]
+}
+
+# every file under a folder with its size and modification time
+proc tests::lib::snapshot {path} {
+    if {![file exists $path]} {
+        return absent
+    }
+    lsort [lmap file [fileutil::find $path] {
+        list $file [file size $file] [file mtime $file]
+    }]
+}
+
+# a work folder that already holds one library, then a refused command: the
+# folder must not change and the command must give one error line
+proc tests::lib::refused {name prefix arguments} {
+    variable folder
+    variable libraries
+    set work [file join $folder $name]
+    file mkdir [file join $work lib]
+    file copy -force [dict get $libraries nmos] [file join $work lib]
+    set before [snapshot $work]
+    lassign [asaki $name {*}$prefix -dir $work {*}$arguments] status output errors
+    set lines [split [string trim $errors] \n]
+    list $status [llength $lines] [expr {[snapshot $work] eq $before}] [lindex $lines 0]
+}
+
+# points of a grid as the library sweeps it, carrying the model's own currents
+proc tests::lib::grid {model vdd} {
+    set points {}
+    foreach vs {0 0.15 0.3 0.45} {
+        foreach vds [list 0.05 0.1 0.3 $vdd] {
+            for {set step 0} {$step <= round($vdd / 0.005)} {incr step} {
+                set vgs [expr {$step * 0.005}]
+                lappend points [expr {$vs + $vgs}] [expr {$vs + $vds}] $vs 0
+            }
+        }
+    }
+    set currents [asaki::model::currents $model $points]
+    set result {}
+    foreach {vg vd vs zero} $points current $currents {
+        lappend result $vg $vd $vs $current
+    }
+    return $result
+}
+
+# the grid point at vg vd vs given the current that makes the model's error ERROR
+proc tests::lib::perturb {points model vg vd vs error} {
+    set result {}
+    foreach {g d s i} $points {
+        if {abs($g - $vg) < 1e-9 && abs($d - $vd) < 1e-9 && abs($s - $vs) < 1e-9} {
+            set i [expr {[asaki::model::current $model $g $d $s] / (1.0 + $error)}]
+        }
+        lappend result $g $d $s $i
+    }
+    return $result
+}
+
+proc tests::lib::nominal {type} {
+    variable libraries
+    set library [asaki::lib::library [dict get $libraries $type]]
+    set model [dict create temp [dict get $library header temp]]
+    foreach name [asaki::model::names] {
+        dict set model $name [dict get $library header nominal $name]
+    }
+    return $model
+}
+
+# a model of a short n-channel device, used where the figures need no kit
+proc tests::lib::hand_model {} {
+    dict create vto 0.45 n 1.4 is 2e-7 gamma -0.2 phi 0.8 nb 0.05 nd -0.01 eta 0.03 \
+        vdibl 0.4 theta -0.5 theta2 0.02 kappa -0.1 lambda 0.3 sharp 0.9 temp 27
+}
+
+# the package
+
+test lib-package {the package loads from tclsh and its command is an ensemble of the user's words} -body {
+    exec [info nameofexecutable] << {
+        lappend auto_path tcl
+        package require asaki
+        catch {asaki lib} problem
+        puts [list [namespace ensemble exists ::asaki] $problem]
+    }
+} -result {1 {wrong # args: should be "asaki lib subcommand ?arg ...?"}}
+
+test lib-unknown-word {an unknown word of the command gives one error line and a non-zero exit} -body {
+    lassign [tests::lib::asaki unknown-word {*}[tests::lib::command] lib bake] status output errors
+    list $status [llength [split [string trim $errors] \n]] [string match {*unknown or ambiguous subcommand "bake"*} $errors]
+} -result {1 1 1}
+
+# the model
+
+# hand calculation at vg 0.6, vd 0.6, vs 0.1 V from the bulk, 27 C:
+# ut = 0.0258649 V; root = sqrt(0.8/0.9) = 0.942809; body = 2 x 0.8 x (1/0.942809 - 1) = 0.0970563 V;
+# n = 1 + 0.4 x 0.942809 + 0.05 x 0.1 - 0.01 x 0.5 = 1.377124; dibl = 0.4 x (1 - exp(-1.25)) = 0.285398 V;
+# vp = (0.6 - 0.45 + 0.2 x 0.0970563 + 0.03 x 0.285398) / 1.377124 = 0.129235 V;
+# forward = ln(1 + exp(0.9 x (0.129235 - 0.1) / 0.0517299)) / 0.9 = 1.088294;
+# reverse = ln(1 + exp(0.9 x (0.129235 - 0.6) / 0.0517299)) / 0.9 = 0.000308072;
+# average = 0.544301; factor = exp(-(-0.5 + 0.02 x 0.544301) x 0.544301 + 0.1 x 1.087986) = exp(0.375025) = 1.455007;
+# current = 2e-7 x (1.184384 - 9.5e-8) x 1.455007 x (1 + 0.3 x 0.5) = 3.9636e-7 A
+test lib-model-hand {the model with its source 0.1 V above the bulk against a hand calculation} -body {
+    set current [asaki::model::current [tests::lib::hand_model] 0.6 0.6 0.1]
+    format %.4e $current
+} -result 3.9636e-07
+
+test lib-model-body-sense {the same gate and drain voltages over the source carry less current with the source above the bulk} -body {
+    set model [tests::lib::hand_model]
+    set raised [asaki::model::current $model 0.6 0.6 0.1]
+    set grounded [asaki::model::current $model 0.5 0.5 0]
+    expr {$raised < 0.95 * $grounded}
+} -result 1
+
+test lib-model-symmetric {drain and source swapped give the negated current} -body {
+    set model [tests::lib::hand_model]
+    expr {[asaki::model::current $model 0.5 0.1 0.4] == -[asaki::model::current $model 0.5 0.4 0.1]}
+} -result 1
+
+test lib-model-missing {a model without one of its parameters fails} -body {
+    asaki::model::current [dict remove [tests::lib::hand_model] kappa] 0.5 0.5 0
+} -returnCodes error -result {the model has no kappa}
+
+test lib-model-garbled {a model parameter that is no number fails} -body {
+    asaki::model::current [dict replace [tests::lib::hand_model] eta 0.0x3] 0.5 0.5 0
+} -returnCodes error -match glob -result {expected floating-point number*}
+
+test lib-model-negative-is {a model with a negative specific current fails} -body {
+    asaki::model::current [dict replace [tests::lib::hand_model] is -1e-7] 0.5 0.5 0
+} -returnCodes error -result {the model needs positive n, is, phi, vdibl and sharp}
+
+test lib-threshold-shift {a threshold moved by 20 mV moves the constant-current threshold by 20 mV} -body {
+    set model [tests::lib::hand_model]
+    set before [asaki::lib::threshold $model 0.42 0.15 0.6]
+    set after [asaki::lib::threshold [dict replace $model vto 0.47] 0.42 0.15 0.6]
+    format %.6f [expr {$after - $before}]
+} -result 0.020000
+
+# the fit on committed sweeps of the nominal devices
+
+foreach {type device w l} {nmos nfet 0.42 0.15 pmos pfet 0.42 0.35} {
+    test lib-fit-sweep-$device "the fit of the committed $device sweep meets the limits on that sweep" -body {
+        set run [file join $tests::lib::fixtures sweep ${device}_01v8_lvt_tt]
+        set points [asaki::lib::points $run $type 0.6]
+        set result [asaki::lib::judge $points 27 0.6 $w $l]
+        puts [format "%s sweep: largest error %.2f %%, off current error %+.2f %%, residual %.2f %%" $device \
+            [expr {100 * [dict get $result max_error]}] [expr {100 * [dict get $result ioff_error]}] \
+            [expr {100 * [dict get $result residual]}]]
+        list [dict get $result accepted] [expr {[dict get $result residual] < 0.05}]
+    } -result {1 1}
+}
+
+test lib-points-short {a sweep with a point missing fails} -body {
+    set run [file join $tests::lib::folder short_sweep]
+    file mkdir $run
+    set lines [split [tests::contents [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt iv.dat]] \n]
+    set channel [open [file join $run iv.dat] w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+    asaki::lib::points $run nmos 0.6
+} -returnCodes error -match glob -result {the sweep in * has 1935 points, not 1936}
+
+test lib-points-garbled {a sweep line that is no number fails} -body {
+    set run [file join $tests::lib::folder garbled_sweep]
+    file mkdir $run
+    set text [tests::contents [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt iv.dat]]
+    set channel [open [file join $run iv.dat] w]
+    puts $channel [regsub {e-13} $text {e-1x}]
+    close $channel
+    asaki::lib::points $run nmos 0.6
+} -returnCodes error -match glob -result {sweep line 1 of * holds *e-1x'}
+
+# acceptance limits, with a grid that carries the model's own currents
+
+foreach {name error accepted} {over-inside 0.099 1 over-outside 0.101 0 under-inside -0.099 1 under-outside -0.101 0} {
+    test lib-limit-current-$name "a point of the on region with an error of [expr {100 * $error}] %" -body {
+        set model [tests::lib::hand_model]
+        set points [tests::lib::perturb [tests::lib::grid $model 0.6] $model 0.55 0.6 0 $error]
+        set errors [asaki::lib::errors $model $points 0.6]
+        list [format %.3f [dict get $errors max_error]] [asaki::lib::accepted [dict get $errors max_error] [dict get $errors ioff_error]]
+    } -result [list [format %.3f [expr {abs($error)}]] $accepted]
+}
+
+foreach {name error accepted} {over-inside 0.199 1 over-outside 0.201 0 under-inside -0.199 1 under-outside -0.201 0} {
+    test lib-limit-off-$name "an off current with an error of [expr {100 * $error}] %" -body {
+        set model [tests::lib::hand_model]
+        set points [tests::lib::perturb [tests::lib::grid $model 0.6] $model 0 0.6 0 $error]
+        set errors [asaki::lib::errors $model $points 0.6]
+        list [format %.3f [dict get $errors ioff_error]] [format %.3f [dict get $errors max_error]] \
+            [asaki::lib::accepted [dict get $errors max_error] [dict get $errors ioff_error]]
+    } -result [list [format %.3f $error] 0.000 $accepted]
+}
+
+test lib-limit-region {a large error counts only where the current exceeds 1 % of the on current} -body {
+    set model [tests::lib::hand_model]
+    set points [tests::lib::grid $model 0.6]
+    set on [asaki::model::current $model 0.6 0.6 0]
+    # on the vds 0.05, vs 0 curve: a point below 0.4 % of the on current and the first
+    # above 1 %; the simulated current is doubled, which keeps each on its side
+    unset -nocomplain above below
+    foreach {vg vd vs i} $points {
+        if {$vs == 0 && abs($vd - 0.05) < 1e-9} {
+            if {$i > 0.01 * $on && ![info exists above]} {
+                set above $vg
+            }
+            if {$i <= 0.004 * $on} {
+                set below $vg
+            }
+        }
+    }
+    set result {}
+    foreach vg [list $below $above] {
+        set errors [asaki::lib::errors $model [tests::lib::perturb $points $model $vg 0.05 0 -0.5] 0.6]
+        lappend result [asaki::lib::accepted [dict get $errors max_error] [dict get $errors ioff_error]]
+    }
+    set result
+} -result {1 0}
+
+test lib-limit-worst-order {the largest error is found whichever of two points comes first} -body {
+    set model [tests::lib::hand_model]
+    set points [tests::lib::grid $model 0.6]
+    set first [tests::lib::perturb [tests::lib::perturb $points $model 0.5 0.6 0 0.03] $model 0.6 0.6 0 -0.07]
+    set second [tests::lib::perturb [tests::lib::perturb $points $model 0.5 0.6 0 -0.07] $model 0.6 0.6 0 0.03]
+    list [format %.3f [dict get [asaki::lib::errors $model $first 0.6] max_error]] \
+        [format %.3f [dict get [asaki::lib::errors $model $second 0.6] max_error]]
+} -result {0.070 0.070}
+
+foreach {samples rejected fails} {200 10 0 200 11 1 20 1 0 20 2 1 19 1 1} {
+    test lib-limit-rejected-$samples-$rejected "$rejected rejected of $samples samples" -body {
+        expr {[catch {asaki::lib::check_rejected $rejected $samples}] != 0}
+    } -result $fails
+}
+
+# the committed libraries
+
+foreach type {nmos pmos} {
+    test lib-fixture-shift-$type "the fitted threshold shift of every accepted sample of the committed $type library follows its delvto within 2 mV" -body {
+        set library [asaki::lib::library [dict get $tests::lib::libraries $type]]
+        set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
+        set base [dict get $library header nominal delvto]
+        set far {}
+        set worst 0
+        foreach row [dict get $library rows] {
+            if {![dict get $row accepted]} {
+                continue
+            }
+            set offset [expr {[dict get $row shift] - $sign * ([dict get $row delvto] - $base)}]
+            set worst [expr {max($worst, abs($offset))}]
+            if {abs($offset) > 0.002} {
+                lappend far [dict get $row sample]
+            }
+        }
+        puts [format "%s library: largest offset of the shift from delvto %.2f mV" $type [expr {1e3 * $worst}]]
+        set far
+    } -result {}
+}
+
+test lib-fixture-nominal-ngspice {the nominal fits at three bias points, one with the source 0.1 V above the bulk, against a second ngspice run} -body {
+    set result {}
+    foreach {type device w l} {nmos nfet_01v8_lvt 0.42 0.15 pmos pfet_01v8_lvt 0.42 0.35} {
+        set model [tests::lib::nominal $type]
+        set sign [expr {$type eq "pmos" ? -1 : 1}]
+        set lines [list "* $device at three bias points" [asaki::spice::header tt 27 0.6] \
+            ".option gmin=1e-15" "Xdevice d g s 0 sky130_fd_pr__$device w=$w l=$l" \
+            "Vd d 0 0" "Vg g 0 0" "Vs s 0 0" ".control"]
+        set points {{0.35 0.6 0} {0.6 0.2 0} {0.55 0.6 0.1}}
+        foreach point $points {
+            lassign $point vg vd vs
+            lappend lines "alter vg dc = [expr {$sign * $vg}]" "alter vd dc = [expr {$sign * $vd}]" \
+                "alter vs dc = [expr {$sign * $vs}]" "op" "print [expr {-$sign}]*i(vd)"
+        }
+        lappend lines ".endc" ".end"
+        set log [asaki::spice::run [file join $tests::lib::folder second_$device] [join $lines \n]]
+        set printed [regexp -all -inline -line {^\S+\s+=\s+(\S+)$} $log]
+        foreach point $points {line value} $printed {
+            lassign $point vg vd vs
+            set fitted [asaki::model::current $model $vg $vd $vs]
+            set error [expr {$fitted / $value - 1}]
+            puts [format "%s at vg %s vd %s vs %s: ngspice %.4g A, model %.4g A, %+.1f %%" \
+                $device $vg $vd $vs $value $fitted [expr {100 * $error}]]
+            lappend result [expr {abs($error) <= 0.10}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test lib-fixture-rebuild {the first 8 samples of the committed n-channel library, rebuilt, give the same rows} -body {
+    set work [file join $tests::lib::folder rebuild]
+    lassign [tests::lib::asaki rebuild {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+        -samples 8 -seed 11 -dir $work] status output errors
+    if {$status != 0} {
+        error $errors
+    }
+    set built [split [tests::contents [file join $work lib nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv]] \n]
+    set committed [split [tests::contents [dict get $tests::lib::libraries nmos]] \n]
+    set first [lsearch -glob $committed sample,*]
+    set mine [lsearch -glob $built sample,*]
+    list [string match "*lib build: 9 of 9 runs*" $errors] \
+        [expr {[lrange $built $mine [expr {$mine + 8}]] eq [lrange $committed $first [expr {$first + 8}]]}]
+} -result {1 1}
+
+# seeds and bytes
+
+test lib-same-seed {one seed gives the same library byte for byte, whatever the jobs; another seed draws other devices} -body {
+    set files {}
+    foreach {name seed jobs} {first 5 2 second 5 1 other 6 2} {
+        set work [file join $tests::lib::folder seed_$name]
+        lassign [tests::lib::asaki seed_$name {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+            -samples 2 -seed $seed -jobs $jobs -dir $work] status output errors
+        if {$status != 0} {
+            error $errors
+        }
+        dict set files $name [file join $work lib nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv]
+    }
+    set first [asaki::lib::library [dict get $files first]]
+    set other [asaki::lib::library [dict get $files other]]
+    list [expr {[tests::contents [dict get $files first]] eq [tests::contents [dict get $files second]]}] \
+        [expr {[dict get [lindex [dict get $first rows] 0] delvto] != [dict get [lindex [dict get $other rows] 0] delvto]}]
+} -result {1 1}
+
+test lib-killed {a run ended while its samples run leaves no library} -body {
+    set work [file join $tests::lib::folder killed]
+    set channel [open |[list setsid {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+        -samples 6 -seed 3 -jobs 1 -dir $work 2>@1] r]
+    set process [pid $channel]
+    while {[gets $channel line] >= 0 && ![string match "*1 of 7 runs*" $line]} {}
+    exec kill -TERM -- -$process
+    catch {close $channel}
+    list [file exists [file join $work runs]] [glob -nocomplain -directory [file join $work lib] *]
+} -result {1 {}}
+
+# bad input
+
+foreach {name arguments pattern} {
+    device {-dev nokit -w 0.42 -l 0.15} {asaki: lib build: unknown device 'nokit'*}
+    narrow {-dev nfet_01v8_lvt -w 0.41 -l 0.15} {asaki: lib build: the kit has no model of nfet_01v8_lvt at W 0.41 L 0.15 um*}
+    short {-dev pfet_01v8_lvt -w 0.42 -l 0.34} {asaki: lib build: the kit has no model of pfet_01v8_lvt at W 0.42 L 0.34 um*}
+    corner {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -corner xx} {asaki: lib build: unknown corner 'xx'*}
+    samples {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 1} {asaki: lib build: -samples must lie between 2 and *}
+    number {-dev nfet_01v8_lvt -w 0.4x2 -l 0.15} {asaki: lib build: -w takes a number, not '0.4x2'}
+    option {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -width 3} {asaki: lib build: unknown option '-width'*}
+    value {-dev nfet_01v8_lvt -w 0.42 -l} {asaki: lib build: option '-l' needs a value}
+    missing {-w 0.42 -l 0.15} {asaki: lib build: option -dev must be given}
+    jobs {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -jobs 0} {asaki: lib build: -jobs must lie between 1 and *}
+} {
+    test lib-refused-$name "bad input ($name) gives one error line, a non-zero exit and an unchanged work folder" -body {
+        lassign [tests::lib::refused $name [list {*}[tests::lib::command] lib build] $arguments] status count unchanged line
+        list $status $count $unchanged [string match $pattern $line]
+    } -result {1 1 1 1}
+}
+
+test lib-refused-kit {a build without PDK_ROOT gives one error line and leaves the work folder} -body {
+    lassign [tests::lib::refused kit [list env -u PDK_ROOT {*}[tests::lib::command] lib build] \
+        {-dev nfet_01v8_lvt -w 0.42 -l 0.15}] status count unchanged line
+    list $status $count $unchanged $line
+} -result {1 1 1 {asaki: lib build: PDK_ROOT is not set}}
+
+# libraries handed to a later command
+
+proc tests::lib::damaged {name edit} {
+    variable folder
+    variable libraries
+    set path [file join $folder $name.csv]
+    set lines [split [contents [dict get $libraries nmos]] \n]
+    set channel [open $path w]
+    puts -nonewline $channel [join [apply [list lines $edit] $lines] \n]
+    close $channel
+    return $path
+}
+
+foreach {name edit pattern} {
+    truncated {lrange $lines 0 end-40} {asaki: lib show: library * does not end with a whole line}
+    rows-missing {list {*}[lrange $lines 0 end-40] {}} {asaki: lib show: library * holds * of its 200 samples}
+    garbled {list {*}[lreplace $lines 30 30 [string map {e- x-} [lindex $lines 30]]] {}} {asaki: lib show: library *, line 31: * is '*x-*'}
+    header {list {*}[lsearch -all -inline -not -glob $lines "# seed:*"] {}} {asaki: lib show: library * has no header line 'seed'}
+    columns {list {*}[lmap line $lines {regsub {^sample,seed,} $line {sample,seeds,}}] {}} {asaki: lib show: library *: the columns are not *}
+    count {list {*}[lmap line $lines {regsub {^# accepted: } $line {# accepted: 1}}] {}} {asaki: lib show: library *: * rows are accepted, the header says *}
+} {
+    test lib-read-$name "a library that is $name fails with one error line when handed to a later command" -body {
+        set path [tests::lib::damaged $name $edit]
+        lassign [tests::lib::asaki read-$name {*}[tests::lib::command] lib show $path] status output errors
+        set lines [split [string trim $errors] \n]
+        list $status [llength $lines] [string match $pattern [lindex $lines 0]]
+    } -result {1 1 1}
+}
+
+test lib-read-none {a library that is not there fails} -body {
+    asaki::lib::library [file join $tests::lib::folder none.csv]
+} -returnCodes error -match glob -result {no library *none.csv}
+
+test lib-show {a committed library is read back with its counts} -body {
+    set summary [asaki lib show [dict get $tests::lib::libraries nmos]]
+    list [dict get $summary samples] [expr {[dict get $summary accepted] + [llength [dict get $summary rejected]]}]
+} -output {*} -match glob -result {200 200}
+
+test lib-fixture-shift-ratio {the fitted shifts of each committed library follow delvto with the ratio that an explicit delvto gives in ngspice} -body {
+    set result {}
+    foreach {type device w l} {nmos nfet_01v8_lvt 0.42 0.15 pmos pfet_01v8_lvt 0.42 0.35} {
+        set sign [expr {$type eq "pmos" ? -1 : 1}]
+        set current [expr {1e-8 * $w / $l}]
+        set lines [list "* $device threshold against an explicit delvto" [asaki::spice::header tt 27 0.6] \
+            "Xdevice d g 0 0 sky130_fd_pr__$device w=$w l=$l" "Vg g 0 0" "Vd d 0 [expr {$sign * 0.05}]" ".control"]
+        foreach {name shift} {low -0.05 high 0.05} {
+            lappend lines "alter @m.xdevice.msky130_fd_pr__$device\[delvto\] = $shift" \
+                "dc vg 0 [expr {$sign * 0.6}] [expr {$sign * 0.001}]" \
+                "meas dc vt_$name when i(vd)=[expr {-$sign * $current}]"
+        }
+        lappend lines ".endc" ".end"
+        set log [asaki::spice::run [file join $tests::lib::folder ratio_$device] [join $lines \n]]
+        set ratio [expr {$sign * ([asaki::spice::value $log vt_high] - [asaki::spice::value $log vt_low]) / 0.1}]
+
+        set library [asaki::lib::library [dict get $tests::lib::libraries $type]]
+        set base [dict get $library header nominal delvto]
+        set xs {}
+        set ys {}
+        foreach row [dict get $library rows] {
+            if {[dict get $row accepted]} {
+                lappend xs [expr {[dict get $row delvto] - $base}]
+                lappend ys [dict get $row shift]
+            }
+        }
+        set slope [lindex [math::statistics::linear-model $xs $ys] 1]
+        puts [format "%s: ngspice ratio %+.4f, library slope %+.4f" $device $ratio $slope]
+        lappend result [expr {abs($slope / $ratio - 1) <= 0.02}]
+    }
+    set result
+} -result {1 1}

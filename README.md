@@ -1,13 +1,13 @@
 # Asaki
 
-Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. The 8x8 tile, the word-line pulse oscillator and the Tcl sizing tool follow in later releases.
+Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. It also holds the first command of the Tcl sizing tool, `asaki lib build`, which fits ngspice Monte Carlo samples of one device to a compact model written in C. The rest of the sizing tool, the 8x8 tile and the word-line pulse oscillator follow in later releases.
 
 ## Set-up
 
-The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcllib`, GNU make, `patch`, `rsync` and `/usr/bin/time`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, on PATH. `signoff` is a tool the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcllib` and `tcl-dev`, gcc, GNU make, `patch`, `rsync` and `/usr/bin/time`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, on PATH. `signoff` is a tool the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-    make        # builds the schematic, layout and LEF from source and runs signoff run signoff/sram6t.toml
-    make test   # builds the views and runs the tcltest suites
+    make        # builds the model extension, the schematic, layout and LEF, and runs signoff run signoff/sram6t.toml
+    make test   # builds the model extension and the views and runs the tcltest suites
 
 `make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
 
@@ -21,7 +21,18 @@ Wall-clock times on an 8-core machine (2026-12-25, commit e72b971), and of `.ci/
 | `.ci/run` | 3.2 min | all |
 | `make bench` | 3.7 min | two |
 
-CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
+
+## Sizing tool
+
+The tool is the Tcl package `asaki` under `tcl/`. From the project root, after `make model`:
+
+    $ tclsh
+    % lappend auto_path tcl
+    % package require asaki
+    % asaki lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 200 -seed 11
+
+or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`.
 
 ## Layout of the repository
 
@@ -31,21 +42,25 @@ CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, 
 | `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl` |
 | `lef/` | the LEF abstract written by Magic |
 | `benches/` | ngspice decks judged by signoff, the butterfly post script and the sizing sweep |
-| `tcl/` | Tcl procedures shared by the sweep and the tests |
+| `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
+| `csrc/` | the compact device model and its fit, a Tcl extension built against the stubs library |
+| `bin/` | `asaki`, the command from the shell |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tcltest suites, their inputs in `cases/`, and planted faults in `faults/` |
-| `doc/` | the bitcell's design notes and the design review table |
+| `tests/` | tcltest suites, their inputs in `cases/`, device libraries and sweeps from runs in `fixtures/`, and planted faults in `faults/` |
+| `doc/` | the bitcell's design notes, the device library's notes and the design review table |
 
 ## Make targets
 
 | target | does |
 |---|---|
+| `model` | builds the model extension `build/lib/asakimodel.so` |
 | `schematic` | writes `build/cells/asaki_sram6t.spice` from the sizes |
 | `layout`, `lef` | draws the cell in Magic and writes `build/layout/asaki_sram6t.gds` and `build/lef/asaki_sram6t.lef` |
 | `views` | copies the generated schematic and LEF over the committed ones |
 | `benches` | runs signoff's specification rows only |
 | `sweep` | reruns the schematic sizing sweep of `doc/bitcell.md` |
+| `libs` | builds the two device libraries of `doc/library.md` with every core and copies them to `tests/fixtures/lib/`; outside CI |
 | `test` | the tcltest suites |
 | `signoff` | the whole sign-off run |
-| `bench` | times a whole `.ci/run` on two cores, into `build/bench/ci.time` |
+| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time` |
 | `clean` | removes `build/` |
