@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, and the cases found with the device library builder, R17 and R18. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, and the cases found with the device library builder and a reviewer's read of it, R17 to R23. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +112,42 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R17
      - In this kit ``delvto`` does not move a device's threshold by its own value. An explicit delvto of -50 and +50 mV on the nominal device moves the gate voltage at 10 nA x W/L and Vds 50 mV by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of it for pfet_01v8_lvt 0.42/0.35, in ngspice itself; every other instance parameter of a sample equals the nominal's. So the rule that a sample's fitted threshold moves by its own delvto fails for 54 of the 158 accepted p-channel library samples, by up to 7.2 mV, and a cell drawn with delvto as its threshold shift would overstate the p-channel spread by about 9 %.
      - moderate
-     - The library carries the fitted threshold shift (``shift``) beside delvto, and ``doc/library.md`` gives the ratio. ``cell eval`` must draw the fitted shift, normalised, and ``check`` must apply to each device of a paired sample the shift its delvto gives at that device's size, not delvto itself.
-     - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss); ``lib-fixture-shift-pmos``, a listed miss
-     - yes, two listed misses
+     - The library carries the fitted threshold shift (``shift``) beside delvto, and ``doc/library.md`` gives the ratio. A reviewer's read of the library builder found that one ratio a size is not enough for the p-channel devices. Their response to delvto depends on bias: the pull-up 0.42/6.0 moves by 0.914 of delvto at 10 nA x W/L but by 0.770 of it at Vgs 0.6, Vds 0.05 V and 0.834 at Vds 0.6 V, so a threshold shift of 0.914 x delvto would put the pull-up's on-current spread 19 % high. The n-channel ratio depends on size (0.971 at 0.42/0.15, 0.986 at 0.84/0.35, 0.994 at 1.68/0.80). So the nominal-fit run of ``cell eval`` at each size must also fit the device at an explicit delvto of about two sigma either side and carry each parameter's change per volt of delvto (at least vto, is and theta), and a drawn or paired sample's delvto is mapped through those changes. For the n-channel devices a ratio measured at each size is enough.
+     - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss); ``lib-fixture-shift-pmos``, a listed miss; ``lib-fixture-shift-measured-nmos`` and ``-pmos``: every accepted sample within 2 mV of the ratio times its delvto (0.14 and 1.30 mV largest); the R8 test extended to the on-current spread at Vgs = vdd against ngspice
+     - the library tests exist, with two listed misses; the mapping and the extended R8 test come with ``asaki cell eval``
    * - R18
      - The EKV model does not hold the short p-channel device of the library's usage line, pfet_01v8_lvt 0.42/0.35 at tt, within the fit's limits. 42 of its 200 samples exceed the 10 % current limit against at most 10, all at Vgs 0.6 V with Vds 0.3 V or vdd and the source at the bulk, where the model overstates the on current by up to 14.0 %. The nominal fit is 11.9 % high at Vg 0.6, Vd 0.2 V, off the sweep grid. The n-channel library meets every limit.
      - serious
      - None yet. Twelve model variants were fitted to the same sweeps (``doc/library.md``, Attempts on the p-channel fit); none brought the nominal device under 9 % or every sample under 10 %. ``lib build`` writes the library with the rejected rows and fails, and ``asaki:lib-build`` stays open in ``signoff/pending`` with the figure. The cell's own pull-up, 0.42/6.0, fits within 7.6 % on a prototype sweep; ``cell eval`` takes nominal fits at the cell's sizes.
      - ``make libs``, which fails on the p-channel library; ``lib-fixture-nominal-ngspice``, a listed miss
      - yes, the build fails and the test is a listed miss
+   * - R19
+     - ``lib build`` writes a library that fails its rejection limit to the path a good build uses, and the reader took it without a word, so a later command in the same work folder would draw from the failed p-channel library. Found by the reviewer's read.
+     - moderate
+     - The reader refuses a library whose rejected samples exceed 5 % of its samples; ``lib show`` still lists it and says that it fails its limits.
+     - ``lib-read-failed``, ``lib-show-failed``
+     - yes
+   * - R20
+     - The time record of ``lib build`` against its parse bound was left empty in ``doc/library.md``, only the n-channel build was timed, and the cost given for one run was the CPU time under an 8-way load, not that of a run alone. Found by the reviewer's read.
+     - moderate
+     - ``make bench`` times both usage lines against the median of three rounds of starts, and ``doc/library.md`` records the run.
+     - ``benches/speed/lib_build.tcl`` through ``make bench``, outside CI
+     - yes, measured outside CI
+   * - R21
+     - A supply off the 5 mV sweep grid (``-vdd 0.6025``) passed the input checks and failed only after the runs, leaving run folders in an empty work folder, and errors raised inside the runs lacked the ``lib build:`` prefix. Found by the reviewer's read.
+     - minor
+     - The supply must be a whole number of 5 mV steps, checked before the work folder is touched, and errors from the runs carry the command's prefix.
+     - ``lib-refused-grid``
+     - yes
+   * - R22
+     - The n-channel test of the shift against delvto within 2 mV passes only while every |delvto| stays under about 69 mV, because the device moves by 0.971 of delvto; another seed could fail it with nothing wrong in the fit. Found by the reviewer's read.
+     - minor
+     - The test stays as the issue states it. Beside it each accepted sample is compared with the ratio that an explicit delvto gives in ngspice, which passes for both libraries.
+     - ``lib-fixture-shift-measured-nmos``, ``lib-fixture-shift-measured-pmos``
+     - yes
+   * - R23
+     - The reader did not check a library's header against itself or its rows: a file saying ``type: pmos`` for nfet_01v8_lvt, a seed other than the rows', or accepted and rejected counts that do not add up to the samples read without an error. Found by the reviewer's read.
+     - minor
+     - The reader checks the device type against the kit, each row's seed against the header seed and its index, and that accepted and rejected add up to the samples.
+     - ``lib-read-type``, ``lib-read-seed``, ``lib-read-sum``
+     - yes

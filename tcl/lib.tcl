@@ -215,6 +215,10 @@ proc asaki::lib::build {args} {
     set temp [format %g [asaki::options::number $command temp $temp -55 150]]
     set samples [asaki::options::integer $command samples $samples 2 99999]
     set seed [asaki::options::integer $command seed $seed 0 999999]
+    variable step
+    if {abs($vdd / $step - round($vdd / $step)) > 1e-6} {
+        error "$command: -vdd must be a whole number of $step V steps, not $vdd"
+    }
     if {[catch {
         set type [dict get [asaki::kit::device $dev] type]
         asaki::kit::check_corner $corner
@@ -247,7 +251,7 @@ proc asaki::lib::build {args} {
 
     variable results [dict create]
     set total [llength $folders]
-    asaki::spice::batch $folders $jobs \
+    if {[catch {asaki::spice::batch $folders $jobs \
         [list apply {{plan type temp vdd w l folder code log} {
             set entry [dict get $plan $folder]
             dict set entry delvto [asaki::lib::delvto $log]
@@ -259,7 +263,9 @@ proc asaki::lib::build {args} {
             if {$done == $total || $done % max(1, $total / 20) == 0} {
                 puts stderr "lib build: $done of $total runs"
             }
-        }} $total]
+        }} $total]} problem]} {
+        error "$command: $problem"
+    }
 
     set nominal [dict get $results 0]
     if {![dict get $nominal fitted] || ![dict get $nominal accepted]} {
@@ -288,7 +294,7 @@ proc asaki::lib::build {args} {
         accepted [expr {$samples - [llength $rejected]}] rejected [llength $rejected]]
     write $library $header $rows
 
-    set summary [summarise [library $library]]
+    set summary [summarise [library $library 1]]
     dict set summary file $library
     print $summary
     if {[catch {check_rejected [llength $rejected] $samples} problem]} {
@@ -357,7 +363,8 @@ proc asaki::lib::write {path header rows} {
 
 # a library as a dict of its header and its rows, each row a dict; anything
 # missing, unparsed or out of count fails
-proc asaki::lib::library {path} {
+# a library whose rejected samples exceed the limit is refused unless FAILED is 1
+proc asaki::lib::library {path {failed 0}} {
     variable format
     variable header_keys
     if {![file isfile $path] || ![file readable $path]} {
@@ -450,6 +457,27 @@ proc asaki::lib::library {path} {
     if {$accepted != [dict get $header accepted]} {
         error "library $path: $accepted rows are accepted, the header says [dict get $header accepted]"
     }
+    if {$accepted + [dict get $header rejected] != $samples} {
+        error "library $path: [dict get $header accepted] accepted and [dict get $header rejected] rejected are not its $samples samples"
+    }
+    set seed [dict get $header seed]
+    if {![regexp {^[0-9]+$} $seed]} {
+        error "library $path: seed '$seed' is no whole number"
+    }
+    foreach row $rows {
+        if {[dict get $row seed] != [sample_seed $seed [dict get $row sample]]} {
+            error "library $path: sample [dict get $row sample] was not drawn with seed $seed"
+        }
+    }
+    if {[catch {dict get [asaki::kit::device [dict get $header device]] type} type]} {
+        error "library $path: $type"
+    }
+    if {$type ne [dict get $header type]} {
+        error "library $path: [dict get $header device] is $type in the kit, not [dict get $header type]"
+    }
+    if {!$failed && [catch {check_rejected [expr {$samples - $accepted}] $samples} problem]} {
+        error "library $path failed its fit's limits: $problem"
+    }
     return [dict create header $header rows $rows]
 }
 
@@ -490,7 +518,8 @@ proc asaki::lib::print {summary} {
     dict with summary {}
     puts [format "%-10s %s" library [dict get $summary file]]
     puts [format "%-10s %s W %s um L %s um, %s, %s C, %s V" device $device $w $l $corner $temp $vdd]
-    puts [format "%-10s %d, %d accepted, %d rejected (at most %d)" samples $samples $accepted [llength $rejected] $allowed]
+    puts [format "%-10s %d, %d accepted, %d rejected (at most %d)%s" samples $samples $accepted [llength $rejected] $allowed \
+        [expr {[llength $rejected] > $allowed ? ": the library fails its limits" : ""}]]
     puts [format "%-10s mean %.2f mV, sigma %.2f mV" delvto [expr {1e3 * $delvto_mean}] [expr {1e3 * $delvto_sigma}]]
     puts [format "%-10s nominal %.1f mV, off current %.3g pA" threshold [expr {1e3 * $vt}] [expr {1e12 * $ioff}]]
     if {[dict exists $summary error_max]} {
@@ -507,7 +536,7 @@ proc asaki::lib::show {args} {
         error "lib show: usage: asaki lib show LIBRARY"
     }
     set path [lindex $args 0]
-    if {[catch {library $path} library]} {
+    if {[catch {library $path 1} library]} {
         error "lib show: $library"
     }
     set summary [summarise $library]

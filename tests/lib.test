@@ -90,7 +90,7 @@ proc tests::lib::perturb {points model vg vd vs error} {
 
 proc tests::lib::nominal {type} {
     variable libraries
-    set library [asaki::lib::library [dict get $libraries $type]]
+    set library [asaki::lib::library [dict get $libraries $type] 1]
     set model [dict create temp [dict get $library header temp]]
     foreach name [asaki::model::names] {
         dict set model $name [dict get $library header nominal $name]
@@ -265,7 +265,7 @@ foreach {samples rejected fails} {200 10 0 200 11 1 20 1 0 20 2 1 19 1 1} {
 
 foreach type {nmos pmos} {
     test lib-fixture-shift-$type "the fitted threshold shift of every accepted sample of the committed $type library follows its delvto within 2 mV" -body {
-        set library [asaki::lib::library [dict get $tests::lib::libraries $type]]
+        set library [asaki::lib::library [dict get $tests::lib::libraries $type] 1]
         set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
         set base [dict get $library header nominal delvto]
         set far {}
@@ -372,6 +372,7 @@ foreach {name arguments pattern} {
     value {-dev nfet_01v8_lvt -w 0.42 -l} {asaki: lib build: option '-l' needs a value}
     missing {-w 0.42 -l 0.15} {asaki: lib build: option -dev must be given}
     jobs {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -jobs 0} {asaki: lib build: -jobs must lie between 1 and *}
+    grid {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -vdd 0.6025} {asaki: lib build: -vdd must be a whole number of 0.005 V steps, not 0.6025}
 } {
     test lib-refused-$name "bad input ($name) gives one error line, a non-zero exit and an unchanged work folder" -body {
         lassign [tests::lib::refused $name [list {*}[tests::lib::command] lib build] $arguments] status count unchanged line
@@ -405,6 +406,9 @@ foreach {name edit pattern} {
     header {list {*}[lsearch -all -inline -not -glob $lines "# seed:*"] {}} {asaki: lib show: library * has no header line 'seed'}
     columns {list {*}[lmap line $lines {regsub {^sample,seed,} $line {sample,seeds,}}] {}} {asaki: lib show: library *: the columns are not *}
     count {list {*}[lmap line $lines {regsub {^# accepted: } $line {# accepted: 1}}] {}} {asaki: lib show: library *: * rows are accepted, the header says *}
+    sum {list {*}[lmap line $lines {regsub {^# rejected: 0} $line {# rejected: 7}}] {}} {asaki: lib show: library *: 200 accepted and 7 rejected are not its 200 samples}
+    seed {list {*}[lmap line $lines {regsub {^# seed: 11} $line {# seed: 12}}] {}} {asaki: lib show: library *: sample 1 was not drawn with seed 12}
+    type {list {*}[lmap line $lines {regsub {^# type: nmos} $line {# type: pmos}}] {}} {asaki: lib show: library *: nfet_01v8_lvt is nmos in the kit, not pmos}
 } {
     test lib-read-$name "a library that is $name fails with one error line when handed to a later command" -body {
         set path [tests::lib::damaged $name $edit]
@@ -418,28 +422,47 @@ test lib-read-none {a library that is not there fails} -body {
     asaki::lib::library [file join $tests::lib::folder none.csv]
 } -returnCodes error -match glob -result {no library *none.csv}
 
+test lib-read-failed {a library whose rejected samples exceed the limit is refused by the reader} -body {
+    asaki::lib::library [dict get $tests::lib::libraries pmos]
+} -returnCodes error -match glob -result {library * failed its fit's limits: 42 of 200 samples fail the fit's limits, more than 10}
+
+test lib-show-failed {lib show lists a library that failed its limits and says so} -body {
+    lassign [tests::lib::asaki show-failed {*}[tests::lib::command] lib show [dict get $tests::lib::libraries pmos]] status output errors
+    list $status [regexp {samples +200, 158 accepted, 42 rejected \(at most 10\): the library fails its limits} $output]
+} -result {0 1}
+
 test lib-show {a committed library is read back with its counts} -body {
     set summary [asaki lib show [dict get $tests::lib::libraries nmos]]
     list [dict get $summary samples] [expr {[dict get $summary accepted] + [llength [dict get $summary rejected]]}]
 } -output {*} -match glob -result {200 200}
 
+# the threshold shift per volt of an explicit delvto on the nominal device, in ngspice
+proc tests::lib::ratio {type device w l} {
+    variable folder
+    variable ratios
+    if {[info exists ratios($type)]} {
+        return $ratios($type)
+    }
+    set sign [expr {$type eq "pmos" ? -1 : 1}]
+    set current [expr {1e-8 * $w / $l}]
+    set lines [list "* $device threshold against an explicit delvto" [asaki::spice::header tt 27 0.6] \
+        "Xdevice d g 0 0 sky130_fd_pr__$device w=$w l=$l" "Vg g 0 0" "Vd d 0 [expr {$sign * 0.05}]" ".control"]
+    foreach {name shift} {low -0.05 high 0.05} {
+        lappend lines "alter @m.xdevice.msky130_fd_pr__$device\[delvto\] = $shift" \
+            "dc vg 0 [expr {$sign * 0.6}] [expr {$sign * 0.001}]" \
+            "meas dc vt_$name when i(vd)=[expr {-$sign * $current}]"
+    }
+    lappend lines ".endc" ".end"
+    set log [asaki::spice::run [file join $folder ratio_$device] [join $lines \n]]
+    set ratios($type) [expr {$sign * ([asaki::spice::value $log vt_high] - [asaki::spice::value $log vt_low]) / 0.1}]
+    return $ratios($type)
+}
+
 test lib-fixture-shift-ratio {the fitted shifts of each committed library follow delvto with the ratio that an explicit delvto gives in ngspice} -body {
     set result {}
     foreach {type device w l} {nmos nfet_01v8_lvt 0.42 0.15 pmos pfet_01v8_lvt 0.42 0.35} {
-        set sign [expr {$type eq "pmos" ? -1 : 1}]
-        set current [expr {1e-8 * $w / $l}]
-        set lines [list "* $device threshold against an explicit delvto" [asaki::spice::header tt 27 0.6] \
-            "Xdevice d g 0 0 sky130_fd_pr__$device w=$w l=$l" "Vg g 0 0" "Vd d 0 [expr {$sign * 0.05}]" ".control"]
-        foreach {name shift} {low -0.05 high 0.05} {
-            lappend lines "alter @m.xdevice.msky130_fd_pr__$device\[delvto\] = $shift" \
-                "dc vg 0 [expr {$sign * 0.6}] [expr {$sign * 0.001}]" \
-                "meas dc vt_$name when i(vd)=[expr {-$sign * $current}]"
-        }
-        lappend lines ".endc" ".end"
-        set log [asaki::spice::run [file join $tests::lib::folder ratio_$device] [join $lines \n]]
-        set ratio [expr {$sign * ([asaki::spice::value $log vt_high] - [asaki::spice::value $log vt_low]) / 0.1}]
-
-        set library [asaki::lib::library [dict get $tests::lib::libraries $type]]
+        set ratio [tests::lib::ratio $type $device $w $l]
+        set library [asaki::lib::library [dict get $tests::lib::libraries $type] 1]
         set base [dict get $library header nominal delvto]
         set xs {}
         set ys {}
@@ -455,3 +478,24 @@ test lib-fixture-shift-ratio {the fitted shifts of each committed library follow
     }
     set result
 } -result {1 1}
+
+foreach {type device w l} {nmos nfet_01v8_lvt 0.42 0.15 pmos pfet_01v8_lvt 0.42 0.35} {
+    test lib-fixture-shift-measured-$type "every accepted sample of the committed $type library lies within 2 mV of the shift its delvto gives in ngspice" -body {
+        set ratio [tests::lib::ratio $type $device $w $l]
+        set library [asaki::lib::library [dict get $tests::lib::libraries $type] 1]
+        set base [dict get $library header nominal delvto]
+        set far {}
+        set worst 0
+        foreach row [dict get $library rows] {
+            if {[dict get $row accepted]} {
+                set offset [expr {[dict get $row shift] - $ratio * ([dict get $row delvto] - $base)}]
+                set worst [expr {max($worst, abs($offset))}]
+                if {abs($offset) > 0.002} {
+                    lappend far [dict get $row sample]
+                }
+            }
+        }
+        puts [format "%s library: largest offset from %+.4f x delvto %.2f mV" $type $ratio [expr {1e3 * $worst}]]
+        set far
+    } -result {}
+}

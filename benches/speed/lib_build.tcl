@@ -32,12 +32,16 @@ for {set round 0} {$round < 3} {incr round} {
 set start [lindex [lsort -real $times] 1]
 set bound [expr {$samples * $start / $jobs}]
 
-set begin [clock milliseconds]
-exec [info nameofexecutable] [file join $root bin asaki] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
-    -samples $samples -seed 11 -jobs $jobs -dir [file join $folder build] >@stdout 2>@1
-set build [expr {([clock milliseconds] - $begin) / 1000.0}]
+puts [format "one ngspice start with %d at once: %.2f s, the median of %s s; parse bound %.1f s" \
+    $jobs $start [join $times {, }] $bound]
 
-set ratio [expr {$build / $bound}]
-puts [format "lib build: %d samples, %d jobs, %.1f s" $samples $jobs $build]
-puts [format "one ngspice start with %d at once: %.2f s, the median of %s s; parse bound %.1f s" $jobs $start [join $times {, }] $bound]
-puts [format "ratio %.2f against a budget of 1.2: %s" $ratio [expr {$ratio <= 1.2 ? "met" : "missed"}]]
+# the two usage lines of the library; a library that fails its fit's limits is still timed
+foreach {device w l seed} {nfet_01v8_lvt 0.42 0.15 11 pfet_01v8_lvt 0.42 0.35 12} {
+    set begin [clock milliseconds]
+    set status [catch {exec [info nameofexecutable] [file join $root bin asaki] lib build -dev $device -w $w -l $l \
+        -samples $samples -seed $seed -jobs $jobs -dir [file join $folder build] 2>@1} output]
+    set build [expr {([clock milliseconds] - $begin) / 1000.0}]
+    set ratio [expr {$build / $bound}]
+    puts [format "%s: %d samples, %d jobs, %.1f s, ratio %.2f against a budget of 1.2: %s%s" $device $samples $jobs \
+        $build $ratio [expr {$ratio <= 1.2 ? "met" : "missed"}] [expr {$status ? " (the build failed: [lindex [lsearch -all -inline [split $output \n] asaki:*] end])" : ""}]]
+}

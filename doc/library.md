@@ -10,7 +10,7 @@
 | `-dev` | | kit device, as in `sky130_fd_pr__DEV` |
 | `-w`, `-l` | | width and length in um; the kit must have a model bin for them |
 | `-corner` | tt | a FET corner of the kit (tt, sf, ff, ss, fs) |
-| `-vdd` | 0.6 | supply in V, from 0.35 to 1.95 |
+| `-vdd` | 0.6 | supply in V, from 0.35 to 1.95, a whole number of 5 mV steps |
 | `-temp` | 27 | temperature in C |
 | `-samples` | 200 | mismatch samples, at least 2 |
 | `-seed` | 1 | seed of the draw |
@@ -57,13 +57,31 @@ The moderate-inversion terms are exponential factors, which cannot change sign. 
 
 The fit minimises the sum of ln(I_model / I_ngspice)^2 over the points above 10 pA by Levenberg-Marquardt with a forward-difference Jacobian. Four descents are run from two starts, and the lowest sum is kept. Each start takes vto and n from a grid and `is` in closed form, on every eighth point. From each start one descent frees every parameter, and the other first frees only vto, n, is, gamma, phi, eta, theta and lambda, with the rest neutral. The fitted vector is held inside fixed bounds (for example `is` between 1e-14 and 1e-2 A, vdibl between 5 mV and 1.1 kV). Without them, one n-channel sample of 200 ran along a flat valley to values of order 1e13 that cancelled inside the swept range, and its current fell to zero at Vg of 1 V. A descent stops when a step gains less than 1e-8 of the sum, or after 400 iterations. A sample's fit depends on its own points alone, so the rows do not depend on the jobs or on the sample count.
 
-A sample is accepted when the fitted current is within 10 % of ngspice at every point whose current exceeds 1 % of the on current (Vgs = Vds = vdd, Vsb = 0), and the fitted off current (Vgs = 0, Vds = vdd, Vsb = 0) is within 20 %. A rejected sample stays in the library with `accepted` 0 and is named on stderr with its errors. The command fails when more than 5 % of the samples are rejected, after it has written the library, so that the rejected rows can be read.
+A sample is accepted when the fitted current is within 10 % of ngspice at every point whose current exceeds 1 % of the on current (Vgs = Vds = vdd, Vsb = 0), and the fitted off current (Vgs = 0, Vds = vdd, Vsb = 0) is within 20 %. A rejected sample stays in the library with `accepted` 0 and is named on stderr with its errors. The command fails when more than 5 % of the samples are rejected, after it has written the library, so that the rejected rows can be read. The library reader refuses such a library, and `asaki lib show` lists it and says that it fails its limits.
+
+## Library file
+
+The library is `DIR/lib/DEVICE_wW_lL_CORNER_TC_VV.csv`, written to a temporary name in the same folder and renamed, so an interrupted build leaves no library. Its header lines (`# key: value`) give the format, the kit (sky130A), device, its type, W, L, corner, supply, temperature, seed, sample count, the fit's current floor, the threshold's reference current, the command in full, the nominal device's fit and figures, and the accepted and rejected counts. The same command gives the same bytes whatever `-jobs` and `-dir`.
+
+| column | meaning |
+|---|---|
+| sample, seed | index from 1, and the `.option seed` of its run |
+| delvto | the instance's delvto, V |
+| vt, shift | constant-current threshold of the fit, and its change from the nominal, V |
+| n, ioff | slope factor, and the fitted off current in A |
+| ion_sim, ioff_sim | ngspice's on and off currents, A |
+| residual | rms of ln(I_model / I_ngspice) over the fitted points |
+| max_error, ioff_error | largest relative error above 1 % of the on current, and the off current's signed error |
+| vto ... sharp | the other fitted parameters, as under Model |
+| accepted | 1 or 0 |
+
+A row whose fit failed carries empty fitted columns and `accepted` 0. The reader fails on a missing or garbled header line, changed columns, a field that is no number, a short or truncated file, counts that disagree with the rows, a row seed that does not follow from the header seed, a device type other than the kit's, and a rejected count over the limit.
 
 ## Threshold shift against delvto
 
 `vt` in the library is a constant-current threshold of the fitted model: the gate voltage at which it carries 10 nA x W/L at Vds = 50 mV with the source at the bulk. `shift` is the sample's `vt` less the nominal's.
 
-In this kit `delvto` does not move the threshold by its own value. An explicit delvto of -50 mV and +50 mV on the nominal device, in one ngspice run, moves this threshold by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of delvto for pfet_01v8_lvt 0.42/0.35 (test `lib-fixture-shift-ratio`). The p-channel sign is negative because a positive delvto makes the p-channel device stronger. The ngspice curves themselves show the same ratio, so it is not a fit error. Every other parameter of the sampled instances is that of the nominal. A likely cause is the mobility model of these bins (mobMod 0 with a negative `ua`), in which the mobility rises with the threshold. The shift of a library sample is therefore 0.97 (n-channel) or -0.91 (p-channel) times its delvto, and a normalised shift taken from delvto overstates the p-channel spread by about 9 %. The design review holds this as R17.
+In this kit `delvto` does not move the threshold by its own value. An explicit delvto of -50 mV and +50 mV on the nominal device, in one ngspice run, moves this threshold by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of delvto for pfet_01v8_lvt 0.42/0.35 (test `lib-fixture-shift-ratio`). The p-channel sign is negative because a positive delvto makes the p-channel device stronger. The ngspice curves themselves show the same ratio, so it is not a fit error: every accepted sample lies within 0.14 mV (n-channel) and 1.30 mV (p-channel) of the ratio times its delvto (tests `lib-fixture-shift-measured-nmos` and `-pmos`). Every other parameter of the sampled instances is that of the nominal. A likely cause is the mobility model of these bins (mobMod 0 with a negative `ua`), in which the mobility rises with the threshold. The shift of a library sample is therefore 0.97 (n-channel) or -0.91 (p-channel) times its delvto, and a normalised shift taken from delvto overstates the p-channel spread by about 9 %. A reviewer's read of this command found the p-channel response to depend on bias as well: the cell's pull-up, 0.42/6.0, moves by 0.914 of delvto at 10 nA x W/L but by 0.77 of it at Vgs 0.6 V, Vds 0.05 V. A single threshold shift cannot carry a p-channel sample, and `cell eval` must fit each size at an explicit delvto either side of the nominal. The design review holds this as R17.
 
 ## Committed libraries
 
@@ -106,16 +124,19 @@ The p-channel device at L 0.35 um is in moderate or strong inversion over most o
 | sharpness, is, theta, theta2 and kappa each linear in Vsb | 19 | 9.4 % | |
 | an extra weak-inversion factor, with lambda only beyond pinch-off | 16 | 12 of 28 p-channel sweeps accepted | one fit 0.97 V off |
 
-The staged descent, the bounds and the four starts changed neither the p-channel figures nor the n-channel ones by more than a few tenths of a percent, except where they removed a runaway fit. The p-channel library stays open in `signoff/pending` with these figures, and the design review holds it as R18.
+The staged descent, the bounds and the four starts changed neither library device's figures by more than a few tenths of a percent, except where they removed a runaway fit. On the prototype sweeps of the cell's own sizes at tt the shipped fit gives 5.9 % (nfet 0.84/0.35), 8.1 % (nfet 1.68/0.80) and 7.6 % (pfet 0.42/6.0) largest error, but the pull-up's off current is 55 % high: its ngspice off current, 0.34 pA, lies below the fit's 10 pA floor, where the model only extrapolates. The p-channel library stays open in `signoff/pending` with these figures, and the design review holds it as R18.
 
 ## Time
 
-A run costs about 4.4 s of CPU, nearly all of it ngspice loading the kit's models, and a fit about 0.15 s in the command's own process while the next runs go on. `make bench` starts as many ngspice processes at once as the build has jobs, each loading the same `_mm` section and printing one delvto, takes their wall time as one start, and then times the 200-sample n-channel build with those jobs. The bound is samples x start / jobs, and the budget 1.2 times the bound.
+A run costs about 2.6 s of CPU when it runs alone, nearly all of it ngspice loading the kit's models, and about 3.9 s of wall time when eight run at once on this machine. A fit takes 0.15 to 0.3 s in the command's own process while the next runs go on. `make bench` starts as many ngspice processes at once as the build has jobs, each loading the same `_mm` section, three times, and takes the median wall time as one start. It then times both usage lines with those jobs. The bound is samples x start / jobs, and the budget is 1.2 times the bound. Run on 2026-12-25 on the tree of the commit that adds this table, 8 cores, nothing else running:
 
-| run | jobs | one start | bound | build | ratio |
+| build | jobs | one start | bound | build | ratio |
 |---|---|---|---|---|---|
-| TIME | | | | | |
+| nfet_01v8_lvt 0.42/0.15, 200 samples | 8 | 3.85 s | 96.2 s | 81.0 s | 0.84 |
+| pfet_01v8_lvt 0.42/0.35, 200 samples | 8 | 3.85 s | 96.2 s | 79.6 s | 0.83 |
+
+Both builds are inside the budget. The p-channel build fails its rejection limit at the end, as under Committed libraries, after the time is spent. A run of the build is faster than a start measured with every process beginning at once, because the sample runs stagger.
 
 ## Tests
 
-`tests/lib.test` holds the tests of this command. It checks the model against a hand calculation with the source 0.1 V above the bulk (design review R4), the body effect's sense, the symmetry, and the fits of the two committed nominal sweeps in `tests/fixtures/sweep/`. It holds a case on each side of each acceptance limit, and the worst point found in either order. The committed libraries' shifts are compared with delvto and with the ngspice ratio. The nominal fits are compared with a second ngspice run. The first 8 samples are rebuilt, one seed is built twice, and a run is ended while its samples run. Every bad input of the command is refused, and six damaged libraries fail when read.
+`tests/lib.test` holds the tests of this command. It checks the model against a hand calculation with the source 0.1 V above the bulk (design review R4), the body effect's sense, the symmetry, and the fits of the two committed nominal sweeps in `tests/fixtures/sweep/`. It holds a case on each side of each acceptance limit, and the worst point found in either order. The committed libraries' shifts are compared with delvto and with the ngspice ratio. The nominal fits are compared with a second ngspice run. The first 8 samples are rebuilt, one seed is built twice, and a run is ended while its samples run. Every bad input of the command is refused, nine damaged libraries fail when read, and the reader refuses the failed p-channel library.
