@@ -271,7 +271,6 @@ proc asaki::lib::build {args} {
     if {![dict get $nominal fitted] || ![dict get $nominal accepted]} {
         error "$command: the nominal device's fit fails its limits: [describe $nominal]"
     }
-    set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
     set rows {}
     set rejected {}
     for {set index 1} {$index <= $samples} {incr index} {

@@ -2,11 +2,14 @@
 
 namespace eval asaki::options {}
 
+# the cores this process may run on, which under taskset can be fewer than the machine's
 proc asaki::options::cores {} {
-    if {[catch {exec getconf _NPROCESSORS_ONLN} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
+    foreach command {{nproc} {getconf _NPROCESSORS_ONLN}} {
+        if {![catch {exec {*}$command} count] && [string is integer -strict $count] && $count >= 1} {
+            return $count
+        }
     }
-    return $count
+    return 1
 }
 
 # defaults is a dict of option names and default values; an option whose

@@ -115,6 +115,13 @@ test lib-package {the package loads from tclsh and its command is an ensemble of
     }
 } -result {1 {wrong # args: should be "asaki lib subcommand ?arg ...?"}}
 
+test lib-package-tcllibpath {the package also loads through TCLLIBPATH} -body {
+    exec env TCLLIBPATH=tcl [info nameofexecutable] << {
+        package require asaki
+        puts [lsort [info commands ::asaki::lib::*]]
+    }
+} -match glob -result {*::asaki::lib::build*::asaki::lib::show*}
+
 test lib-unknown-word {an unknown word of the command gives one error line and a non-zero exit} -body {
     lassign [tests::lib::asaki unknown-word {*}[tests::lib::command] lib bake] status output errors
     list $status [llength [split [string trim $errors] \n]] [string match {*unknown or ambiguous subcommand "bake"*} $errors]

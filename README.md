@@ -11,15 +11,16 @@ The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcl
 
 `make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
 
-Wall-clock times on an 8-core machine (2026-12-25, commit e72b971), and of `.ci/run` held to two cores by `make bench`:
+Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to two cores by `make bench`:
 
-| command | time | cores used |
-|---|---|---|
-| `make` from a clean tree | 12 s | all |
-| `make test` | 3 min | one |
-| `make sweep` | 3 min | all |
-| `.ci/run` | 3.2 min | all |
-| `make bench` | 3.7 min | two |
+| command | time | cores used | run on |
+|---|---|---|---|
+| `make` from a clean tree | 12 s | all | e72b971 |
+| `make test` | 3.9 min | one, and all for the library builds of `tests/lib.test` | the tree of 0aa9507 |
+| `make sweep` | 3 min | all | e72b971 |
+| `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree of 0aa9507 |
+| `.ci/run` on a clean clone | 4.0 min | all | 4e8c68e |
+| `make bench` | 2.9 min for the library builds, then 5.1 min (6.3 CPU minutes) for `.ci/run` | all, then two | the tree of the commit after 4e8c68e |
 
 CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
 

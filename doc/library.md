@@ -128,12 +128,14 @@ The staged descent, the bounds and the four starts changed neither library devic
 
 ## Time
 
-A run costs about 2.6 s of CPU when it runs alone, nearly all of it ngspice loading the kit's models, and about 3.9 s of wall time when eight run at once on this machine. A fit takes 0.15 to 0.3 s in the command's own process while the next runs go on. `make bench` starts as many ngspice processes at once as the build has jobs, each loading the same `_mm` section, three times, and takes the median wall time as one start. It then times both usage lines with those jobs. The bound is samples x start / jobs, and the budget is 1.2 times the bound. Run on 2026-12-25 on the tree of the commit that adds this table, 8 cores, nothing else running:
+A run costs about 2.6 s of CPU when it runs alone, nearly all of it ngspice loading the kit's models, and about 3.4 to 3.9 s of wall time when eight run at once on this machine. A fit takes 0.15 to 0.3 s in the command's own process while the next runs go on. `make bench` starts as many ngspice processes at once as the build has jobs, each loading the same `_mm` section, three times, and takes the median wall time as one start. It then times both usage lines with those jobs. The bound is samples x start / jobs, and the budget is 1.2 times the bound. `make bench`, run on 2026-12-25 on the tree of the commit that adds this table, 8 cores, nothing else running:
 
 | build | jobs | one start | bound | build | ratio |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt 0.42/0.15, 200 samples | 8 | 3.85 s | 96.2 s | 81.0 s | 0.84 |
-| pfet_01v8_lvt 0.42/0.35, 200 samples | 8 | 3.85 s | 96.2 s | 79.6 s | 0.83 |
+| nfet_01v8_lvt 0.42/0.15, 200 samples | 8 | 3.44 s | 85.9 s | 76.7 s | 0.89 |
+| pfet_01v8_lvt 0.42/0.35, 200 samples | 8 | 3.44 s | 85.9 s | 77.0 s | 0.90 |
+
+An earlier run of the script, on the working tree just before commit 4e8c68e, gave 0.84 and 0.83, with one start at 3.85 s.
 
 Both builds are inside the budget. The p-channel build fails its rejection limit at the end, as under Committed libraries, after the time is spent. A run of the build is faster than a start measured with every process beginning at once, because the sample runs stagger.
 
