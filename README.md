@@ -16,9 +16,9 @@ Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to tw
 | command | time | cores used | run on |
 |---|---|---|---|
 | `make` from a clean tree | 12 s | all | e72b971 |
-| `make test` | 3.9 min | one, and all for the library builds of `tests/lib.test` | the tree of 0aa9507 |
+| `make test` | 3.9 min | one, and all for the library builds of `tests/lib.test` | the tree just before 0aa9507 |
 | `make sweep` | 3 min | all | e72b971 |
-| `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree of 0aa9507 |
+| `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree just before 0aa9507 |
 | `.ci/run` on a clean clone | 4.0 min | all | 4e8c68e |
 | `make bench` | 2.9 min for the library builds, then 5.1 min (6.3 CPU minutes) for `.ci/run` | all, then two | the tree of the commit after 4e8c68e |
 
