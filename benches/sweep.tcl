@@ -88,19 +88,8 @@ foreach {name values} $plan::candidates {
     }
 }
 
-# runs
-set running 0
+# runs; a run that fails is recorded and the others go on
 set results {}
-
-proc start {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue]} {
-        set queue [lassign $queue job]
-        set channel [open |[asaki::spice::command [lindex $job end]] r]
-        fileevent $channel readable [list finish $channel $job]
-        incr running
-    }
-}
 
 proc figures {bench vdd run code} {
     global root
@@ -122,25 +111,22 @@ proc figures {bench vdd run code} {
     return $values
 }
 
-proc finish {channel job} {
-    global running results
-    lassign $job name bench corner temp vdd run
-    set code [string trim [read $channel]]
-    if {[catch {close $channel} problem]} {
-        set code $problem
-    }
+proc finish {jobs run code} {
+    global results
+    lassign [dict get $jobs $run] name bench corner temp vdd
     if {[catch {figures $bench $vdd $run $code} values]} {
         set values [dict create failed $values]
     }
     lappend results [list $name $bench $corner $temp $vdd $values $run]
     puts stderr [format "%-12s %-6s %-3s %5s %5s %s" $name $bench $corner $temp $vdd $values]
-    incr running -1
-    start
 }
 
-start
-while {$running > 0} {
-    vwait running
+set jobs_of_runs [dict create]
+foreach job $queue {
+    dict set jobs_of_runs [lindex $job end] [lrange $job 0 end-1]
+}
+if {[catch {asaki::spice::batch [lmap job $queue {lindex $job end}] $jobs [list finish $jobs_of_runs]} problem]} {
+    fail $problem
 }
 
 # table

@@ -1,15 +1,10 @@
 # what the kit holds: fet corners, devices, their types and model bins
 
+package require fileutil
+
 namespace eval asaki::kit {
     variable devices [dict create]
     variable corners {}
-}
-
-proc asaki::kit::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # sections X whose FET parameters are their own and which have an X_mm twin
@@ -18,7 +13,7 @@ proc asaki::kit::corners {} {
     if {[llength $corners]} {
         return $corners
     }
-    set text [read_text [asaki::spice::library]]
+    set text [fileutil::cat [asaki::spice::library]]
     set found {}
     foreach {all name body} [regexp -all -inline -line {^\.lib\s+(\S+)\s*\n((?:(?!^\.endl).*\n)*)} $text] {
         lappend sections $name
@@ -56,7 +51,7 @@ proc asaki::kit::device {name} {
     if {![file readable $path]} {
         error "cannot read the kit's models $path"
     }
-    set text [read_text $path]
+    set text [fileutil::cat $path]
     if {![regexp -indices -line "^\\.subckt\\s+sky130_fd_pr__${name}\\s" $text span]} {
         error "unknown device '$name': the kit has no sky130_fd_pr__$name"
     }

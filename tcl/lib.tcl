@@ -1,6 +1,7 @@
 # asaki lib build and asaki lib show: device libraries of fitted mismatch samples
 
 package require csv
+package require fileutil
 package require math::statistics
 
 namespace eval asaki::lib {
@@ -81,9 +82,7 @@ proc asaki::lib::points {folder type vdd} {
     if {![file readable $path]} {
         error "ngspice wrote no sweep in $folder"
     }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [fileutil::cat $path]
     set per_sweep [expr {int(round($vdd / $step)) + 1}]
     set expected [expr {$per_sweep * ([llength $drains] + 1) * [llength $sources]}]
     set points {}
@@ -189,11 +188,7 @@ proc asaki::lib::judge {points temp vdd w l} {
 }
 
 proc asaki::lib::delvto {log} {
-    if {![regexp -line {^@m\.xdevice\.\S+\[delvto\]\s+=\s+(\S+)} $log -> value]
-            || ![regexp $asaki::spice::number $value]} {
-        error "ngspice printed no delvto"
-    }
-    return [expr {double($value)}]
+    return [expr {double([asaki::spice::value $log {@m\.xdevice\.\S+\[delvto\]}])}]
 }
 
 proc asaki::lib::build {args} {
@@ -252,7 +247,9 @@ proc asaki::lib::build {args} {
     variable results [dict create]
     set total [llength $folders]
     if {[catch {asaki::spice::batch $folders $jobs \
-        [list apply {{plan type temp vdd w l folder code log} {
+        [list apply {{plan type temp vdd w l folder code} {
+            set log [asaki::spice::read_log $folder]
+            asaki::spice::check $folder $code $log
             set entry [dict get $plan $folder]
             dict set entry delvto [asaki::lib::delvto $log]
             set points [asaki::lib::points $folder $type $vdd]
@@ -369,10 +366,7 @@ proc asaki::lib::library {path {failed 0}} {
     if {![file isfile $path] || ![file readable $path]} {
         error "no library $path"
     }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    set lines [split $text \n]
+    set lines [split [fileutil::cat $path] \n]
     if {[lindex $lines end] ne ""} {
         error "library $path does not end with a whole line"
     }

@@ -1,5 +1,7 @@
 # options of the user's commands: one error line for each bad input
 
+package require cmdline
+
 namespace eval asaki::options {}
 
 # the cores this process may run on, which under taskset can be fewer than the machine's
@@ -17,20 +19,18 @@ proc asaki::options::cores {} {
 proc asaki::options::parse {command defaults arguments} {
     set defaults [dict merge [dict create dir build/asaki jobs [cores]] $defaults]
     set values $defaults
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {![string match -* $option]} {
-            error "$command: unexpected argument '$option'"
-        }
-        set name [string range $option 1 end]
-        if {![dict exists $defaults $name]} {
-            error "$command: unknown option '$option'; it takes [join [lmap key [dict keys $defaults] {string cat - $key}] {, }]"
-        }
-        if {![llength $arguments]} {
-            error "$command: option '$option' needs a value"
-        }
-        set arguments [lassign $arguments value]
+    set names [lmap name [dict keys $defaults] {string cat $name .arg}]
+    while {[set status [cmdline::getopt arguments $names name value]] > 0} {
         dict set values $name $value
+    }
+    if {$status < 0} {
+        if {[regexp {^Option "(\S+)" requires an argument} $value -> name]} {
+            error "$command: option '-$name' needs a value"
+        }
+        error "$command: unknown option '[lindex $arguments 0]'; it takes [join [lmap key [dict keys $defaults] {string cat - $key}] {, }]"
+    }
+    if {[llength $arguments]} {
+        error "$command: unexpected argument '[lindex $arguments 0]'"
     }
     dict for {name value} $values {
         if {$value eq ""} {

@@ -92,29 +92,18 @@ proc asaki::spice::figures {log} {
     return $figures
 }
 
-# runs prepared folders, at most JOBS at once, and calls DONE with the folder,
-# its exit code and its log as each ends, then PROGRESS with the count done.
-# A failure in DONE stops the starts; the runs under way finish, then it is raised.
+# runs prepared folders, at most JOBS at once, and calls DONE with the folder and
+# its exit code as each ends, then PROGRESS with the count done. DONE reads and
+# checks the log. A failure in DONE or in a start stops the starts; the runs under
+# way finish, then it is raised.
 proc asaki::spice::batch {folders jobs done {progress {}}} {
     variable batch
     set id [incr batch(count)]
     set state [namespace current]::batch$id
     upvar #0 $state run
-    array set run [list queue $folders running 0 finished 0 failed {} done $done progress $progress]
+    array set run [list queue $folders running 0 finished 0 failed {} done $done progress $progress jobs $jobs]
 
-    set start [list apply {{state jobs} {
-        upvar #0 $state run
-        while {$run(running) < $jobs && [llength $run(queue)] && $run(failed) eq ""} {
-            set run(queue) [lassign $run(queue) folder]
-            set channel [open |[asaki::spice::command $folder] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list asaki::spice::finished $state $channel $folder]
-            incr run(running)
-        }
-    }} $state $jobs]
-    set run(start) $start
-
-    {*}$start
+    starts $state
     while {$run(running) > 0} {
         vwait ${state}(running)
     }
@@ -122,6 +111,20 @@ proc asaki::spice::batch {folders jobs done {progress {}}} {
     unset run
     if {$failed ne ""} {
         error $failed
+    }
+}
+
+proc asaki::spice::starts {state} {
+    upvar #0 $state run
+    while {$run(running) < $run(jobs) && [llength $run(queue)] && $run(failed) eq ""} {
+        set run(queue) [lassign $run(queue) folder]
+        if {[catch {open |[command $folder] r} channel]} {
+            set run(failed) "cannot start ngspice in $folder: $channel"
+            return
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list asaki::spice::finished $state $channel $folder]
+        incr run(running)
     }
 }
 
@@ -138,13 +141,9 @@ proc asaki::spice::finished {state channel folder} {
         set code $problem
     }
     incr run(running) -1
-    {*}$run(start)
+    starts $state
     if {$run(failed) eq ""} {
-        if {[catch {
-            set log [read_log $folder]
-            check $folder $code $log
-            {*}$run(done) $folder $code $log
-        } problem]} {
+        if {[catch {{*}$run(done) $folder $code} problem]} {
             set run(failed) $problem
         } else {
             incr run(finished)

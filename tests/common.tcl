@@ -38,3 +38,17 @@ proc tests::include {path} {
     variable root
     return ".include [file join $root $path]"
 }
+
+# exit status, output and errors of a command, kept in FOLDER as NAME.out and NAME.err
+proc tests::call {folder name args} {
+    set output [file join $folder $name.out]
+    set errors [file join $folder $name.err]
+    set status 0
+    if {[catch {exec {*}$args > $output 2> $errors} problem options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            error $problem
+        }
+    }
+    list $status [contents $output] [contents $errors]
+}

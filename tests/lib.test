@@ -17,16 +17,7 @@ namespace eval tests::lib {
 # exit status, output and errors of bin/asaki
 proc tests::lib::asaki {name args} {
     variable folder
-    set output [file join $folder $name.out]
-    set errors [file join $folder $name.err]
-    set status 0
-    if {[catch {exec {*}$args > $output 2> $errors} problem options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            error $problem
-        }
-    }
-    list $status [contents $output] [contents $errors]
+    tests::call $folder $name {*}$args
 }
 
 proc tests::lib::command {} {

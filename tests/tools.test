@@ -21,17 +21,7 @@ proc tests::tools::plan {name text} {
 # hangs holds make test until CI's own limit ends it
 proc tests::tools::call {name arguments} {
     variable folder
-    set output [file join $folder $name.out]
-    set errors [file join $folder $name.err]
-    set status 0
-    if {[catch {exec [info nameofexecutable] benches/sweep.tcl {*}$arguments \
-            > $output 2> $errors} problem options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            error $problem
-        }
-    }
-    list $status [contents $output] [contents $errors]
+    tests::call $folder $name [info nameofexecutable] benches/sweep.tcl {*}$arguments
 }
 
 # the sweep prints one row a figure: name bench corner temp vdd figure value

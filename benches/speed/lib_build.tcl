@@ -26,7 +26,9 @@ for {set index 1} {$index <= $jobs} {incr index} {
 set times {}
 for {set round 0} {$round < 3} {incr round} {
     set begin [clock milliseconds]
-    asaki::spice::batch $starts $jobs {apply {{folder code log} {}}}
+    asaki::spice::batch $starts $jobs {apply {{folder code} {
+        asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+    }}}
     lappend times [expr {([clock milliseconds] - $begin) / 1000.0}]
 }
 set start [lindex [lsort -real $times] 1]
