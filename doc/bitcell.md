@@ -94,18 +94,20 @@ The remainder is junction current of PG0, whose drain and source both sit at vdd
 
 `benches/snm.tcl` turns both transfer curves by 45 degrees and follows the gap between them along the diagonal, Q - QB. A stored state is a stable crossing of the curves with Q - QB beyond vdd/2 on its side, and its margin is the largest square in the lobe next to it. The script prints the smaller of the two margins and the number of crossings. A state that has no such crossing is given as minus the closest approach of the curves on its side.
 
-At tt, ff and fs the read curves cross three times at 27 C, 0.6 V and at every range end. At sf at every point, and at ss at 27 C and at -40 C, they cross five times, because a third stable point sits in the middle. At sf, 27 C, 0.6 V it lies at Q = QB = 0.285 V, where each curve falls with a slope of about -0.78, so the loop gain is about 0.61. The inner lobes on either side of it are smaller than the outer ones at every point (`tclsh benches/studies/crossings.tcl`, schematic cell, ngspice 45):
+At tt, ff and fs the read curves cross three times at 27 C, 0.6 V and at every range end. At sf at every point, and at ss at 27 C and at -40 C, they cross five times, because a third stable point sits in the middle. At sf, 27 C, 0.6 V it lies at Q = QB = 0.285 V, where each curve falls with a slope of about -0.78, so the loop gain is about 0.61. The inner lobes on either side of it are smaller than the outer ones at every point (`tclsh benches/studies/crossings.tcl`, schematic cell, ngspice 45, run again on 2026-12-25 after the hold and read benches took `gmin` of 1e-15 S):
 
 | corner | temperature, supply | crossings | outer lobes (mV) | inner lobes (mV) |
 |---|---|---|---|---|
-| ss | 27 C, 0.6 V | 5 | 91.4 | 0.6 |
-| ss | -40 C, 0.57 V | 5 | 77.6 | 5.1 |
-| ss | -40 C, 0.63 V | 5 | 96.2 | 4.0 |
-| sf | 27 C, 0.6 V | 5 | 61.7 | 13.8 |
-| sf | -40 C, 0.57 V | 5 | 48.9 | 19.7 |
-| sf | -40 C, 0.63 V | 5 | 66.9 | 18.4 |
+| ss | 27 C, 0.6 V | 5 | 91.5 | 0.6 |
+| ss | -40 C, 0.57 V | 5 | 86.0 | 3.6 |
+| ss | -40 C, 0.63 V | 5 | 99.8 | 3.5 |
+| sf | 27 C, 0.6 V | 5 | 61.8 | 13.8 |
+| sf | -40 C, 0.57 V | 5 | 54.7 | 18.2 |
+| sf | -40 C, 0.63 V | 5 | 69.4 | 17.9 |
 | sf | 85 C, 0.57 V | 5 | 52.2 | 10.5 |
 | sf | 85 C, 0.63 V | 5 | 63.1 | 10.6 |
+
+The hold and read benches set `gmin` to 1e-15 S in `benches/butterfly.inc`, as the leak bench does. With ngspice's default of 1e-12 S the junctions' gmin current held the -40 C curves low, and the outer lobes above read 8.4 mV (ss, 0.57 V), 3.6 mV (ss, 0.63 V), 5.8 mV (sf, 0.57 V) and 2.5 mV (sf, 0.63 V) smaller. At 27 C the change is at most 0.15 mV.
 
 The middle point captures a read that starts with the storage nodes close together. `benches/studies/read_middle.sp` reads the cell at sf, 27 C, 0.6 V from Q/QB = 0.405/0.165 V, which returns to 0.285 V, and from 0.415/0.155 V, which leaves for Q high (Q at 0.54 V after 5 us). A read that comes right after a write at sf starts closer than that (Write completion below), so the recovery count of design review R13 also keeps reads away from the middle point (R15). Note that the transient must start from an operating point with the nodes held, not with `uic`, which starts every other charge at zero and throws the cell off the middle point at once.
 
