@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CELL = asaki_sram6t
 SIZES = layout/sizes.tcl
 
-.PHONY: all model schematic layout lef views benches sweep libs test signoff bench clean
+.PHONY: all model schematic layout lef views bitline benches sweep libs test signoff bench clean
 
 all: model schematic layout lef signoff
 
@@ -15,11 +15,11 @@ TCL_CONFIG ?= $(firstword $(wildcard /usr/lib/x86_64-linux-gnu/tcl8.6/tclConfig.
 TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
 TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
 CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
-MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/asaki.c
+MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/asaki.c
 
 model: build/lib/asakimodel.so
 
-build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h
+build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h csrc/cell.h
 	@test -n "$(TCL_CONFIG)" || { echo "no tclConfig.sh: install tcl-dev"; exit 1; }
 	mkdir -p build/lib
 	$(CC) $(CFLAGS) $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm
@@ -45,6 +45,10 @@ lef: build/lef/$(CELL).lef
 views: schematic layout
 	cp build/cells/$(CELL).spice cells/$(CELL).spice
 	cp build/lef/$(CELL).lef lef/$(CELL).lef
+
+# the bit-line capacitance of one extracted cell, read by cell eval for its read time
+bitline: layout
+	tclsh benches/bitline.tcl
 
 benches: schematic layout
 	signoff run $(CONFIG) --only spec
@@ -72,11 +76,14 @@ test: model schematic layout
 signoff: schematic layout
 	signoff run $(CONFIG)
 
-# lib build against its parse bound on every core, then the CPU time of a whole CI run on two cores
+# lib build against its parse bound on every core, cell eval on one job and on every core
+# beside the ngspice loop, then the CPU time of a whole CI run on two cores
 bench: model
 	mkdir -p build/bench
 	tclsh benches/speed/lib_build.tcl -jobs $(JOBS) -dir build/bench/lib > build/bench/lib_build.txt
 	tail -3 build/bench/lib_build.txt
+	tclsh benches/speed/cell_eval.tcl -jobs $(JOBS) -dir build/bench/cell > build/bench/cell_eval.txt
+	cat build/bench/cell_eval.txt
 	/usr/bin/time -v -o build/bench/ci.time taskset -c 0,1 bash .ci/run > build/bench/ci.out 2>&1
 	grep -E 'User time|System time|Elapsed' build/bench/ci.time
 

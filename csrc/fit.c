@@ -206,28 +206,75 @@ static double descend(const struct problem *problem, const int *free, double *x,
     return c;
 }
 
+/* the points above the floor, or NULL when too few are left */
+static struct point *above(const struct point *points, int count, double floor, int *used)
+{
+    struct point *kept = malloc(sizeof *kept * (count > 0 ? count : 1));
+    *used = 0;
+    if (!kept)
+        return NULL;
+    for (int k = 0; k < count; k++)
+        if (points[k].i > floor && isfinite(points[k].i))
+            kept[(*used)++] = points[k];
+    if (*used < 2 * P) {
+        free(kept);
+        return NULL;
+    }
+    return kept;
+}
+
+/* descends from the given model with only the MOVING parameters free */
+int ekv_refit(const struct point *points, int count, double ut, double floor,
+              const int *moving, struct ekv *model, struct fit_report *report)
+{
+    struct problem problem = {NULL, 0, ut};
+    double x[P];
+    int status = -1;
+
+    memset(report, 0, sizeof *report);
+    struct point *used = above(points, count, floor, &problem.count);
+    report->used = problem.count;
+    if (!used)
+        return -1;
+    problem.points = used;
+    double *residual = malloc(sizeof *residual * problem.count);
+    double *trial_residual = malloc(sizeof *trial_residual * problem.count);
+    double *jacobian = malloc(sizeof *jacobian * problem.count * P);
+    if (residual && trial_residual && jacobian) {
+        ekv_to_vector(model, x);
+        double c = descend(&problem, moving, x, residual, trial_residual, jacobian,
+                           &report->iterations, &report->converged);
+        if (isfinite(c)) {
+            report->rms = sqrt(c / problem.count);
+            ekv_from_vector(x, ut, model);
+            status = 0;
+        }
+    }
+    free(used);
+    free(residual);
+    free(trial_residual);
+    free(jacobian);
+    return status;
+}
+
 int ekv_fit(const struct point *points, int count, double ut, double floor,
             struct ekv *model, struct fit_report *report)
 {
     /* two starts, each descended directly and after the core terms alone,
        because the fit has more than one minimum */
     static const double sharpness[] = {1.0, 0.6};
-    struct point *used = malloc(sizeof *used * (count > 0 ? count : 1));
-    struct problem problem = {used, 0, ut};
+    struct problem problem = {NULL, 0, ut};
     double *residual = NULL, *trial_residual = NULL, *jacobian = NULL;
     double best = INFINITY;
     double x[P], chosen[P];
     int status = -1;
 
     memset(report, 0, sizeof *report);
+    struct point *used = above(points, count, floor, &problem.count);
+    report->used = problem.count;
     if (!used)
         return -1;
-    for (int k = 0; k < count; k++)
-        if (points[k].i > floor && isfinite(points[k].i))
-            used[problem.count++] = points[k];
-    report->used = problem.count;
-    if (problem.count < 2 * P)
-        goto done;
+    problem.points = used;
 
     residual = malloc(sizeof *residual * problem.count);
     trial_residual = malloc(sizeof *trial_residual * problem.count);

@@ -17,4 +17,7 @@ struct fit_report {
 int ekv_fit(const struct point *points, int count, double ut, double floor,
             struct ekv *model, struct fit_report *report);
 
+int ekv_refit(const struct point *points, int count, double ut, double floor,
+              const int *moving, struct ekv *model, struct fit_report *report);
+
 #endif

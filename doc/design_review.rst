@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, and the cases found with the device library builder and a reviewer's read of it, R17 to R23. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, and the cases found with the cell solver and a reviewer's read of it, R24 to R34. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - The usage commands act on different cells, and the model bench at signoff's header has no mismatch.
      - serious
      - A current cell record read by ``check``, ``size`` and ``osc size``; the model bench loads the ``_mm`` section itself.
-     - tcltest of the six usage commands in order from an empty work folder
-     - no, the sizing tool is not built
+     - tcltest of the six usage commands in order from an empty work folder; so far ``cell-eval-usage`` (``cell eval`` writes ``DIR/cell.txt`` with the sizes of the usage line), ``cell-record-missing`` and ``cell-record-garbled``
+     - in part: ``cell eval`` writes the record and its reader exists; ``check``, ``size`` and ``osc size`` are not built
    * - R6
      - CI as first planned takes about 100 minutes on two cores.
      - serious
@@ -59,8 +59,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - nfet_01v8 mismatch does not follow 1/sqrt(WL), so scaled libraries understate its sigma about twofold.
      - moderate
      - The spread at each size is measured from 100 mismatch instances.
-     - scaled spread at two sizes against a 150-instance ngspice spread, within 15 %; the spread must be that of the threshold shift, not of delvto (R17)
-     - no, it comes with ``asaki cell eval``
+     - ``cell-spread-*``: the device fit's spread of delvto at nfet_01v8_lvt 0.84/0.35, nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.42/6.0 against 150 instances of another seed, within 15 % (9.83 against 9.72 mV, 55.62 against 54.71 mV, 6.70 against 6.63 mV). The spread stays that of delvto, and each drawn delvto is mapped through the device's fits at explicit shifts (R17); ``cell-on-spread-*`` holds the resulting on-current spread against ngspice
+     - yes
    * - R9
      - The ring tracks the n-channel read path but precharge is p-channel, so at sf a precharge counted in ring edges leaves the bit line low.
      - moderate
@@ -82,9 +82,9 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R12
      - ``cell eval`` of 1000 cells at five corners takes about 45 s on one core against 10 s.
      - moderate
-     - One write N-curve for the trip voltage, worker processes, and the budget stated per core.
-     - ``make bench`` timing of ``cell eval -mc 1000``
-     - no, the sizing tool is not built
+     - One walk of the written node for the trip voltage, worker processes, and the budget stated per core.
+     - ``make bench`` (``benches/speed/cell_eval.tcl``): 15.9 s with ``-jobs 1`` and 3.1 s with ``-jobs 8`` for 1000 cells at five corners, 179 times faster per cell-sample and 148 times per read butterfly than ngspice's in-process loop (``doc/model.md``)
+     - yes, measured outside CI
    * - R13
      - A row read right after it is written starts with a half-charged storage node. The n-channel pass gate cannot lift the 1 side at 0.6 V, so the 6 um pull-up alone finishes the write: after a 4 ns write the new 1 is at 20 mV at sf and needs 300 ns to reach 0.9 vdd, and a read 1 ns later leaves Q at 0.18 V and QB at 0.21 V (``benches/studies/write_recovery.sp``, schematic cell, ``doc/bitcell.md``). A pattern that writes every row before reading any reports no error.
      - serious
@@ -114,7 +114,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - moderate
      - The library carries the fitted threshold shift (``shift``) beside delvto, and ``doc/library.md`` gives the ratio. A reviewer's read of the library builder found that one ratio a size is not enough for the p-channel devices. Their response to delvto depends on bias: the pull-up 0.42/6.0 moves by 0.914 of delvto at 10 nA x W/L but by 0.770 of it at Vgs 0.6, Vds 0.05 V and 0.834 at Vds 0.6 V, so a threshold shift of 0.914 x delvto would put the pull-up's on-current spread 19 % high. The n-channel ratio depends on size (0.971 at 0.42/0.15, 0.986 at 0.84/0.35, 0.994 at 1.68/0.80). So the nominal-fit run of ``cell eval`` at each size must also fit the device at an explicit delvto of about two sigma either side and carry each parameter's change per volt of delvto (at least vto, is and theta), and a drawn or paired sample's delvto is mapped through those changes. For the n-channel devices a ratio measured at each size is enough.
      - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss); ``lib-fixture-shift-pmos``, a listed miss; ``lib-fixture-shift-measured-nmos`` and ``-pmos``: every accepted sample within 2 mV of the ratio times its delvto (0.14 and 1.30 mV largest); the R8 test extended to the on-current spread at Vgs = vdd against ngspice
-     - the library tests exist, with two listed misses; the mapping and the extended R8 test come with ``asaki cell eval``
+     - the library tests exist, with two listed misses. ``cell eval`` fits each size at nine shifts of -4 to +4 sigma with vto, is, theta, theta2 and kappa free and interpolates between them; ``cell-on-spread-*`` gives the on-current spread within 2 % (n-channel) and 13 % (pull-up) of ngspice, and ``cell-mismatch-sample`` one read SNM within 0.2 mV
    * - R18
      - The EKV model does not hold the short p-channel device of the library's usage line, pfet_01v8_lvt 0.42/0.35 at tt, within the fit's limits. 42 of its 200 samples exceed the 10 % current limit against at most 10, all at Vgs 0.6 V with Vds 0.3 V or vdd and the source at the bulk, where the model overstates the on current by up to 14.0 %. The nominal fit is 11.9 % high at Vg 0.6, Vd 0.2 V, off the sweep grid. The n-channel library meets every limit.
      - serious
@@ -150,4 +150,70 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - minor
      - The reader checks the device type against the kit, each row's seed against the header seed and its index, and that accepted and rejected add up to the samples.
      - ``lib-read-type``, ``lib-read-seed``, ``lib-read-sum``
+     - yes
+   * - R24
+     - The kit carries a corner's threshold skew in each instance's own ``delvto`` (-49 mV for the n-channel devices at sf), so the fit run's explicit ``delvto`` replaced it and every corner of ``cell eval`` gave the figures of tt. Found while writing the command.
+     - serious
+     - Each shift is added to the nominal device's own ``delvto``, which the device file keeps as ``base``.
+     - ``cell-bench-*``: the nominal cell against the benches at all five corners
+     - yes
+   * - R25
+     - The cell's leakage was taken as the current of both pull-downs at a state settled to 0.1 uV, and an on pull-down turns that error into picoamperes: 76 % high at ss and 31 % at ff. Found by the first comparison with the leak bench.
+     - moderate
+     - The state is settled to 10 pV and the leakage is the current from the supply and both bit lines, as the bench takes it.
+     - ``cell-bench-ss-leakage`` and the other corners' leakage tests, within 15 %
+     - yes
+   * - R26
+     - A device fit outside the library's limits went without a word. At -40 C the devices' off currents, about 10 fA, lie three decades under the fit's 10 pA floor, and the cell's leakage came out 2.3 times the bench's at fs and 1/34 of it at ss with a full table printed. Found by the reviewer's read.
+     - serious
+     - Every device is judged by the library's limits at its nominal fit, its off current and each shift, and one outside them is named under the table and in the result's ``warnings``. A floor under the cold off currents spoils the fit (up to 270 % off in the swept range), so the cold leakage is out of the model's reach; no leakage row is set at -40 C.
+     - ``cell-fit-warnings``; ``cell-bench-fs--40-leakage`` and ``cell-bench-ss--40-leakage``, listed misses
+     - yes, two listed misses
+   * - R27
+     - The write trip was taken at the first fold of the holding bit line. At sf a cell can fall from there onto the read butterfly's middle state with Q still above QB, and a slow sweep writes it only lower, by up to 39 mV. Found by the reviewer's read.
+     - moderate
+     - The trip is the least holding bit line from the held node down to where the node meets the other node, which a slow sweep reproduces. The write bench's DC sweep can land on either branch there; the shipped cell's binding corner is fs, where the butterfly crosses three times.
+     - ``cell-trip-swept``: 16 sides at sf within 0.9 mV of a slow sweep, 3 of them falling onto the middle state first
+     - yes
+   * - R28
+     - The write SNM took a failed write's old state as lost when Q - QB stayed under vdd/2 at a bit line of 0 V, and gave such a cell a positive margin. Found by the reviewer's read.
+     - moderate
+     - In the write butterflies any stable point on the old state's side of Q = QB keeps the old state.
+     - ``cell-write-margin-sense``: over pass gates weakened in 50 mV steps the margin is positive exactly where the trip finds the cell written
+     - yes
+   * - R29
+     - Every spread run used one seed, so 100 instances drew the same normal numbers at every size and corner, and every spread came out 8.7 % above the kit's A/sqrt(WL), setting every sigma of a cell that much high. The R8 test's 15 % cannot see it. Found by the reviewer's read.
+     - moderate
+     - 1000 instances in the spread run (5.0 s against 3.2 s); the three sizes tested now lie within 1.7 % of 150 instances of another seed.
+     - ``cell-spread-*``
+     - yes, within the test's 15 %
+   * - R30
+     - The hold and read benches kept ngspice's default gmin, so at -40 C the junctions' gmin current held the curves low: 10 mV of hold SNM and 8 mV of read SNM at ss, -40 C, 0.57 V. Found by the reviewer's read.
+     - moderate
+     - ``benches/butterfly.inc`` sets ``gmin`` to 1e-15 S; at 27 C the figures move by at most 0.15 mV. The crossings table of ``doc/bitcell.md`` was run again.
+     - ``cell-bench-ss--40-hold`` and ``-read``, within 1.4 mV of the solver
+     - yes
+   * - R31
+     - The hold SNM at tt and ff, 85 C was 6 mV high, because the pull-up's model under 50 mV of drain voltage, the lowest of the sweep, was up to 40 % high at 85 C. Found by the reviewer's read.
+     - moderate
+     - The device fits of ``cell eval`` sweep 0.01 and 0.02 V as well.
+     - ``cell-bench-tt-85-hold``, within 0.2 mV
+     - yes
+   * - R32
+     - A device file was not checked against its name, so a tt pull-up copied under the ss name served ss. Found by the reviewer's read.
+     - minor
+     - The reader checks the device, size, corner, temperature, supply and drain voltages against the name it is read for.
+     - ``cell-device-other-name``
+     - yes
+   * - R33
+     - A cell whose read state is lost got a read time of 1 s, which spoilt the mean and sigma, and a sigma of 0 printed a mean over sigma of Inf. Found by the reviewer's read.
+     - minor
+     - Such a cell is left out of the read time and counted, and a sigma of 0 gives no ratio.
+     - ``cell-read-lost``
+     - yes
+   * - R34
+     - The table judged the write trip at -40 C, 0.57 V by ``write_trip`` instead of ``write_trip_range`` and applied 27 C rows at every temperature, and it never judged the rows on a statistic. Drawing from 200 library samples bounds the tails (n-channel normalised shifts from -2.55 to +2.11). Found by the reviewer's read.
+     - minor
+     - Each row names its corners, temperatures and supplies, and ``read_snm_mu_over_sigma`` and ``write_trip_range_mc`` are judged beside the table. The tails are a property of drawing from the library and are stated in ``doc/model.md``.
+     - ``cell-row-range``, ``cell-statistic-rows``, ``cell-rows-spec``
      - yes

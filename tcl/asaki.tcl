@@ -10,6 +10,8 @@ source [file join $asaki::here spice.tcl]
 source [file join $asaki::here kit.tcl]
 source [file join $asaki::here options.tcl]
 source [file join $asaki::here lib.tcl]
+source [file join $asaki::here bitline.tcl]
+source [file join $asaki::here cell.tcl]
 
 apply {{} {
     variable root
@@ -25,8 +27,13 @@ namespace eval asaki::lib {
     namespace ensemble create
 }
 
+namespace eval asaki::cell {
+    namespace export eval
+    namespace ensemble create
+}
+
 namespace eval asaki {
-    namespace export lib
+    namespace export lib cell
     namespace ensemble create
 }
 

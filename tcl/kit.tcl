@@ -106,3 +106,11 @@ proc asaki::kit::check_size {name w l} {
     error [format "the kit has no model of %s at W %s L %s um (its bins start at W %g and L %g um)" \
         $name $w $l [expr {$wmin * 1e6}] [expr {$lmin * 1e6}]]
 }
+
+# the smallest W and L of the kit's bins, in um
+proc asaki::kit::smallest {name} {
+    set bins [dict get [device $name] bins]
+    set w [tcl::mathfunc::min {*}[lmap bin $bins {lindex $bin 2}]]
+    set l [tcl::mathfunc::min {*}[lmap bin $bins {lindex $bin 0}]]
+    list [format %g [expr {round($w * 1e8) / 100.0}]] [format %g [expr {round($l * 1e8) / 100.0}]]
+}

@@ -33,11 +33,15 @@ proc asaki::lib::name {device w l corner temp vdd} {
 }
 
 # one device on its own, swept in the n-channel frame; a p-channel device is
-# driven with every voltage negated and its current negated back
-proc asaki::lib::deck {device type w l section seed temp vdd} {
+# driven with every voltage negated and its current negated back. With SHIFTS the
+# sweep is repeated at each delvto shift from the corner's own, the Kth into iv_K.dat.
+# DRAINS replaces the drain voltages below vdd
+proc asaki::lib::deck {device type w l section seed temp vdd {shifts {}} {drains {}}} {
     variable step
-    variable drains
     variable sources
+    if {![llength $drains]} {
+        set drains $asaki::lib::drains
+    }
     set sign [expr {$type eq "pmos" ? -1 : 1}]
     set source_list [lmap value $sources {format %g [expr {$value * $sign}]}]
     set drain_list [lmap value [list {*}$drains $vdd] {format %g [expr {$value * $sign}]}]
@@ -57,28 +61,44 @@ proc asaki::lib::deck {device type w l section seed temp vdd} {
         "set wr_singlescale" \
         "set appendwrite" \
         "option numdgt=7" \
-        "print @m.xdevice.msky130_fd_pr__$device\[delvto\]" \
-        "foreach vs $source_list" \
-        "  alter vs dc = \$vs" \
-        "  foreach vd $drain_list" \
-        "    alter vd dc = \$vd" \
-        "    dc vg 0 [format %g [expr {$sign * $vdd}]] [format %g [expr {$sign * $step}]]" \
-        "    let id = [expr {-$sign}]*i(vd)" \
-        "    wrdata iv.dat v(g) v(d) v(s) id" \
-        "  end" \
-        "end" \
-        ".endc" \
-        ".end"
+        "print @m.xdevice.msky130_fd_pr__$device\[delvto\]"
+    set files [list iv.dat]
+    if {[llength $shifts]} {
+        set files [lmap shift $shifts {format iv_%d.dat [incr index]}]
+    }
+    if {[llength $shifts]} {
+        lappend lines "let base = @m.xdevice.msky130_fd_pr__$device\[delvto\]"
+    }
+    foreach file $files shift $shifts {
+        # a corner's own delvto stays under each shift
+        if {$shift ne ""} {
+            lappend lines "let shifted = base + $shift" \
+                "alter @m.xdevice.msky130_fd_pr__$device\[delvto\] = \$&shifted"
+        }
+        lappend lines \
+            "foreach vs $source_list" \
+            "  alter vs dc = \$vs" \
+            "  foreach vd $drain_list" \
+            "    alter vd dc = \$vd" \
+            "    dc vg 0 [format %g [expr {$sign * $vdd}]] [format %g [expr {$sign * $step}]]" \
+            "    let id = [expr {-$sign}]*i(vd)" \
+            "    wrdata $file v(g) v(d) v(s) id" \
+            "  end" \
+            "end"
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
 # the swept points as vg vd vs i in the n-channel frame, checked against the grid
-proc asaki::lib::points {folder type vdd} {
+proc asaki::lib::points {folder type vdd {file iv.dat} {drains {}}} {
     variable step
-    variable drains
     variable sources
+    if {![llength $drains]} {
+        set drains $asaki::lib::drains
+    }
     set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
-    set path [file join $folder iv.dat]
+    set path [file join $folder $file]
     if {![file readable $path]} {
         error "ngspice wrote no sweep in $folder"
     }

@@ -95,13 +95,14 @@ proc asaki::spice::figures {log} {
 # runs prepared folders, at most JOBS at once, and calls DONE with the folder and
 # its exit code as each ends, then PROGRESS with the count done. DONE reads and
 # checks the log. A failure in DONE or in a start stops the starts; the runs under
-# way finish, then it is raised.
-proc asaki::spice::batch {folders jobs done {progress {}}} {
+# way finish, then it is raised. COMMAND gives the process of a folder, which
+# prints its exit status last.
+proc asaki::spice::batch {folders jobs done {progress {}} {command asaki::spice::command}} {
     variable batch
     set id [incr batch(count)]
     set state [namespace current]::batch$id
     upvar #0 $state run
-    array set run [list queue $folders running 0 finished 0 failed {} done $done progress $progress jobs $jobs]
+    array set run [list queue $folders running 0 finished 0 failed {} done $done progress $progress jobs $jobs command $command]
 
     starts $state
     while {$run(running) > 0} {
@@ -118,8 +119,8 @@ proc asaki::spice::starts {state} {
     upvar #0 $state run
     while {$run(running) < $run(jobs) && [llength $run(queue)] && $run(failed) eq ""} {
         set run(queue) [lassign $run(queue) folder]
-        if {[catch {open |[command $folder] r} channel]} {
-            set run(failed) "cannot start ngspice in $folder: $channel"
+        if {[catch {open |[{*}$run(command) $folder] r} channel]} {
+            set run(failed) "cannot start a run in $folder: $channel"
             return
         }
         fconfigure $channel -blocking 0

@@ -20,20 +20,6 @@ proc tests::lib::asaki {name args} {
     tests::call $folder $name {*}$args
 }
 
-proc tests::lib::command {} {
-    list [info nameofexecutable] [file join $::tests::root bin asaki]
-}
-
-# every file under a folder with its size and modification time
-proc tests::lib::snapshot {path} {
-    if {![file exists $path]} {
-        return absent
-    }
-    lsort [lmap file [fileutil::find $path] {
-        list $file [file size $file] [file mtime $file]
-    }]
-}
-
 # a work folder that already holds one library, then a refused command: the
 # folder must not change and the command must give one error line
 proc tests::lib::refused {name prefix arguments} {
@@ -42,10 +28,10 @@ proc tests::lib::refused {name prefix arguments} {
     set work [file join $folder $name]
     file mkdir [file join $work lib]
     file copy -force [dict get $libraries nmos] [file join $work lib]
-    set before [snapshot $work]
+    set before [tests::snapshot $work]
     lassign [asaki $name {*}$prefix -dir $work {*}$arguments] status output errors
     set lines [split [string trim $errors] \n]
-    list $status [llength $lines] [expr {[snapshot $work] eq $before}] [lindex $lines 0]
+    list $status [llength $lines] [expr {[tests::snapshot $work] eq $before}] [lindex $lines 0]
 }
 
 # points of a grid as the library sweeps it, carrying the model's own currents
@@ -114,7 +100,7 @@ test lib-package-tcllibpath {the package also loads through TCLLIBPATH} -body {
 } -match glob -result {*::asaki::lib::build*::asaki::lib::show*}
 
 test lib-unknown-word {an unknown word of the command gives one error line and a non-zero exit} -body {
-    lassign [tests::lib::asaki unknown-word {*}[tests::lib::command] lib bake] status output errors
+    lassign [tests::lib::asaki unknown-word {*}[tests::asaki_command] lib bake] status output errors
     list $status [llength [split [string trim $errors] \n]] [string match {*unknown or ambiguous subcommand "bake"*} $errors]
 } -result {1 1 1}
 
@@ -314,7 +300,7 @@ test lib-fixture-nominal-ngspice {the nominal fits at three bias points, one wit
 
 test lib-fixture-rebuild {the first 8 samples of the committed n-channel library, rebuilt, give the same rows} -body {
     set work [file join $tests::lib::folder rebuild]
-    lassign [tests::lib::asaki rebuild {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+    lassign [tests::lib::asaki rebuild {*}[tests::asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
         -samples 8 -seed 11 -dir $work] status output errors
     if {$status != 0} {
         error $errors
@@ -333,7 +319,7 @@ test lib-same-seed {one seed gives the same library byte for byte, whatever the 
     set files {}
     foreach {name seed jobs} {first 5 2 second 5 1 other 6 2} {
         set work [file join $tests::lib::folder seed_$name]
-        lassign [tests::lib::asaki seed_$name {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+        lassign [tests::lib::asaki seed_$name {*}[tests::asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
             -samples 2 -seed $seed -jobs $jobs -dir $work] status output errors
         if {$status != 0} {
             error $errors
@@ -348,7 +334,7 @@ test lib-same-seed {one seed gives the same library byte for byte, whatever the 
 
 test lib-killed {a run ended while its samples run leaves no library} -body {
     set work [file join $tests::lib::folder killed]
-    set channel [open |[list setsid {*}[tests::lib::command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+    set channel [open |[list setsid {*}[tests::asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
         -samples 6 -seed 3 -jobs 1 -dir $work 2>@1] r]
     set process [pid $channel]
     while {[gets $channel line] >= 0 && ![string match "*1 of 7 runs*" $line]} {}
@@ -373,13 +359,13 @@ foreach {name arguments pattern} {
     grid {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -vdd 0.6025} {asaki: lib build: -vdd must be a whole number of 0.005 V steps, not 0.6025}
 } {
     test lib-refused-$name "bad input ($name) gives one error line, a non-zero exit and an unchanged work folder" -body {
-        lassign [tests::lib::refused $name [list {*}[tests::lib::command] lib build] $arguments] status count unchanged line
+        lassign [tests::lib::refused $name [list {*}[tests::asaki_command] lib build] $arguments] status count unchanged line
         list $status $count $unchanged [string match $pattern $line]
     } -result {1 1 1 1}
 }
 
 test lib-refused-kit {a build without PDK_ROOT gives one error line and leaves the work folder} -body {
-    lassign [tests::lib::refused kit [list env -u PDK_ROOT {*}[tests::lib::command] lib build] \
+    lassign [tests::lib::refused kit [list env -u PDK_ROOT {*}[tests::asaki_command] lib build] \
         {-dev nfet_01v8_lvt -w 0.42 -l 0.15}] status count unchanged line
     list $status $count $unchanged $line
 } -result {1 1 1 {asaki: lib build: PDK_ROOT is not set}}
@@ -410,7 +396,7 @@ foreach {name edit pattern} {
 } {
     test lib-read-$name "a library that is $name fails with one error line when handed to a later command" -body {
         set path [tests::lib::damaged $name $edit]
-        lassign [tests::lib::asaki read-$name {*}[tests::lib::command] lib show $path] status output errors
+        lassign [tests::lib::asaki read-$name {*}[tests::asaki_command] lib show $path] status output errors
         set lines [split [string trim $errors] \n]
         list $status [llength $lines] [string match $pattern [lindex $lines 0]]
     } -result {1 1 1}
@@ -425,7 +411,7 @@ test lib-read-failed {a library whose rejected samples exceed the limit is refus
 } -returnCodes error -match glob -result {library * failed its fit's limits: 42 of 200 samples fail the fit's limits, more than 10}
 
 test lib-show-failed {lib show lists a library that failed its limits and says so} -body {
-    lassign [tests::lib::asaki show-failed {*}[tests::lib::command] lib show [dict get $tests::lib::libraries pmos]] status output errors
+    lassign [tests::lib::asaki show-failed {*}[tests::asaki_command] lib show [dict get $tests::lib::libraries pmos]] status output errors
     list $status [regexp {samples +200, 158 accepted, 42 rejected \(at most 10\): the library fails its limits} $output]
 } -result {0 1}
 

@@ -8,23 +8,11 @@ namespace eval tests::snm {
     file mkdir $folder
 }
 
-# level of a piecewise-linear curve through the corners {x y ...} at x
-proc tests::snm::level {corners x} {
-    for {set index 2} {$index < [llength $corners]} {incr index 2} {
-        lassign [lrange $corners $index-2 $index+1] x0 y0 x1 y1
-        if {$x <= $x1} {
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return [lindex $corners end]
-}
-
 # the curve sampled at count points from 0 to 0.6 V, in the two columns that wrdata writes
 proc tests::snm::write_curve {path corners {count 61}} {
     set channel [open $path w]
-    for {set step 0} {$step < $count} {incr step} {
-        set x [expr {0.6 * $step / ($count - 1)}]
-        puts $channel [format " %.8e  %.8e " $x [level $corners $x]]
+    foreach {x y} [tests::curve $corners $count] {
+        puts $channel [format " %.8e  %.8e " $x $y]
     }
     close $channel
 }
@@ -291,7 +279,7 @@ test snm-slow-climb {a curve that climbs 0.09 mV a point for 200 points fails} -
     set channel [open [file join $path curve_qb.txt] w]
     for {set step 0} {$step <= 600} {incr step} {
         set x [expr {$step / 1000.0}]
-        set y [tests::snm::level {0 0.6 0.1 0.6 0.4 0 0.6 0} $x]
+        set y [tests::level {0 0.6 0.1 0.6 0.4 0 0.6 0} $x]
         if {$step > 400} {
             set y [expr {$y + 0.00009 * ($step - 400)}]
         }

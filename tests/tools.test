@@ -124,6 +124,7 @@ test sweep-candidate-sizes {a candidate's sizes reach the deck, and a longer pul
         set candidates {short {pu_l 3} long {pu_l 8}}
         set conditions {{write fs -40 0.57}}
     }]
+    set trip {}
     foreach row [split $rows \n] {
         if {[lindex $row 5] eq "write_trip_mv"} {
             dict set trip [lindex $row 0] [lindex $row end]

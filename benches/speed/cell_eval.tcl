@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# time of asaki cell eval, 1000 cells at five corners, on one job and on eight, against
+# direct ngspice Monte Carlo of the same cell in one process that redraws the mismatch
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require asaki
+
+set options [asaki::options::parse speed {cells 1000 samples 40} $argv]
+set jobs [dict get $options jobs]
+set cells [asaki::options::integer speed cells [dict get $options cells] 2]
+set samples [asaki::options::integer speed samples [dict get $options samples] 2]
+set folder [file normalize [dict get $options dir]]
+set corners {tt ss ff sf fs}
+set sizes {-pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6}
+set budgets [dict create 1 60.0 8 10.0]
+file delete -force $folder
+file mkdir [file join $folder work lib]
+foreach library [glob -directory [file join $root tests fixtures lib] *.csv] {
+    file copy $library [file join $folder work lib]
+}
+
+# elapsed, user and system seconds of one command, with its children
+proc timed {folder name args} {
+    set times [file join $folder $name.time]
+    if {[catch {exec /usr/bin/time -f "%e %U %S" -o $times {*}$args > [file join $folder $name.out] 2> [file join $folder $name.err]} problem]} {
+        error "$name failed: $problem"
+    }
+    set words [regexp -all -inline {\S+} [lindex [split [string trim [fileutil::cat $times]] \n] end]]
+    if {[llength $words] != 3} {
+        error "$name: /usr/bin/time wrote '[fileutil::cat $times]'"
+    }
+    return $words
+}
+
+set asaki [list [info nameofexecutable] [file join $root bin asaki]]
+set work [file join $folder work]
+lassign [timed $folder fits {*}$asaki cell eval {*}$sizes -mc 2 -dir $work -jobs $jobs] fit_wall fit_user fit_system
+puts [format "device fits of five corners, -jobs %d: %.1f s" $jobs $fit_wall]
+
+set results [dict create]
+foreach count [dict keys $budgets] {
+    lassign [timed $folder cells_$count {*}$asaki cell eval {*}$sizes -corners $corners -mc $cells -dir $work -jobs $count] wall user system
+    dict set results $count [dict create wall $wall cpu [expr {$user + $system}]]
+    puts [format "cell eval of %d cells at %d corners, -jobs %d: %.2f s, %.2f s of CPU" $cells [llength $corners] $count $wall [expr {$user + $system}]]
+}
+
+# one read butterfly of the solver alone, at tt
+set fits [dict create]
+foreach role {pd pg pu} device {nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt} size {{0.84 0.35} {1.68 0.8} {0.42 6}} {
+    set fit [asaki::cell::read_device [asaki::cell::device_path $work [asaki::cell::device_name $device {*}$size tt 27 0.6]]]
+    dict set fits $role [lindex [dict get $fit models] [lsearch -exact [dict get $fit delvto] 0]]
+}
+set models [lmap role {pd pd pg pg pu pu} {dict get $fits $role}]
+set points $asaki::cell::points
+set grid {}
+for {set index 0} {$index < $points} {incr index} {
+    lappend grid [expr {0.6 * $index / ($points - 1)}]
+}
+set repeats 200
+set begin [clock microseconds]
+for {set index 0} {$index < $repeats} {incr index} {
+    set a {}
+    set b {}
+    foreach x $grid y [asaki::model::curve $models 0.6 $points 1 0.6 0.6] {
+        lappend a $x $y
+    }
+    foreach x $grid y [asaki::model::curve $models 0.6 $points 0 0.6 0.6] {
+        lappend b $x $y
+    }
+    asaki::model::butterfly $a $b 0.6
+}
+set butterfly [expr {([clock microseconds] - $begin) / 1e6 / $repeats}]
+
+# the direct side in the same run
+set loop [file join $folder ngspice_loop]
+if {[catch {exec [info nameofexecutable] [file join $root benches speed ngspice_loop.tcl] \
+        -samples $samples -seed 1 -dir $loop > $loop.txt 2> $loop.err} problem]} {
+    error "the ngspice loop failed: $problem"
+}
+set last [lindex [split [string trim [fileutil::cat $loop.txt]] \n] end]
+if {![regexp {^ngspice_per_sample_s = (\S+)\s+ngspice_per_read_butterfly_s = (\S+)$} $last -> per_sample per_butterfly]} {
+    error "the ngspice loop's last line is '$last'"
+}
+
+set model_per_sample [expr {[dict get $results 1 cpu] / ($cells * [llength $corners])}]
+puts [format "%-46s %12s %12s %8s" "CPU per" "solver, s" "ngspice, s" ratio]
+puts [format "%-46s %12.6f %12.4f %8.0f" "cell-sample: hold, read and write at one corner" \
+    $model_per_sample $per_sample [expr {$per_sample / $model_per_sample}]]
+puts [format "%-46s %12.6f %12.4f %8.0f" "read butterfly" $butterfly $per_butterfly [expr {$per_butterfly / $butterfly}]]
+puts "the solver also gives the write SNM, leakage and read current of each cell-sample; the ngspice loop does not"
+
+set status 0
+dict for {count budget} $budgets {
+    set wall [dict get $results $count wall]
+    puts [format "-jobs %d: %.2f s against %.0f s, %s" $count $wall $budget [expr {$wall <= $budget ? "within" : "over"}]]
+    if {$wall > $budget} {
+        set status 1
+    }
+}
+exit $status

@@ -1,0 +1,781 @@
+# asaki cell eval: margins of a cell over corners and mismatch, from fitted devices
+
+package require fileutil
+package require math::statistics
+
+namespace eval asaki::cell {
+    variable device_format "asaki-device 1"
+    variable record_format "asaki-cell 1"
+    variable points 201
+    variable instances 1000
+    variable spread_seed 7
+    variable moving {vto is theta theta2 kappa}
+    variable steps {-4 -3 -2 -1 0 1 2 3 4}
+    variable drains {0.01 0.02 0.05 0.1 0.3}
+    variable library_samples 200
+    variable column_cells 64
+    variable column_load 20e-15
+    variable swing 0.1
+    variable roles {pd pg pu}
+    variable units {hold mV read mV trip mV wsnm mV leakage pA read_current uA read_time ns}
+    variable scales {hold 1e3 read 1e3 trip 1e3 wsnm 1e3 leakage 1e12 read_current 1e6 read_time 1e9}
+    variable worse {hold low read low trip low wsnm low leakage high read_current low read_time high}
+
+    # rows of the specification on one cell's figure, where each applies: no corner
+    # means every corner; the first row that applies is taken
+    variable rows {
+        {figure hold row hold_snm sense min limit 0.100 corners {} temps 27 vdds 0.6}
+        {figure read row read_snm_tt sense min limit 0.060 corners tt temps 27 vdds 0.6}
+        {figure read row read_snm sense min limit 0.020 corners {} temps 27 vdds 0.6}
+        {figure read row read_snm_0v4 sense min limit 0.060 corners tt temps 27 vdds 0.4}
+        {figure trip row write_trip sense min limit 0.100 corners {} temps 27 vdds 0.6}
+        {figure trip row write_trip_range sense min limit 0.100 corners {} temps {-40 85} vdds {0.57 0.63}}
+        {figure leakage row leakage_tt sense max limit 200e-12 corners tt temps 27 vdds 0.6}
+        {figure leakage row leakage_85c sense max limit 200e-12 corners tt temps 85 vdds 0.6}
+        {figure read_time row read_time_tt sense max limit 50e-9 corners tt temps 27 vdds 0.6}
+        {figure read_time row read_time_ss sense max limit 50e-9 corners ss temps 27 vdds 0.6}
+    }
+
+    # rows on a statistic of the cells
+    variable statistic_rows {
+        {figure read row read_snm_mu_over_sigma statistic sigma/mean sense max limit 0.3333 corners tt temps 27 vdds 0.6}
+        {figure trip row write_trip_range_mc statistic 3sigma sense min limit 0.100 corners fs temps -40 vdds 0.57}
+    }
+}
+
+proc asaki::cell::applies {row corner temp vdd} {
+    expr {(![llength [dict get $row corners]] || $corner in [dict get $row corners])
+        && [lsearch -real [dict get $row temps] $temp] >= 0
+        && [lsearch -real [dict get $row vdds] $vdd] >= 0}
+}
+
+proc asaki::cell::row {figure corner {temp 27} {vdd 0.6}} {
+    variable rows
+    foreach row $rows {
+        if {[dict get $row figure] eq $figure && [applies $row $corner $temp $vdd]} {
+            return $row
+        }
+    }
+    return {}
+}
+
+# W/L in um as two numbers
+proc asaki::cell::size {command role text} {
+    if {![regexp {^([^/]+)/([^/]+)$} $text -> w l]} {
+        error "$command: -$role takes W/L in um, not '$text'"
+    }
+    set w [format %g [asaki::options::number $command $role $w 0.01 1000]]
+    set l [format %g [asaki::options::number $command $role $l 0.01 1000]]
+    list $w $l
+}
+
+# the library of a device type: its smallest size at tt, 27 C and 0.6 V
+proc asaki::cell::library_path {dir device} {
+    lassign [asaki::kit::smallest $device] w l
+    file join $dir lib [asaki::lib::name $device $w $l tt 27 0.6].csv
+}
+
+proc asaki::cell::library_seed {seed index} {
+    expr {($seed * 10 + $index) % 1000000}
+}
+
+# normalised delvto of every sample: less the mean, over the spread
+proc asaki::cell::normalised {library} {
+    set values [lmap row [dict get $library rows] {dict get $row delvto}]
+    set mean [math::statistics::mean $values]
+    set sigma [math::statistics::stdev $values]
+    if {!($sigma > 0)} {
+        error "the library's delvto has no spread"
+    }
+    lmap value $values {expr {($value - $mean) / $sigma}}
+}
+
+# a device at one size, corner, temperature and supply
+proc asaki::cell::device_name {device w l corner temp vdd} {
+    asaki::lib::name $device $w $l $corner $temp $vdd
+}
+
+proc asaki::cell::spread_deck {device w l corner temp} {
+    variable instances
+    variable spread_seed
+    set lines [list "* asaki cell eval: delvto of $instances instances of $device W $w L $l, ${corner}_mm" \
+        ".lib [asaki::spice::library] ${corner}_mm" ".option seed=$spread_seed" ".temp $temp" \
+        "Vg g 0 0" "Vd d 0 0"]
+    for {set index 1} {$index <= $instances} {incr index} {
+        lappend lines "X$index d g 0 0 sky130_fd_pr__$device w=$w l=$l"
+    }
+    lappend lines ".control" "option numdgt=7" "op"
+    for {set index 1} {$index <= $instances} {incr index} {
+        lappend lines "print @m.x$index.msky130_fd_pr__$device\[delvto\]"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc asaki::cell::spread_values {log device} {
+    variable instances
+    set values {}
+    foreach {line index value} [regexp -all -inline -line "^@m\\.x(\\d+)\\.msky130_fd_pr__$device\\\[delvto\\\] = (\\S+)\$" $log] {
+        if {$index != [llength $values] + 1 || ![regexp $asaki::spice::number $value]} {
+            error "the spread run printed '$line' out of order or as no number"
+        }
+        lappend values [expr {double($value)}]
+    }
+    if {[llength $values] != $instances} {
+        error "the spread run printed [llength $values] of $instances delvto"
+    }
+    return $values
+}
+
+# the nominal fit at delvto 0, then each shift refitted from its neighbour towards 0
+# with only the terms that a threshold shift moves
+proc asaki::cell::fit_shifts {folder type w l temp vdd shifts} {
+    variable moving
+    variable drains
+    set floor $asaki::lib::floor
+    set middle [lsearch -exact $shifts 0]
+    set models [lrepeat [llength $shifts] {}]
+    set errors [lrepeat [llength $shifts] {}]
+    set points [asaki::lib::points $folder $type $vdd iv_[expr {$middle + 1}].dat $drains]
+    set judged [asaki::lib::judge $points $temp $vdd $w $l]
+    if {![dict get $judged fitted]} {
+        error "the nominal fit in $folder failed: [dict get $judged problem]"
+    }
+    lset models $middle [dict get $judged model]
+    lset errors $middle [dict get $judged max_error]
+    set nominal $judged
+    foreach direction {-1 1} {
+        set from $middle
+        for {set index [expr {$middle + $direction}]} {$index >= 0 && $index < [llength $shifts]} {incr index $direction} {
+            set points [asaki::lib::points $folder $type $vdd iv_[expr {$index + 1}].dat $drains]
+            set start [dict remove [lindex $models $from] rms used iterations converged]
+            if {[catch {asaki::model::refit $start $points $floor $moving} model]} {
+                error "the fit at delvto [lindex $shifts $index] in $folder failed: $model"
+            }
+            lset models $index [dict remove $model rms used iterations converged]
+            lset errors $index [dict get [asaki::lib::errors $model $points $vdd] max_error]
+            set from $index
+        }
+    }
+    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged]
+    dict create models $models errors $errors max_error [dict get $nominal max_error] \
+        ioff_error [dict get $nominal ioff_error] residual [dict get $nominal residual]
+}
+
+proc asaki::cell::write_lines {path pairs} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    foreach {key value} $pairs {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    file rename -force $temporary $path
+}
+
+# a file of KEY VALUE lines as a dict, each of KEYS present once
+proc asaki::cell::read_lines {path kind keys} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $kind $path"
+    }
+    set text [fileutil::cat $path]
+    if {![string match *\n $text]} {
+        error "$kind $path does not end with a whole line"
+    }
+    set values [dict create]
+    set number 0
+    foreach line [split [string range $text 0 end-1] \n] {
+        incr number
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$kind $path, line $number: not a key and a value"
+        }
+        lassign $line key value
+        if {$key ni $keys || [dict exists $values $key]} {
+            error "$kind $path, line $number: unexpected key '$key'"
+        }
+        dict set values $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$kind $path has no $key"
+        }
+    }
+    return $values
+}
+
+proc asaki::cell::device_keys {} {
+    list format device type w l corner temp vdd drains base instances seed spread spread_mean \
+        max_error ioff_error residual shift_errors delvto models
+}
+
+proc asaki::cell::device_path {dir name} {
+    file join $dir devices $name.txt
+}
+
+# a device fit; with EXPECTED, a dict of device, w, l, corner, temp and vdd, it must be that device
+proc asaki::cell::read_device {path {expected {}}} {
+    variable device_format
+    variable drains
+    set device [read_lines $path device [device_keys]]
+    if {[dict get $device format] ne $device_format} {
+        error "device $path is not in the format '$device_format'"
+    }
+    dict for {key value} $expected {
+        if {[dict get $device $key] ne $value} {
+            error "device $path holds $key [dict get $device $key], not $value"
+        }
+    }
+    if {[dict get $device drains] ne $drains} {
+        error "device $path was swept at drain voltages [dict get $device drains], not $drains"
+    }
+    foreach key {w l temp vdd base spread max_error ioff_error residual} {
+        if {![regexp $asaki::spice::number [dict get $device $key]]} {
+            error "device $path: $key is no number"
+        }
+    }
+    if {!([dict get $device spread] > 0)} {
+        error "device $path: the spread is not positive"
+    }
+    set shifts [dict get $device delvto]
+    set models [dict get $device models]
+    if {[catch {llength $models} count] || [catch {llength $shifts} shift_count]
+            || $count != $shift_count || $count < 2} {
+        error "device $path: delvto and models are not lists of one length"
+    }
+    foreach shift $shifts model $models {
+        if {![regexp $asaki::spice::number $shift]} {
+            error "device $path: delvto '$shift' is no number"
+        }
+        if {[catch {asaki::model::current $model 0.3 0.3 0} problem]} {
+            error "device $path: a model at delvto $shift: $problem"
+        }
+    }
+    return $device
+}
+
+# a device fit against the library's limits: the nominal and every shift within the
+# current error, the nominal's off current within its own limit
+proc asaki::cell::fit_warnings {device} {
+    set limits $asaki::lib::limits
+    set name [format "%s %s/%s at %s, %s C, %s V" [dict get $device device] [dict get $device w] \
+        [dict get $device l] [dict get $device corner] [dict get $device temp] [dict get $device vdd]]
+    set warnings {}
+    if {[dict get $device max_error] > [dict get $limits error]} {
+        lappend warnings [format "the nominal fit of %s is %.1f %% off at its worst point, above %g %%" \
+            $name [expr {100 * [dict get $device max_error]}] [expr {100 * [dict get $limits error]}]]
+    }
+    if {abs([dict get $device ioff_error]) > [dict get $limits ioff]} {
+        lappend warnings [format "the off current of %s is %+.0f %% off, beyond %g %%" \
+            $name [expr {100 * [dict get $device ioff_error]}] [expr {100 * [dict get $limits ioff]}]]
+    }
+    set worst 0
+    foreach shift [dict get $device delvto] error [dict get $device shift_errors] {
+        if {$error > [dict get $limits error] && $error > $worst} {
+            set worst $error
+            set at $shift
+        }
+    }
+    if {$worst > 0} {
+        lappend warnings [format "the fit of %s at a delvto shift of %+.1f mV is %.1f %% off, above %g %%" \
+            $name [expr {1e3 * $at}] [expr {100 * $worst}] [expr {100 * [dict get $limits error]}]]
+    }
+    return $warnings
+}
+
+# the devices that NEEDS names, built where missing: first the spread of delvto
+# over the corner's mismatch instances, then the fits at shifts of that spread
+proc asaki::cell::devices {dir needs jobs command} {
+    variable steps
+    variable drains
+    variable device_format
+    variable instances
+    variable spread_seed
+    set found [dict create]
+    set missing {}
+    foreach need $needs {
+        dict with need {}
+        set name [device_name $device $w $l $corner $temp $vdd]
+        if {[dict exists $found $name] || $name in $missing} {
+            continue
+        }
+        set path [device_path $dir $name]
+        if {[file exists $path]} {
+            dict set found $name [read_device $path \
+                [dict create device $device w $w l $l corner $corner temp $temp vdd $vdd]]
+        } else {
+            lappend missing $name
+            set plan($name) $need
+        }
+    }
+    if {![llength $missing]} {
+        return $found
+    }
+    puts stderr "$command: fitting [llength $missing] device sizes and corners not yet in [file join $dir devices], [expr {2 * [llength $missing]}] ngspice runs"
+
+    variable spreads [dict create]
+    set folders {}
+    foreach name $missing {
+        dict with plan($name) {}
+        set folder [file join $dir runs devices $name spread]
+        file delete -force $folder
+        asaki::spice::prepare $folder [spread_deck $device $w $l $corner $temp]
+        lappend folders $folder
+        set owner($folder) [list $name $device]
+    }
+    asaki::spice::batch $folders $jobs [list apply {{owners folder code} {
+        set log [asaki::spice::read_log $folder]
+        asaki::spice::check $folder $code $log
+        lassign [dict get $owners $folder] name device
+        dict set asaki::cell::spreads $name [asaki::cell::spread_values $log $device]
+    }} [array get owner]]
+
+    set folders {}
+    array unset owner
+    foreach name $missing {
+        dict with plan($name) {}
+        set values [dict get $spreads $name]
+        set sigma [math::statistics::stdev $values]
+        set shifts [lmap step $steps {expr {$step == 0 ? 0 : [format %.6g [expr {$step * $sigma}]]}}]
+        set folder [file join $dir runs devices $name fit]
+        file delete -force $folder
+        asaki::spice::prepare $folder [asaki::lib::deck $device $type $w $l $corner "" $temp $vdd $shifts $drains]
+        lappend folders $folder
+        set owner($folder) $name
+        set grid($name) $shifts
+    }
+    variable fitted [dict create]
+    asaki::spice::batch $folders $jobs [list apply {{owners grids plans folder code} {
+        set log [asaki::spice::read_log $folder]
+        asaki::spice::check $folder $code $log
+        set name [dict get $owners $folder]
+        dict with plans $name {}
+        set fit [asaki::cell::fit_shifts $folder $type $w $l $temp $vdd [dict get $grids $name]]
+        dict set fit base [asaki::lib::delvto $log]
+        dict set asaki::cell::fitted $name $fit
+    }} [array get owner] [array get grid] [array get plan]]
+
+    foreach name $missing {
+        dict with plan($name) {}
+        set values [dict get $spreads $name]
+        set fit [dict get $fitted $name]
+        set path [device_path $dir $name]
+        write_lines $path [list format $device_format device $device type $type w $w l $l \
+            corner $corner temp $temp vdd $vdd drains $drains base [format %.7g [dict get $fit base]] \
+            instances $instances seed $spread_seed \
+            spread [format %.7g [math::statistics::stdev $values]] \
+            spread_mean [format %.7g [math::statistics::mean $values]] \
+            max_error [format %.5g [dict get $fit max_error]] \
+            ioff_error [format %.5g [dict get $fit ioff_error]] \
+            residual [format %.5g [dict get $fit residual]] \
+            shift_errors [lmap value [dict get $fit errors] {format %.5g $value}] \
+            delvto $grid($name) \
+            models [lmap model [dict get $fit models] {
+                dict map {key value} $model {format %.10g $value}
+            }]]
+        dict set found $name [read_device $path]
+    }
+    return $found
+}
+
+# worker processes: each solves a slice of the cells at every corner
+proc asaki::cell::worker_command {folder} {
+    set script [file join $asaki::here worker.tcl]
+    list sh -c "cd '$folder' && '[info nameofexecutable]' '$script' . > run.log 2>&1; echo \$?"
+}
+
+# DRAWN holds each corner's draws, six a cell
+proc asaki::cell::solve {dir corners devices vdd drawn jobs command} {
+    variable points
+    set count [expr {[llength [dict get $drawn [lindex $corners 0]]] / 6}]
+    if {$jobs == 1 || $count < 2} {
+        return [lmap corner $corners {
+            asaki::model::cells [dict get $devices $corner] $vdd $points [dict get $drawn $corner]
+        }]
+    }
+    set parts [expr {min($jobs, $count)}]
+    set folders {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set first [expr {6 * ($part * $count / $parts)}]
+        set last [expr {6 * (($part + 1) * $count / $parts) - 1}]
+        set folder [file join $dir runs cells [format part_%03d $part]]
+        file delete -force $folder
+        file mkdir $folder
+        set job [dict create corners $corners vdd $vdd points $points]
+        foreach corner $corners {
+            dict set job devices $corner [dict get $devices $corner]
+            dict set job draws $corner [lrange [dict get $drawn $corner] $first $last]
+        }
+        fileutil::writeFile [file join $folder job.txt] $job
+        lappend folders $folder
+    }
+    variable parts_done [dict create]
+    asaki::spice::batch $folders $jobs {apply {{folder code} {
+        set log [asaki::spice::read_log $folder]
+        if {$code ne "0"} {
+            error "a cell eval worker exited $code in $folder: [string trim $log]"
+        }
+        dict set asaki::cell::parts_done $folder [fileutil::cat [file join $folder result.txt]]
+    }}} [list apply {{command total done} {
+        puts stderr "$command: $done of $total parts solved"
+    }} $command $parts] asaki::cell::worker_command
+    set results [lrepeat [llength $corners] {}]
+    foreach folder $folders {
+        set part [dict get $parts_done $folder]
+        if {[llength $part] != [llength $corners]} {
+            error "a cell eval worker in $folder returned [llength $part] corners"
+        }
+        for {set index 0} {$index < [llength $corners]} {incr index} {
+            lset results $index [concat [lindex $results $index] [lindex $part $index]]
+        }
+    }
+    return $results
+}
+
+# statistics of one figure at one corner against its row, if one applies there
+proc asaki::cell::statistics {values row} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "statistics need at least 2 values, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "statistics of '$value'"
+        }
+    }
+    set mean [math::statistics::mean $values]
+    set sigma [math::statistics::stdev $values]
+    set result [dict create count $count mean $mean sigma $sigma \
+        ratio [expr {$sigma > 0 ? $mean / $sigma : ""}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values] \
+        low [expr {$mean - 3 * $sigma}] high [expr {$mean + 3 * $sigma}] \
+        row "" limit "" sense "" fraction ""]
+    if {[llength $row]} {
+        set limit [dict get $row limit]
+        set met 0
+        foreach value $values {
+            if {[dict get $row sense] eq "min" ? $value >= $limit : $value <= $limit} {
+                incr met
+            }
+        }
+        dict set result row [dict get $row row]
+        dict set result limit $limit
+        dict set result sense [dict get $row sense]
+        dict set result fraction [expr {double($met) / $count}]
+    }
+    return $result
+}
+
+# a row on a statistic: sigma/mean or mean minus three sigma against its limit
+proc asaki::cell::judge {stats row} {
+    switch -- [dict get $row statistic] {
+        sigma/mean {
+            set mean [dict get $stats mean]
+            set value [expr {$mean > 0 ? [dict get $stats sigma] / $mean : "inf"}]
+        }
+        3sigma {
+            set value [dict get $stats low]
+        }
+        default {
+            error "no statistic [dict get $row statistic]"
+        }
+    }
+    set limit [dict get $row limit]
+    set met [expr {$value ne "inf" && ([dict get $row sense] eq "min" ? $value >= $limit : $value <= $limit)}]
+    dict create row [dict get $row row] statistic [dict get $row statistic] value $value \
+        limit $limit sense [dict get $row sense] met $met
+}
+
+proc asaki::cell::bitline {} {
+    set path [file join $asaki::root cells asaki_sram6t.bitline]
+    if {[catch {asaki::bitline::read $path} figures]} {
+        error "the bit-line capacitance: $figures"
+    }
+    expr {1e-15 * [dict get $figures bitline_ff]}
+}
+
+# each corner's statistics; a cell whose read state is lost has no read time and is counted
+proc asaki::cell::summarise {corners results temp vdd cell_bitline} {
+    variable column_cells
+    variable column_load
+    variable swing
+    variable statistic_rows
+    set names [asaki::model::figures]
+    set column [expr {$column_cells * $cell_bitline + $column_load}]
+    set summary [dict create]
+    foreach corner $corners cells $results {
+        set values [dict create read_time {}]
+        foreach cell $cells {
+            foreach name $names value $cell {
+                dict lappend values $name $value
+            }
+            set current [lindex $cell [lsearch -exact $names read_current]]
+            if {$current > 0} {
+                dict lappend values read_time [expr {$column * $swing * $vdd / $current}]
+            }
+        }
+        set entry [dict create]
+        foreach figure {hold read trip wsnm leakage read_current read_time} {
+            if {$figure eq "read_time" && [llength [dict get $values read_time]] < 2} {
+                dict set entry $figure {}
+                continue
+            }
+            dict set entry $figure [statistics [dict get $values $figure] [row $figure $corner $temp $vdd]]
+        }
+        dict set entry read_lost [expr {[llength $cells] - [llength [dict get $values read_time]]}]
+        set judged {}
+        foreach row $statistic_rows {
+            if {[applies $row $corner $temp $vdd] && [dict size [dict get $entry [dict get $row figure]]]} {
+                lappend judged [judge [dict get $entry [dict get $row figure]] $row]
+            }
+        }
+        dict set entry statistics $judged
+        set crossings 0
+        foreach count [dict get $values read_crossings] {
+            if {$count > 3} {
+                incr crossings
+            }
+        }
+        dict set entry read_middle $crossings
+        set stuck 0
+        foreach q [dict get $values written_q] qb [dict get $values written_qb] {
+            if {!$q || !$qb} {
+                incr stuck
+            }
+        }
+        dict set entry unwritable $stuck
+        dict set summary $corner $entry
+    }
+    return $summary
+}
+
+proc asaki::cell::print {result} {
+    variable units
+    variable scales
+    variable worse
+    set labels {hold "hold SNM" read "read SNM" trip "write trip" wsnm "write SNM" \
+        leakage leakage read_current "read current" read_time "read time"}
+    dict with result {}
+    puts [format "cell      PD %s/%s  PG %s/%s  PU %s/%s um, %s and %s, %s V, %s C, %d cells, seed %s" \
+        {*}[dict get $record pd] {*}[dict get $record pg] {*}[dict get $record pu] \
+        [dict get $record n] [dict get $record p] [dict get $record vdd] [dict get $record temp] \
+        [dict get $record mc] [dict get $record seed]]
+    puts [format "%-6s %-16s %9s %8s %7s %9s %9s %9s %-16s %6s" corner figure mean sigma mean/sd \
+        least greatest "3 sigma" row meets]
+    dict for {corner entry} $corners {
+        foreach figure {hold read trip wsnm leakage read_current read_time} {
+            set stats [dict get $entry $figure]
+            set label "[dict get $labels $figure] [dict get $units $figure]"
+            if {![dict size $stats]} {
+                puts [format "%-6s %-16s %9s" $corner $label "-"]
+                continue
+            }
+            set scale [dict get $scales $figure]
+            set ratio [dict get $stats ratio]
+            puts [format "%-6s %-16s %9.4g %8.3g %7s %9.4g %9.4g %9.4g %-16s %6s" $corner $label \
+                [expr {$scale * [dict get $stats mean]}] [expr {$scale * [dict get $stats sigma]}] \
+                [expr {$ratio eq "" ? "-" : [format %.2f $ratio]}] \
+                [expr {$scale * [dict get $stats least]}] [expr {$scale * [dict get $stats greatest]}] \
+                [expr {$scale * [dict get $stats [dict get $worse $figure]]}] \
+                [expr {[dict get $stats row] eq "" ? "-" : [dict get $stats row]}] \
+                [expr {[dict get $stats fraction] eq "" ? "-" : [format "%.1f%%" [expr {100 * [dict get $stats fraction]}]]}]]
+        }
+        foreach judged [dict get $entry statistics] {
+            dict with judged {
+                puts [format "%-6s %s: %s %s against %s %s, %s" $corner $row $statistic \
+                    [expr {$value eq "inf" ? "inf" : [format %.4g $value]}] [expr {$sense eq "min" ? "at least" : "at most"}] \
+                    $limit [expr {$met ? "met" : "missed"}]]
+            }
+        }
+        foreach {key text} {read_middle "cells with a read butterfly of more than three crossings" \
+                unwritable "cells not written with a bit line at 0 V" read_lost "cells that lose their state in a read"} {
+            if {[dict get $entry $key]} {
+                puts [format "%-6s %d %s" $corner [dict get $entry $key] $text]
+            }
+        }
+    }
+    foreach warning [dict get $result warnings] {
+        puts "note: $warning"
+    }
+}
+
+proc asaki::cell::record_keys {} {
+    list format n p pd pg pu vdd temp corners seed mc
+}
+
+proc asaki::cell::record_path {dir} {
+    file join $dir cell.txt
+}
+
+# the current cell that cell eval wrote last
+proc asaki::cell::record {dir} {
+    variable record_format
+    set path [record_path $dir]
+    if {![file exists $path]} {
+        error "no current cell in $dir: run asaki cell eval first"
+    }
+    set record [read_lines $path "cell record" [record_keys]]
+    if {[dict get $record format] ne $record_format} {
+        error "cell record $path is not in the format '$record_format'"
+    }
+    foreach role {pd pg pu} {
+        set size [dict get $record $role]
+        if {[llength $size] != 2 || ![regexp $asaki::spice::number [lindex $size 0]]
+                || ![regexp $asaki::spice::number [lindex $size 1]]} {
+            error "cell record $path: $role is not a W and an L"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![regexp $asaki::spice::number [dict get $record $key]]} {
+            error "cell record $path: $key is no number"
+        }
+    }
+    return $record
+}
+
+proc asaki::cell::eval {args} {
+    variable roles
+    variable record_format
+    variable library_samples
+    set command "cell eval"
+    set options [asaki::options::parse $command \
+        {vdd 0.6 pd {} pg {} pu {} corners {tt ss ff sf fs} mc 1000 temp 27 seed 1
+         n nfet_01v8_lvt p pfet_01v8_lvt} $args]
+    dict with options {}
+
+    # inputs, all checked before the work folder is touched
+    if {[catch {asaki::spice::library} problem]} {
+        error "$command: $problem"
+    }
+    set vdd [format %g [asaki::options::number $command vdd $vdd 0.35 1.95]]
+    set temp [format %g [asaki::options::number $command temp $temp -55 150]]
+    set mc [asaki::options::integer $command mc $mc 2 1000000]
+    set seed [asaki::options::integer $command seed $seed 0 999999]
+    set step $asaki::lib::step
+    if {abs($vdd / $step - round($vdd / $step)) > 1e-6} {
+        error "$command: -vdd must be a whole number of $step V steps, not $vdd"
+    }
+    foreach role $roles {
+        set sizes($role) [size $command $role [set $role]]
+    }
+    if {[catch {llength $corners} count] || $count == 0} {
+        error "$command: -corners takes a list of corners, not '$corners'"
+    }
+    if {[llength [lsort -unique $corners]] != $count} {
+        error "$command: -corners names a corner twice"
+    }
+    if {[catch {
+        foreach corner $corners {
+            asaki::kit::check_corner $corner
+        }
+        set types [dict create n [dict get [asaki::kit::device $n] type] p [dict get [asaki::kit::device $p] type]]
+        if {[dict get $types n] ne "nmos" || [dict get $types p] ne "pmos"} {
+            error "-n takes an n-channel and -p a p-channel device"
+        }
+        foreach role $roles device [list $n $n $p] {
+            asaki::kit::check_size $device {*}$sizes($role)
+        }
+    } problem]} {
+        error "$command: $problem"
+    }
+    if {[catch {bitline} cell_bitline]} {
+        error "$command: $cell_bitline"
+    }
+
+    # the libraries that exist are read before anything is written
+    set libraries [dict create]
+    set build {}
+    foreach kind {n p} index {1 2} {
+        set device [set $kind]
+        set path [library_path $dir $device]
+        if {[file exists $path]} {
+            if {[catch {asaki::lib::library $path 1} library]} {
+                error "$command: $library"
+            }
+            dict set libraries $kind $library
+        } else {
+            lappend build $kind $device $path [library_seed $seed $index]
+        }
+    }
+    foreach {kind device path library_seed} $build {
+        lassign [asaki::kit::smallest $device] w l
+        puts stderr "$command: no library of $device in [file dirname $path], building it with seed $library_seed"
+        if {[catch {asaki lib build -dev $device -w $w -l $l -samples $library_samples \
+                -seed $library_seed -dir $dir -jobs $jobs} problem]} {
+            if {![file exists $path]} {
+                error "$command: $problem"
+            }
+            puts stderr "$command: $problem"
+        }
+        dict set libraries $kind [asaki::lib::library $path 1]
+    }
+    foreach kind {n p} {
+        set header [dict get $libraries $kind header]
+        if {[dict get $header rejected] > [asaki::lib::allowed [dict get $header samples]]} {
+            puts stderr "$command: the library of [dict get $header device] fails its fit's limits\
+                ([dict get $header rejected] of [dict get $header samples] samples rejected);\
+                cell eval takes only the samples' delvto from it"
+        }
+        set normal($kind) [normalised [dict get $libraries $kind]]
+    }
+
+    # fitted devices at the cell's sizes and every corner
+    set needs {}
+    foreach corner $corners {
+        foreach role $roles kind {n n p} {
+            lassign $sizes($role) w l
+            lappend needs [dict create device [set $kind] type [dict get $types $kind] \
+                w $w l $l corner $corner temp $temp vdd $vdd]
+        }
+    }
+    if {[catch {devices $dir $needs $jobs $command} fitted]} {
+        error "$command: $fitted"
+    }
+    set devices [dict create]
+    set spreads [dict create]
+    set warnings {}
+    foreach corner $corners {
+        set list {}
+        foreach role $roles kind {n n p} {
+            lassign $sizes($role) w l
+            set device [dict get $fitted [device_name [set $kind] $w $l $corner $temp $vdd]]
+            lappend list [dict create delvto [dict get $device delvto] models [dict get $device models]]
+            dict set spreads $corner $role [dict get $device spread]
+            lappend warnings {*}[fit_warnings $device]
+        }
+        dict set devices $corner $list
+    }
+
+    # the same library samples at every corner, scaled by each corner's spread at the size
+    expr {srand($seed)}
+    set picks {}
+    for {set cell 0} {$cell < $mc} {incr cell} {
+        foreach kind {n n n n p p} {
+            set count [llength $normal($kind)]
+            lappend picks [lindex $normal($kind) [expr {int(rand() * $count)}]]
+        }
+    }
+    foreach corner $corners {
+        set sigmas [lmap role {pd pd pg pg pu pu} {dict get $spreads $corner $role}]
+        set draws {}
+        foreach {z0 z1 z2 z3 z4 z5} $picks {
+            foreach z [list $z0 $z1 $z2 $z3 $z4 $z5] sigma $sigmas {
+                lappend draws [expr {$z * $sigma}]
+            }
+        }
+        dict set drawn $corner $draws
+    }
+    if {[catch {solve $dir $corners $devices $vdd $drawn $jobs $command} solved]} {
+        error "$command: $solved"
+    }
+    set summary [summarise $corners $solved $temp $vdd $cell_bitline]
+
+    set record [dict create format $record_format n $n p $p pd $sizes(pd) pg $sizes(pg) pu $sizes(pu) \
+        vdd $vdd temp $temp corners $corners seed $seed mc $mc]
+    write_lines [record_path $dir] $record
+    set result [dict create record $record corners $summary spreads $spreads \
+        bitline $cell_bitline record_file [record_path $dir] warnings $warnings]
+    print $result
+    return $result
+}
+

@@ -1,6 +1,6 @@
 # Asaki
 
-Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. It also holds the first command of the Tcl sizing tool, `asaki lib build`, which fits ngspice Monte Carlo samples of one device to a compact model written in C. The rest of the sizing tool, the 8x8 tile and the word-line pulse oscillator follow in later releases.
+Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. It also holds the first two commands of the Tcl sizing tool: `asaki lib build`, which fits ngspice Monte Carlo samples of one device to a compact model written in C, and `asaki cell eval`, which draws cells from those samples and solves their margins over corners and mismatch in C. The rest of the sizing tool, the 8x8 tile and the word-line pulse oscillator follow in later releases.
 
 ## Set-up
 
@@ -33,22 +33,24 @@ The tool is the Tcl package `asaki` under `tcl/`. From the project root, after `
     % package require asaki
     % asaki lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 200 -seed 11
 
-or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`.
+    % asaki cell eval -vdd 0.6 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt ss ff sf fs} -mc 1000
+
+or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its method, the solver against the benches and its speed are in `doc/model.md`.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script and its geometry |
-| `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl` |
+| `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the extracted cell, written by `make bitline` |
 | `lef/` | the LEF abstract written by Magic |
-| `benches/` | ngspice decks judged by signoff, the butterfly post script and the sizing sweep |
+| `benches/` | ngspice decks judged by signoff, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
 | `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
-| `csrc/` | the compact device model and its fit, a Tcl extension built against the stubs library |
+| `csrc/` | the compact device model, its fit and the cell solver, a Tcl extension built against the stubs library |
 | `bin/` | `asaki`, the command from the shell |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, their inputs in `cases/`, device libraries and sweeps from runs in `fixtures/`, and planted faults in `faults/` |
-| `doc/` | the bitcell's design notes, the device library's notes and the design review table |
+| `doc/` | the bitcell's design notes, the device library's notes, the cell model's notes and the design review table |
 
 ## Make targets
 
@@ -58,10 +60,11 @@ or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a
 | `schematic` | writes `build/cells/asaki_sram6t.spice` from the sizes |
 | `layout`, `lef` | draws the cell in Magic and writes `build/layout/asaki_sram6t.gds` and `build/lef/asaki_sram6t.lef` |
 | `views` | copies the generated schematic and LEF over the committed ones |
+| `bitline` | extracts the layout and writes `cells/asaki_sram6t.bitline` from `benches/bitline.sp` at tt, 27 C, 0.6 V |
 | `benches` | runs signoff's specification rows only |
 | `sweep` | reruns the schematic sizing sweep of `doc/bitcell.md` |
 | `libs` | builds the two device libraries of `doc/library.md` with every core and copies them to `tests/fixtures/lib/`; outside CI |
 | `test` | the tcltest suites |
 | `signoff` | the whole sign-off run |
-| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time` |
+| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, `asaki cell eval` of 1000 cells at five corners on one and eight jobs beside the ngspice loop, into `build/bench/cell_eval.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time` |
 | `clean` | removes `build/` |

@@ -143,3 +143,31 @@ The write bench sweeps BL down with Q storing 1, then BLB down with QB storing 1
 ## Write completion
 
 A write pulls the 0 side down through its pass gate, but an n-channel pass gate cannot lift the other node far at 0.6 V, so the 1 side is raised by its 6 um pull-up alone after the cell has tipped. `benches/studies/write_recovery.sp` writes Q from 1 to 0 with a 4 ns word-line pulse on the schematic cell. QB is still at 0 V (tt) and 20 mV (sf) when the word line falls, and reaches 0.9 vdd 74 ns later at tt and 300 ns later at sf (ngspice 45, 27 C, 0.6 V, 2026-12-25). A 4 ns read that starts 1 ns after the write at sf, with both bit lines held at vdd, ends with Q at 0.18 V and QB at 0.21 V, so the read sees a differential of 32 mV across the cell and a pull-down with 0.2 V on its gate. The cell then settles in the written state within 3 us. The sequencer must give a write its own recovery count before the next access to the same row, sized at sf with this pull-up (design review R13).
+
+## Bit-line capacitance and read current
+
+The read time of a column is estimated from the capacitance of its bit line and the current of one cell. The bit line of 64 cells carries 64 times the capacitance at BL of one extracted cell plus 20 fF of wire and sense load, and it must fall by 0.1 vdd.
+
+`make bitline` (`benches/bitline.tcl`) extracts `build/layout/asaki_sram6t.gds` with `layout/extract.tcl` into `build/extract/asaki_sram6t.spice` and runs `benches/bitline.sp` on it at tt, 27 C, 0.6 V. The extraction keeps every capacitor to the substrate and between nets, because Magic's default threshold of 2 fF would drop all but one of them, and the script stops with an error unless the six devices and the ports WL, BL, BLB, VDD and VSS are in its netlist. The bench holds the word line at 0 V and both bit lines at vdd and measures the capacitance at BL with each state stored, once from the imaginary part of the current at 1 MHz and once from the charge drawn by a 10 mV step of BL, less the leakage. The figure of the cell is the larger state by the first method. The results are written to `cells/asaki_sram6t.bitline`, which `asaki::bitline::read` reads back.
+
+| figure | Q storing 0 | Q storing 1 |
+|---|---|---|
+| small-signal at 1 MHz (fF) | 1.9587 | 1.9632 |
+| charge of a 10 mV step (fF) | 1.9601 | 1.9599 |
+
+The capacitance of one cell is 1.963 fF, so a bit line of 64 cells carries 145.6 fF. Most of it can be calculated by hand from the extracted netlist and the kit's coefficients (test `bitline-hand` in `tests/bitline.test`):
+
+| part | fF |
+|---|---|
+| extracted capacitors on BL (to VSS, WL, VDD, BLB, QB, Q) | 0.839 |
+| pass-gate drain junction, bottom, at 0.6 V reverse bias | 0.451 |
+| pass-gate drain junction, sidewall | 0.074 |
+| pass-gate drain junction, gate edge | 0.187 |
+| pass-gate drain overlap with the word line at 0 V | 0.407 |
+| total | 1.959 |
+
+The remainder, 0.005 fF with Q storing 1, is taken to be the intrinsic charge of the off pass gate, which changes with Q. The schematic cell carries no source and drain areas, so a run on it would leave out the junctions, and the bench is meant for the extracted cell only. The extraction is of one cell on its own, so coupling to the bit lines of a neighbouring cell in an array is not included.
+
+`benches/iread.sp` holds the word line and both bit lines at vdd and reports the current drawn from the bit line on the side that stores 0, in each state, and the smaller of the two as `read_current_ua`. A state that does not hold at the operating point gives no figure. On the schematic cell at tt, 27 C, 0.6 V it reads 1.252 uA in both states (test `iread-tt`). Bit lines held by 1 nF capacitors instead of sources fall at 1.2518 uA on the reading side and stay on the other (test `iread-capacitor`). With these figures a 64-cell bit line falls by 60 mV in 7.0 ns at tt. Both benches were run at tt only, and the read time at the slow corners has not been taken.
+
+The figures of this section are from `tclsh benches/bitline.tcl`, the command of `make bitline`, and from `tests/bitline.test` with ngspice 45 and Magic 8.3.629, on the layout and schematic of commit 5cd1fe9.

@@ -1,0 +1,123 @@
+# Cell model
+
+`asaki cell eval` gives the hold, read and write margins of a 6T cell over process corners and mismatch without simulating the cell. Each of its six devices is the fitted EKV model of `doc/library.md` at the device's own size and corner, shifted by a mismatch draw, and the cell's transfer curves are solved in C. This is the model-based method of *Comparison of 4T and 6T FinFET SRAM Cells for Subthreshold Operation Considering Variability: A Model-Based Approach*, Section II, with the margins of Section III-B.
+
+    asaki cell eval -vdd 0.6 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt ss ff sf fs} -mc 1000
+
+| option | default | meaning |
+|---|---|---|
+| `-pd`, `-pg`, `-pu` | none | W/L of the pull-down, pass gate and pull-up in um |
+| `-n`, `-p` | nfet_01v8_lvt, pfet_01v8_lvt | the kit's n-channel and p-channel devices |
+| `-vdd` | 0.6 | supply in V, a whole number of 5 mV steps |
+| `-temp` | 27 | temperature in C |
+| `-corners` | tt ss ff sf fs | process corners of the kit |
+| `-mc` | 1000 | cells drawn, at least 2 |
+| `-seed` | 1 | seed of the draw |
+| `-dir`, `-jobs` | build/asaki, the core count | work folder and worker processes |
+
+The command returns a dict (`record`, `corners`, `spreads`, `bitline`, `record_file`), prints one table and writes the current cell record `DIR/cell.txt` (device types, sizes, supply, temperature, corners, seed and cell count), which `check`, `size` and `osc size` read. Bad input gives one error line and leaves the work folder as it was: a size the kit has no model for, a size that is no W/L, a corner the kit lacks, `-mc` below 2, a supply that is no plain number, an unknown device, and a garbled or truncated library. All are checked before anything is written.
+
+## Devices
+
+A cell needs three devices at each corner. For each device, size, corner, temperature and supply that a call needs and the work folder lacks, two ngspice runs are made, each in its own folder under `DIR/runs/devices/` with one thread:
+
+- The spread run loads the corner's `_mm` section with `.option seed=7` and holds 1000 instances of the size in one operating point. The spread of the device is the standard deviation (n-1) of their `delvto`. It is measured at each size because the kit's mismatch does not follow 1/sqrt(WL) for every device (design review R8).
+- The fit run loads the corner's plain section and sweeps one device on the library's grid (Vgs from 0 to vdd in 5 mV steps, Vsb of 0, 0.15, 0.3 and 0.45 V) at Vds of 0.01, 0.02, 0.05, 0.1, 0.3 V and vdd, at nine `delvto` shifts, -4 to +4 times the spread, each added to the corner's own `delvto`. The device at shift 0 gets the library's full fit. Each other shift is refitted from its neighbour nearer 0 with only vto, is, theta, theta2 and kappa free.
+
+The kit carries a corner's threshold skew in the instance's own `delvto` (-49 mV for the n-channel devices at sf), so an explicit `delvto` replaces it unless the shift is added to it. The drain voltages of 0.01 and 0.02 V are not on the library's grid. Without them the pull-up's model at Vds under 50 mV was up to 40 % high at 85 C, and the hold SNM at tt, 85 C 6 mV high, because the square touches the curve where the pull-up holds the output just under vdd.
+
+The fitted models at the nine shifts are kept, and a device drawn with a shift between them takes the fitted vector (with is, phi, vdibl and sharp in logarithm) interpolated on a straight line, and beyond the ends extended along the last segment. This carries the kit's response to `delvto` as it is, which is not a plain threshold shift: the cell's pull-up, 0.42/6.0, moves by 0.914 of `delvto` near threshold but by 0.77 of it at Vgs 0.6 V (design review R17). With vto, is and theta alone free the refits of the pull-down reached 15 % at -4 sigma; with five terms free, 9 %.
+
+The result is written to `DIR/devices/NAME.txt`, to a temporary name first, where NAME is the device, size, corner, temperature and supply as in a library's name. Later calls read it back, and the command says when it fits new ones. A file that lacks a key, whose models and shifts do not match, whose drain voltages are not the command's, or whose device, size, corner, temperature or supply is not the one its name promises fails when read.
+
+| key | meaning |
+|---|---|
+| `drains` | the drain voltages of the sweep below vdd, V |
+| `base` | the corner's own `delvto` of the nominal device, V |
+| `spread`, `spread_mean` | standard deviation and mean of `delvto` over the 1000 instances, V |
+| `max_error`, `ioff_error`, `residual` | the nominal fit against its sweep, as in a library |
+| `shift_errors` | the largest error of the fit at each shift |
+| `delvto`, `models` | the nine shifts from `base` and their fitted models |
+
+Every device of a call is judged by the library's limits: the nominal fit and each shift within 10 % where the current exceeds 1 % of the on current, and the nominal off current within 20 %. A device outside them is named in a note under the table and in the result's `warnings`, and the call goes on, because the cell's figures are held against the benches instead (below). The shipped cell's pull-up at tt has an off current 55 % high, because it lies below the fit's 10 pA floor, and every call at tt says so.
+
+## Draws
+
+The libraries of `asaki lib build` give the draws: for each device type the library at its smallest size, tt, 27 C and 0.6 V in `DIR/lib/`. A missing library is built with 200 samples and the seed 10 x S + 1 (n-channel) or 10 x S + 2 (p-channel), where S is the command's seed, and the command says so. Each library sample's `delvto`, less the library's mean and over its standard deviation, is its normalised shift. This uses the kit's draw of each sample and not the fit, so a library whose fit rejects samples still gives all of them. The committed p-channel library rejects 42 of its 200 samples (design review R18), and a call says so and goes on.
+
+Each cell draws six library samples, with replacement, after `srand(S)`. A device's shift is the sample's normalised shift times the device's spread at the corner. The same six samples serve every corner of one call, so a figure at two corners differs by the process and not by the draw (test `cell-eval-corners-same-draws`).
+
+The spread run of every size uses the same seed, so the instances draw the same normal numbers at every size and corner, scaled, and their sampling error is shared by every device of a cell. With 100 instances, as first planned, every spread came out 8.7 % above the kit's own A/sqrt(WL) for the LVT devices, and 10 to 13 % above 150 instances of another seed, which set every sigma of a cell that much high. With 1000 instances the spreads lie within 1.7 % of 150 instances of seed 8 (table below). A spread run costs 5.0 s against 3.2 s with 100.
+
+Drawing from a library of 200 samples bounds the tails: the committed n-channel library's normalised shifts run from -2.55 to +2.11, so the least value over 1000 cells is set by the library's extremes, not by a thousand independent draws.
+
+## Solver
+
+The solver is `csrc/cell.c`, in the extension that holds the device model. Side 0 drives Q from BL (PD0, PG0, PU0, with QB on their gates), side 1 drives QB from BLB. The pull-up is mirrored about its bulk at vdd, and every device takes its voltages from its bulk.
+
+A transfer curve has 201 points from 0 to vdd. At each input the output node is found by bisection on the current into it, which falls as the node rises, to a bracket of 50 uV. The upper bound of one point holds for the next, because the output falls with the input, so only the lower bound is searched. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
+
+- Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
+- Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip gives 0 and is counted.
+- Write SNM: the write margin of *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 3. The written half with its bit line at 0 V against the other half as in a read; the margin is the closest approach of the curves in the lobe of the lost state, as a square, and the lower side is reported. Any stable point with the old state's node above the other keeps the old state, so such a cell gets the square of that lobe as a negative margin. It is printed beside the write trip and gates nothing.
+- Leakage: both stored states with the word line at 0 V and the bit lines at vdd, settled by turns on each half to 10 pV, and the current from the supply and both bit lines, the larger state reported, as `benches/leak.sp` takes it. An on device turns each microvolt of node error into picoamperes, so the settling is tight.
+- Read current: each state settled with the word line and both bit lines at vdd, and the pass-gate current on the side that stores 0; the weaker state is reported. A state lost in the read gives 0, and such a cell is left out of the read time and counted.
+- Read time: C_bl x 0.1 vdd / I_read, where C_bl is 64 times one cell's bit-line capacitance plus 20 fF, after *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 9. The cell's capacitance, 1.963 fF, is measured on the extracted cell by `make bitline` and read from `cells/asaki_sram6t.bitline` (`doc/bitcell.md`). It belongs to the drawn cell, and a cell of other sizes takes it unchanged.
+
+With more than one job the cells are split into as many slices as jobs, and each slice is solved at every corner by `tcl/worker.tcl` in its own process and folder under `DIR/runs/cells/`. The draws are made before the split, so the figures do not depend on the job count (`cell-eval-same-seed`).
+
+## Results
+
+For each corner the table gives, for each figure, the mean, the sigma (n-1), mean over sigma, the least and greatest values, mean minus three sigma (plus, for leakage and read time), the row of the specification that applies at that corner, temperature and supply, and the fraction of cells that meets it. The rows are hold_snm (at least 100 mV), read_snm_tt (60 mV, tt) and read_snm (20 mV, the other corners), write_trip (100 mV), leakage_tt (200 pA, tt) and read_time_tt (50 ns, tt), all at 27 C and 0.6 V, write_trip_range (100 mV) at -40 C or 85 C with 0.57 V or 0.63 V, and the stretch rows read_snm_0v4, leakage_85c and read_time_ss where they apply. Two rows on a statistic are judged beside the table: read_snm_mu_over_sigma (sigma over mean at most 0.3333, tt) and write_trip_range_mc (mean minus three sigma at least 100 mV, fs, -40 C, 0.57 V). Test `cell-rows-spec` holds every row against `signoff/sram6t.limits.toml`. The table also counts cells whose read butterfly crosses more than three times, cells that a bit line at 0 V cannot write and cells that lose their state in a read.
+
+## Against the benches
+
+The nominal shipped cell (PD 0.84/0.35, PG 1.68/0.80, PU 0.42/6.0), solver against the project's ngspice benches on the schematic cell (`benches/hold.sp`, `read.sp`, `write.sp`, `leak.sp` and `iread.sp`, with `benches/snm.tcl`). The tests allow 3 mV on the SNM, 5 mV on the write trip and 15 % on leakage and read current. Each entry is solver / bench.
+
+| corner | hold SNM (mV) | read SNM (mV) | write trip (mV) | leakage (pA) | read current (uA) |
+|---|---|---|---|---|---|
+| tt | 255.6 / 255.6 | 107.7 / 107.4 | 225.1 / 224.8 | 1.648 / 1.560 (+5.6 %) | 1.221 / 1.252 (-2.5 %) |
+| ss | 241.4 / 241.6 | 91.8 / 91.5 | 247.4 / 247.8 | 0.537 / 0.588 (-8.5 %) | 0.696 / 0.713 (-2.4 %) |
+| ff | 257.4 / 257.6 | 118.9 / 119.1 | 215.0 / 214.8 | 8.51 / 7.77 (+9.6 %) | 2.105 / 2.031 (+3.7 %) |
+| sf | 177.9 / 178.0 | 61.2 / 61.8 | 315.0 / 315.5 | 3.719 / 3.756 (-1.0 %) | 2.397 / 2.311 (+3.7 %) |
+| fs | 223.1 / 223.1 | 150.5 / 149.9 | 158.4 / 158.3 | 26.29 / 24.97 (+5.3 %) | 0.549 / 0.563 (-2.4 %) |
+| fs, -40 C, 0.57 V | 208.3 / 207.9 | 152.6 / 152.8 | 111.5 / 111.8 | 0.432 / 0.192 (+125 %) | 0.0786 / 0.0772 (+1.8 %) |
+| ss, -40 C, 0.57 V | 227.7 / 226.5 | 87.3 / 86.0 | | 0.0016 / 0.0545 (-97 %) | |
+| tt, 85 C, 0.6 V | 246.0 / 246.1 | 101.1 / 100.6 | | 40.9 / 40.6 (+0.8 %) | |
+
+Every figure lies within its tolerance except the leakage at -40 C, where the tests `cell-bench-fs--40-leakage` and `cell-bench-ss--40-leakage` are listed misses. There the devices' off currents are about 10 fA, three decades below the fit's 10 pA floor. A floor at a third of each device's off current brings the off current within 6 to 80 % but puts the nominal fit up to 270 % off in the swept range, so the floor stays and the cold leakage is out of the model's reach. No leakage row is set at -40 C. The leakage at 27 C is high at tt because the pull-up's off current is 55 % high; the cell's leakage is mostly the n-channel devices', so the error shrinks to 5.6 %.
+
+The hold and read benches set `gmin` to 1e-15 S. With ngspice's default of 1e-12 S they read 10 mV of hold SNM and 8 mV of read SNM low at ss, -40 C, 0.57 V, where the cell's own currents are a few femtoamperes, and at most 0.15 mV low at 27 C.
+
+One mismatch sample of the read bench under `tt_mm` with `.option seed=5` drew delvto of +11.2, -15.9, -0.3, -4.3, -4.2 and -18.6 mV for PD0, PD1, PG0, PG1, PU0 and PU1. The bench gives a read SNM of 93.43 mV and the solver, with those six shifts from the corner's own `delvto`, 93.56 mV, against 107.70 mV for the nominal cell (`cell-mismatch-sample`).
+
+At sf with shifts of 1.5 sigma, the write trip of each side of eight cells lies within 0.9 mV of a slow bit-line sweep on the solver's own curves, and 3 of the 16 sides fall onto the middle state first (`cell-trip-swept`). Over pass gates weakened in steps of 50 mV the write SNM is positive exactly where the write trip finds the cell written (`cell-write-margin-sense`).
+
+Spread of `delvto` and of the on current at Vgs = Vds = 0.6 V, tt, 27 C, the device fit's 1000 instances (seed 7) against 150 instances of seed 8. The solver's on current is the device at each instance's own `delvto` (`cell-spread-*`, `cell-on-spread-*`):
+
+| device | delvto spread, 1000 / 150 instances (mV) | on-current spread, ngspice / solver | worst instance |
+|---|---|---|---|
+| nfet_01v8_lvt 0.84/0.35 | 9.83 / 9.72 | 16.6 % / 16.9 % | 2.9 % |
+| nfet_01v8 0.42/0.15 | 55.62 / 54.71 | 149 % / 148 % | 7.4 % |
+| pfet_01v8_lvt 0.42/6.0 | 6.70 / 6.63 | 5.30 % / 5.97 % | 6.6 % |
+
+The nfet_01v8 device at 0.42/0.15 has a spread of 55 mV against about 13 mV that 1/sqrt(WL) scaling from the LVT device would give, which is R8. The pull-up's on-current spread is 13 % high in the solver, the largest of the three.
+
+These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on the uncommitted tree that became the commit adding this file.
+
+## Speed
+
+`make bench` runs `benches/speed/cell_eval.tcl`: 1000 cells at five corners with hold, read, write trip, write SNM, leakage and read current, on the shipped cell with its devices already fitted, and in the same run the direct ngspice Monte Carlo of the same cell in one process that redraws the mismatch in a loop (`benches/speed/ngspice_loop.tcl`, 40 samples at tt). Run on 2026-12-25 on the 8-core machine, on the uncommitted tree that became the commit adding this file:
+
+| | time |
+|---|---|
+| fitting the 15 devices of five corners, 8 jobs | 30.8 s |
+| `cell eval -mc 1000`, five corners, `-jobs 1` | 15.9 s (budget 60 s) |
+| `cell eval -mc 1000`, five corners, `-jobs 8` | 3.1 s (budget 10 s) |
+
+| CPU per | solver | ngspice loop | ratio |
+|---|---|---|---|
+| cell-sample: hold, read and write at one corner | 3.2 ms | 0.570 s | 179 |
+| read butterfly | 0.94 ms | 0.139 s | 148 |
+
+The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
