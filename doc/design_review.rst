@@ -29,7 +29,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - Halving the pull-down or doubling the pass gate cannot fail a read row, and a size patch against a hand-written schematic fails LVS instead.
      - serious
      - The schematic is written from ``layout/sizes.tcl``, so a size patch changes both views. One ``[[fault]]`` entry per row. The cell is not weakened to catch them, and the four entries stand as listed misses in ``signoff/pending`` with the read SNM of the patched cell.
-     - signoff faults ``halved_pull_down``, ``halved_pull_down_tt``, ``doubled_pass_gate``, ``doubled_pass_gate_tt``. The patched cells give 106.9 mV (tt) and 58.6 mV (sf) with the pull-down halved, and 92.4 mV (tt) and 44.7 mV (sf) with the pass gate doubled. ``short_pfet_lvt`` is caught by drc (poly.1b).
+     - signoff faults ``halved_pull_down``, ``halved_pull_down_tt``, ``doubled_pass_gate``, ``doubled_pass_gate_tt``. The patched cells give 106.9 mV (tt) and 58.7 mV (sf) with the pull-down halved, and 92.4 mV (tt) and 44.8 mV (sf) with the pass gate doubled (hold and read benches at a gmin of 1e-15 S since R30). ``short_pfet_lvt`` is caught by drc (poly.1b).
      - yes
    * - R4
      - A compact model without a bulk terminal puts the read SNM about 12.7 mV low at tt.
