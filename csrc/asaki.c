@@ -73,6 +73,37 @@ static int get_points(Tcl_Interp *interp, Tcl_Obj *list, int width, struct point
     return TCL_OK;
 }
 
+/* the fitted parameters into DICT */
+static void put_model(Tcl_Interp *interp, Tcl_Obj *dict, const struct ekv *model)
+{
+    for (int j = 0; j < EKV_PARAMETERS; j++)
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj(ekv_names[j], -1),
+                       Tcl_NewDoubleObj(ekv_get(model, j)));
+}
+
+static void put_report(Tcl_Interp *interp, Tcl_Obj *dict, const struct fit_report *report)
+{
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report->rms));
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("used", -1), Tcl_NewIntObj(report->used));
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("iterations", -1), Tcl_NewIntObj(report->iterations));
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("converged", -1), Tcl_NewIntObj(report->converged));
+}
+
+/* a command of no arguments that gives a list of names */
+static int name_list(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[],
+                     const char *const *names, int count)
+{
+    if (objc != 1) {
+        Tcl_WrongNumArgs(interp, 1, objv, "");
+        return TCL_ERROR;
+    }
+    Tcl_Obj *result = Tcl_NewListObj(0, NULL);
+    for (int k = 0; k < count; k++)
+        Tcl_ListObjAppendElement(interp, result, Tcl_NewStringObj(names[k], -1));
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
 /* current MODEL VG VD VS */
 static int current_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
@@ -182,14 +213,9 @@ static int fit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *c
         return TCL_ERROR;
     }
     Tcl_Obj *result = Tcl_NewDictObj();
-    for (int j = 0; j < EKV_PARAMETERS; j++)
-        Tcl_DictObjPut(interp, result, Tcl_NewStringObj(ekv_names[j], -1),
-                       Tcl_NewDoubleObj(ekv_get(&model, j)));
+    put_model(interp, result, &model);
     Tcl_DictObjPut(interp, result, Tcl_NewStringObj("temp", -1), Tcl_NewDoubleObj(temp));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report.rms));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("used", -1), Tcl_NewIntObj(report.used));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("iterations", -1), Tcl_NewIntObj(report.iterations));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("converged", -1), Tcl_NewIntObj(report.converged));
+    put_report(interp, result, &report);
     Tcl_SetObjResult(interp, result);
     return TCL_OK;
 }
@@ -198,15 +224,7 @@ static int fit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *c
 static int names_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     (void)data;
-    if (objc != 1) {
-        Tcl_WrongNumArgs(interp, 1, objv, "");
-        return TCL_ERROR;
-    }
-    Tcl_Obj *result = Tcl_NewListObj(0, NULL);
-    for (int j = 0; j < EKV_PARAMETERS; j++)
-        Tcl_ListObjAppendElement(interp, result, Tcl_NewStringObj(ekv_names[j], -1));
-    Tcl_SetObjResult(interp, result);
-    return TCL_OK;
+    return name_list(interp, objc, objv, ekv_names, EKV_PARAMETERS);
 }
 
 /* refit MODEL POINTS FLOOR MOVING: descends from MODEL with the named parameters free */
@@ -249,13 +267,8 @@ static int refit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
         return TCL_ERROR;
     }
     Tcl_Obj *result = Tcl_DuplicateObj(objv[1]);
-    for (int j = 0; j < EKV_PARAMETERS; j++)
-        Tcl_DictObjPut(interp, result, Tcl_NewStringObj(ekv_names[j], -1),
-                       Tcl_NewDoubleObj(ekv_get(&model, j)));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report.rms));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("used", -1), Tcl_NewIntObj(report.used));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("iterations", -1), Tcl_NewIntObj(report.iterations));
-    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("converged", -1), Tcl_NewIntObj(report.converged));
+    put_model(interp, result, &model);
+    put_report(interp, result, &report);
     Tcl_SetObjResult(interp, result);
     return TCL_OK;
 }
@@ -420,15 +433,7 @@ static Tcl_Obj *figure_list(Tcl_Interp *interp, const struct margins *m)
 static int figures_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     (void)data;
-    if (objc != 1) {
-        Tcl_WrongNumArgs(interp, 1, objv, "");
-        return TCL_ERROR;
-    }
-    Tcl_Obj *result = Tcl_NewListObj(0, NULL);
-    for (int k = 0; k < FIGURES; k++)
-        Tcl_ListObjAppendElement(interp, result, Tcl_NewStringObj(figure_names[k], -1));
-    Tcl_SetObjResult(interp, result);
-    return TCL_OK;
+    return name_list(interp, objc, objv, figure_names, FIGURES);
 }
 
 /* margins MODELS VDD POINTS: the figures of one cell, as a list in the order of figures */
@@ -536,9 +541,7 @@ static int shifted_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Ob
             || Tcl_DictObjGet(interp, first, Tcl_NewStringObj("temp", -1), &temp) != TCL_OK)
         return TCL_ERROR;
     Tcl_Obj *result = Tcl_NewDictObj();
-    for (int j = 0; j < EKV_PARAMETERS; j++)
-        Tcl_DictObjPut(interp, result, Tcl_NewStringObj(ekv_names[j], -1),
-                       Tcl_NewDoubleObj(ekv_get(&model, j)));
+    put_model(interp, result, &model);
     Tcl_DictObjPut(interp, result, Tcl_NewStringObj("temp", -1), temp);
     Tcl_SetObjResult(interp, result);
     return TCL_OK;

@@ -21,18 +21,24 @@ static double net(const struct cell *cell, int side, double q, double input, dou
         - ekv_current(pd, input, q, 0.0);
 }
 
-/* the node voltage by bisection; the current into the node is at least 0 at LOW,
-   at most 0 at HIGH and falls as the node rises */
+/* narrows the bracket of the node voltage by bisection; the current into the node
+   is at least 0 at LOW, at most 0 at HIGH and falls as the node rises */
+static void bisect(const struct cell *cell, int side, double input, double wl, double bl,
+                   double *low, double *high, double tolerance)
+{
+    while (*high - *low > tolerance) {
+        double middle = 0.5 * (*low + *high);
+        if (net(cell, side, middle, input, wl, bl) > 0.0)
+            *low = middle;
+        else
+            *high = middle;
+    }
+}
+
 double cell_node(const struct cell *cell, int side, double input, double wl, double bl,
                  double low, double high, double tolerance)
 {
-    while (high - low > tolerance) {
-        double middle = 0.5 * (low + high);
-        if (net(cell, side, middle, input, wl, bl) > 0.0)
-            low = middle;
-        else
-            high = middle;
-    }
+    bisect(cell, side, input, wl, bl, &low, &high, tolerance);
     return 0.5 * (low + high);
 }
 
@@ -55,13 +61,7 @@ void cell_curve(const struct cell *cell, int side, double wl, double bl, double 
         }
         if (low < 0.0)
             low = 0.0;
-        while (high - low > NODE_TOLERANCE) {
-            double middle = 0.5 * (low + high);
-            if (net(cell, side, middle, input, wl, bl) > 0.0)
-                low = middle;
-            else
-                high = middle;
-        }
+        bisect(cell, side, input, wl, bl, &low, &high, NODE_TOLERANCE);
         output[k] = 0.5 * (low + high);
     }
 }
@@ -412,21 +412,17 @@ int cell_margins(const struct cell *cell, struct margins *margins)
        other half as in a read; the margin is the closest approach in the lost lobe.
        Any stable point on the old state's side of q = qb keeps the old state, so the
        edge is 0 and such a cell gets the square of that lobe as a negative margin */
-    struct lobes lobes;
-    cell_curve(cell, 0, vdd, 0.0, output);
-    for (int k = 0; k < n; k++)
-        pulled[2 * k + 1] = output[k];
-    status = cell_butterfly(a, n, pulled, n, 0.0, &lobes);
-    if (status != BUTTERFLY_OK)
-        goto done;
-    margins->wsnm_side[0] = -lobes.high;
-    cell_curve(cell, 1, vdd, 0.0, output);
-    for (int k = 0; k < n; k++)
-        pulled[2 * k + 1] = output[k];
-    status = cell_butterfly(pulled, n, b, n, 0.0, &lobes);
-    if (status != BUTTERFLY_OK)
-        goto done;
-    margins->wsnm_side[1] = -lobes.low;
+    for (int side = 0; side <= 1; side++) {
+        struct lobes lobes;
+        cell_curve(cell, side, vdd, 0.0, output);
+        for (int k = 0; k < n; k++)
+            pulled[2 * k + 1] = output[k];
+        status = side ? cell_butterfly(pulled, n, b, n, 0.0, &lobes)
+                      : cell_butterfly(a, n, pulled, n, 0.0, &lobes);
+        if (status != BUTTERFLY_OK)
+            goto done;
+        margins->wsnm_side[side] = side ? -lobes.low : -lobes.high;
+    }
     margins->wsnm = fmin(margins->wsnm_side[0], margins->wsnm_side[1]);
 
     for (int side = 0; side <= 1; side++)

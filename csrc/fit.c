@@ -206,54 +206,63 @@ static double descend(const struct problem *problem, const int *free, double *x,
     return c;
 }
 
-/* the points above the floor, or NULL when too few are left */
-static struct point *above(const struct point *points, int count, double floor, int *used)
+struct workspace {
+    struct problem problem;
+    struct point *used;
+    double *residual, *trial_residual, *jacobian;
+};
+
+static void release(struct workspace *work)
 {
-    struct point *kept = malloc(sizeof *kept * (count > 0 ? count : 1));
-    *used = 0;
-    if (!kept)
-        return NULL;
+    free(work->used);
+    free(work->residual);
+    free(work->trial_residual);
+    free(work->jacobian);
+}
+
+/* the points above the floor and room for the descent; 0 when too few points
+   are left or memory runs out */
+static int prepare(const struct point *points, int count, double ut, double floor,
+                   struct workspace *work, struct fit_report *report)
+{
+    memset(work, 0, sizeof *work);
+    memset(report, 0, sizeof *report);
+    work->problem.ut = ut;
+    work->used = malloc(sizeof *work->used * (count > 0 ? count : 1));
+    if (!work->used)
+        return 0;
     for (int k = 0; k < count; k++)
         if (points[k].i > floor && isfinite(points[k].i))
-            kept[(*used)++] = points[k];
-    if (*used < 2 * P) {
-        free(kept);
-        return NULL;
-    }
-    return kept;
+            work->used[work->problem.count++] = points[k];
+    work->problem.points = work->used;
+    report->used = work->problem.count;
+    if (work->problem.count < 2 * P)
+        return 0;
+    work->residual = malloc(sizeof *work->residual * work->problem.count);
+    work->trial_residual = malloc(sizeof *work->trial_residual * work->problem.count);
+    work->jacobian = malloc(sizeof *work->jacobian * work->problem.count * P);
+    return work->residual && work->trial_residual && work->jacobian;
 }
 
 /* descends from the given model with only the MOVING parameters free */
 int ekv_refit(const struct point *points, int count, double ut, double floor,
               const int *moving, struct ekv *model, struct fit_report *report)
 {
-    struct problem problem = {NULL, 0, ut};
+    struct workspace work;
     double x[P];
     int status = -1;
 
-    memset(report, 0, sizeof *report);
-    struct point *used = above(points, count, floor, &problem.count);
-    report->used = problem.count;
-    if (!used)
-        return -1;
-    problem.points = used;
-    double *residual = malloc(sizeof *residual * problem.count);
-    double *trial_residual = malloc(sizeof *trial_residual * problem.count);
-    double *jacobian = malloc(sizeof *jacobian * problem.count * P);
-    if (residual && trial_residual && jacobian) {
+    if (prepare(points, count, ut, floor, &work, report)) {
         ekv_to_vector(model, x);
-        double c = descend(&problem, moving, x, residual, trial_residual, jacobian,
-                           &report->iterations, &report->converged);
+        double c = descend(&work.problem, moving, x, work.residual, work.trial_residual,
+                           work.jacobian, &report->iterations, &report->converged);
         if (isfinite(c)) {
-            report->rms = sqrt(c / problem.count);
+            report->rms = sqrt(c / work.problem.count);
             ekv_from_vector(x, ut, model);
             status = 0;
         }
     }
-    free(used);
-    free(residual);
-    free(trial_residual);
-    free(jacobian);
+    release(&work);
     return status;
 }
 
@@ -263,23 +272,12 @@ int ekv_fit(const struct point *points, int count, double ut, double floor,
     /* two starts, each descended directly and after the core terms alone,
        because the fit has more than one minimum */
     static const double sharpness[] = {1.0, 0.6};
-    struct problem problem = {NULL, 0, ut};
-    double *residual = NULL, *trial_residual = NULL, *jacobian = NULL;
+    struct workspace work;
     double best = INFINITY;
     double x[P], chosen[P];
     int status = -1;
 
-    memset(report, 0, sizeof *report);
-    struct point *used = above(points, count, floor, &problem.count);
-    report->used = problem.count;
-    if (!used)
-        return -1;
-    problem.points = used;
-
-    residual = malloc(sizeof *residual * problem.count);
-    trial_residual = malloc(sizeof *trial_residual * problem.count);
-    jacobian = malloc(sizeof *jacobian * problem.count * P);
-    if (!residual || !trial_residual || !jacobian)
+    if (!prepare(points, count, ut, floor, &work, report))
         goto done;
 
     /* the core terms first, with the others neutral, then every term */
@@ -288,12 +286,12 @@ int ekv_fit(const struct point *points, int count, double ut, double floor,
     for (size_t s = 0; s < 2 * sizeof sharpness / sizeof sharpness[0]; s++) {
         int converged;
         memset(x, 0, sizeof x);
-        start(&problem, sharpness[s / 2], x);
+        start(&work.problem, sharpness[s / 2], x);
         if (s % 2 == 0)
-            descend(&problem, core, x, residual, trial_residual, jacobian,
+            descend(&work.problem, core, x, work.residual, work.trial_residual, work.jacobian,
                     &report->iterations, &converged);
-        double c = descend(&problem, every, x, residual, trial_residual, jacobian,
-                           &report->iterations, &converged);
+        double c = descend(&work.problem, every, x, work.residual, work.trial_residual,
+                           work.jacobian, &report->iterations, &converged);
         if (c < best) {
             best = c;
             memcpy(chosen, x, sizeof x);
@@ -303,14 +301,11 @@ int ekv_fit(const struct point *points, int count, double ut, double floor,
     if (!isfinite(best))
         goto done;
 
-    report->rms = sqrt(best / problem.count);
+    report->rms = sqrt(best / work.problem.count);
     ekv_from_vector(chosen, ut, model);
     status = 0;
 
 done:
-    free(used);
-    free(residual);
-    free(trial_residual);
-    free(jacobian);
+    release(&work);
     return status;
 }

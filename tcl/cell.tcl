@@ -647,14 +647,10 @@ proc asaki::cell::eval {args} {
     if {[catch {asaki::spice::library} problem]} {
         error "$command: $problem"
     }
-    set vdd [format %g [asaki::options::number $command vdd $vdd 0.35 1.95]]
+    set vdd [asaki::lib::supply $command $vdd]
     set temp [format %g [asaki::options::number $command temp $temp -55 150]]
     set mc [asaki::options::integer $command mc $mc 2 1000000]
     set seed [asaki::options::integer $command seed $seed 0 999999]
-    set step $asaki::lib::step
-    if {abs($vdd / $step - round($vdd / $step)) > 1e-6} {
-        error "$command: -vdd must be a whole number of $step V steps, not $vdd"
-    }
     foreach role $roles {
         set sizes($role) [size $command $role [set $role]]
     }

@@ -207,6 +207,16 @@ proc asaki::lib::judge {points temp vdd w l} {
     return $result
 }
 
+# a supply on the sweep's grid
+proc asaki::lib::supply {command vdd} {
+    variable step
+    set vdd [format %g [asaki::options::number $command vdd $vdd 0.35 1.95]]
+    if {abs($vdd / $step - round($vdd / $step)) > 1e-6} {
+        error "$command: -vdd must be a whole number of $step V steps, not $vdd"
+    }
+    return $vdd
+}
+
 proc asaki::lib::delvto {log} {
     return [expr {double([asaki::spice::value $log {@m\.xdevice\.\S+\[delvto\]}])}]
 }
@@ -226,14 +236,10 @@ proc asaki::lib::build {args} {
     }
     set w [format %g [asaki::options::number $command w $w 0.01 1000]]
     set l [format %g [asaki::options::number $command l $l 0.01 1000]]
-    set vdd [format %g [asaki::options::number $command vdd $vdd 0.35 1.95]]
+    set vdd [supply $command $vdd]
     set temp [format %g [asaki::options::number $command temp $temp -55 150]]
     set samples [asaki::options::integer $command samples $samples 2 99999]
     set seed [asaki::options::integer $command seed $seed 0 999999]
-    variable step
-    if {abs($vdd / $step - round($vdd / $step)) > 1e-6} {
-        error "$command: -vdd must be a whole number of $step V steps, not $vdd"
-    }
     if {[catch {
         set type [dict get [asaki::kit::device $dev] type]
         asaki::kit::check_corner $corner

@@ -14,10 +14,16 @@ proc asaki::options::cores {} {
     return 1
 }
 
-# defaults is a dict of option names and default values; an option whose
-# default is the empty string must be given
+# defaults is a dict of option names and default values, and the work folder and
+# jobs are added to it; an option whose default is the empty string must be given
 proc asaki::options::parse {command defaults arguments} {
-    set defaults [dict merge [dict create dir build/asaki jobs [cores]] $defaults]
+    set values [given $command [dict merge [dict create dir build/asaki jobs [cores]] $defaults] $arguments]
+    integer $command jobs [dict get $values jobs] 1
+    return $values
+}
+
+# the options of DEFAULTS alone
+proc asaki::options::given {command defaults arguments} {
     set values $defaults
     set names [lmap name [dict keys $defaults] {string cat $name .arg}]
     while {[set status [cmdline::getopt arguments $names name value]] > 0} {
@@ -37,7 +43,6 @@ proc asaki::options::parse {command defaults arguments} {
             error "$command: option -$name must be given"
         }
     }
-    integer $command jobs [dict get $values jobs] 1
     return $values
 }
 

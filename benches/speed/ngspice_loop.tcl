@@ -5,6 +5,7 @@
 package require cmdline
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl spice.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl options.tcl]
 
 namespace eval ngspice_loop {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -17,19 +18,8 @@ namespace eval ngspice_loop {
 
 proc ngspice_loop::options {arguments} {
     variable defaults
-    set values $defaults
-    set names [lmap name [dict keys $defaults] {string cat $name .arg}]
-    while {[set status [cmdline::getopt arguments $names name value]] > 0} {
-        dict set values $name $value
-    }
-    if {$status < 0} {
-        if {[regexp {^Option "(\S+)" requires an argument} $value -> name]} {
-            error "option -$name needs a value"
-        }
-        error "unknown option '[lindex $arguments 0]'; it takes [join [lmap key [dict keys $defaults] {string cat - $key}] {, }]"
-    }
-    if {[llength $arguments]} {
-        error "unexpected argument '[lindex $arguments 0]'"
+    if {[catch {asaki::options::given ngspice_loop $defaults $arguments} values]} {
+        error [regsub {^ngspice_loop: } $values {}]
     }
 
     dict with values {
