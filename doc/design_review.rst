@@ -83,7 +83,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - ``cell eval`` of 1000 cells at five corners takes about 45 s on one core against 10 s.
      - moderate
      - One walk of the written node for the trip voltage, worker processes, and the budget stated per core.
-     - ``make bench`` (``benches/speed/cell_eval.tcl``): 15.9 s with ``-jobs 1`` and 3.1 s with ``-jobs 8`` for 1000 cells at five corners, 179 times faster per cell-sample and 148 times per read butterfly than ngspice's in-process loop (``doc/model.md``)
+     - ``make bench`` (``benches/speed/cell_eval.tcl``): 16.3 s with ``-jobs 1`` and 3.2 s with ``-jobs 8`` for 1000 cells at five corners, 176 times faster per cell-sample and 141 times per read butterfly than ngspice's in-process loop (``doc/model.md``)
      - yes, measured outside CI
    * - R13
      - A row read right after it is written starts with a half-charged storage node. The n-channel pass gate cannot lift the 1 side at 0.6 V, so the 6 um pull-up alone finishes the write: after a 4 ns write the new 1 is at 20 mV at sf and needs 300 ns to reach 0.9 vdd, and a read 1 ns later leaves Q at 0.18 V and QB at 0.21 V (``benches/studies/write_recovery.sp``, schematic cell, ``doc/bitcell.md``). A pattern that writes every row before reading any reports no error.

@@ -16,11 +16,11 @@ Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to tw
 | command | time | cores used | run on |
 |---|---|---|---|
 | `make` from a clean tree | 12 s | all | e72b971 |
-| `make test` | 3.9 min | one, and all for the library builds of `tests/lib.test` | the tree just before 0aa9507 |
+| `make test` | 9.2 min (15.4 CPU minutes) | one, and all for the library builds of `tests/lib.test` and the device fits and benches of `tests/cell.test` | the tree of f073157 |
 | `make sweep` | 3 min | all | e72b971 |
 | `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree just before 0aa9507 |
-| `.ci/run` on a clean clone | 4.0 min | all | 4e8c68e |
-| `make bench` | 2.9 min for the library builds, then 5.1 min (6.3 CPU minutes) for `.ci/run` | all, then two | the tree of the commit after 4e8c68e |
+| `.ci/run` on a clean clone | 7.7 min | all | f073157 |
+| `make bench` | 2.9 min for the library builds, 1.3 min for `cell eval` and the ngspice loop, then 10.3 min (13.9 CPU minutes) for `.ci/run` | all, then two | the tree of f073157 |
 
 CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
 

@@ -139,6 +139,8 @@ An earlier run of the script, on the working tree just before commit 4e8c68e, ga
 
 Both builds are inside the budget. The p-channel build fails its rejection limit at the end, as under Committed libraries, after the time is spent. A run of the build is faster than a start measured with every process beginning at once, because the sample runs stagger.
 
+`make bench` on the tree of f073157 (2026-12-25, nothing else running) gave one start at 2.98 s, the n-channel build in 82.1 s (ratio 1.10) and the p-channel build in 90.3 s (ratio 1.21), over its budget. The script run again at once gave one start at 3.50 s, 80.7 s (0.92) and 89.8 s (1.03). The builds took the same time both times; the start, a median of three rounds, moved by 15 %, and the rounds themselves spanned 2.96 to 3.97 s. One run of the script therefore cannot tell 1.0 from 1.2. The fit of the committed prototype sweeps takes the same time in the extension of 1db2475 and of f073157 (0.27 and 0.28 s for the p-channel device), so the builds' 5 to 17 % over the table above is not the fit's.
+
 ## Tests
 
 `tests/lib.test` holds the tests of this command. It checks the model against a hand calculation with the source 0.1 V above the bulk (design review R4), the body effect's sense, the symmetry, and the fits of the two committed nominal sweeps in `tests/fixtures/sweep/`. It holds a case on each side of each acceptance limit, and the worst point found in either order. The committed libraries' shifts are compared with delvto and with the ngspice ratio. The nominal fits are compared with a second ngspice run. The first 8 samples are rebuilt, one seed is built twice, and a run is ended while its samples run. Every bad input of the command is refused, nine damaged libraries fail when read, and the reader refuses the failed p-channel library.

@@ -107,17 +107,17 @@ These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on t
 
 ## Speed
 
-`make bench` runs `benches/speed/cell_eval.tcl`: 1000 cells at five corners with hold, read, write trip, write SNM, leakage and read current, on the shipped cell with its devices already fitted, and in the same run the direct ngspice Monte Carlo of the same cell in one process that redraws the mismatch in a loop (`benches/speed/ngspice_loop.tcl`, 40 samples at tt). Run on 2026-12-25 on the 8-core machine, on the uncommitted tree that became the commit adding this file:
+`make bench` runs `benches/speed/cell_eval.tcl`: 1000 cells at five corners with hold, read, write trip, write SNM, leakage and read current, on the shipped cell with its devices already fitted, and in the same run the direct ngspice Monte Carlo of the same cell in one process that redraws the mismatch in a loop (`benches/speed/ngspice_loop.tcl`, 40 samples at tt). From `make bench` on 2026-12-25 on the 8-core machine, on the tree of commit f073157 (`build/bench/cell_eval.txt`):
 
 | | time |
 |---|---|
-| fitting the 15 devices of five corners, 8 jobs | 30.8 s |
-| `cell eval -mc 1000`, five corners, `-jobs 1` | 15.9 s (budget 60 s) |
-| `cell eval -mc 1000`, five corners, `-jobs 8` | 3.1 s (budget 10 s) |
+| fitting the 15 devices of five corners, 8 jobs | 28.5 s |
+| `cell eval -mc 1000`, five corners, `-jobs 1` | 16.3 s (budget 60 s) |
+| `cell eval -mc 1000`, five corners, `-jobs 8` | 3.2 s (budget 10 s) |
 
 | CPU per | solver | ngspice loop | ratio |
 |---|---|---|---|
-| cell-sample: hold, read and write at one corner | 3.2 ms | 0.570 s | 179 |
-| read butterfly | 0.94 ms | 0.139 s | 148 |
+| cell-sample: hold, read and write at one corner | 3.3 ms | 0.573 s | 176 |
+| read butterfly | 0.97 ms | 0.137 s | 141 |
 
 The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
