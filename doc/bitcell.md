@@ -155,7 +155,7 @@ The read time of a column is estimated from the capacitance of its bit line and 
 | small-signal at 1 MHz (fF) | 1.9587 | 1.9632 |
 | charge of a 10 mV step (fF) | 1.9601 | 1.9599 |
 
-The capacitance of one cell is 1.963 fF, so a bit line of 64 cells carries 145.6 fF. Most of it can be calculated by hand from the extracted netlist and the kit's coefficients (test `bitline-hand` in `tests/bitline.test`):
+The capacitance of one cell is 1.963 fF, so a bit line of 64 cells carries 145.6 fF. The test `bitline-hand` in `tests/bitline.test` adds most of it up from the extracted netlist and the kit's junction and overlap coefficients:
 
 | part | fF |
 |---|---|
