@@ -13,14 +13,7 @@ proc asaki::bitline::read {path} {
     variable generator
     variable figures
     variable conditions
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no bit-line file $path"
-    }
-    set lines [split [fileutil::cat $path] \n]
-    if {[lindex $lines end] ne ""} {
-        error "bit-line file $path does not end with a whole line"
-    }
-    set lines [lrange $lines 0 end-1]
+    set lines [asaki::spice::lines $path "bit-line file"]
     if {[lindex $lines 0] ne $generator} {
         error "bit-line file $path, line 1: not '$generator'"
     }

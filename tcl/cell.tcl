@@ -176,16 +176,9 @@ proc asaki::cell::write_lines {path pairs} {
 
 # a file of KEY VALUE lines as a dict, each of KEYS present once
 proc asaki::cell::read_lines {path kind keys} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no $kind $path"
-    }
-    set text [fileutil::cat $path]
-    if {![string match *\n $text]} {
-        error "$kind $path does not end with a whole line"
-    }
     set values [dict create]
     set number 0
-    foreach line [split [string range $text 0 end-1] \n] {
+    foreach line [asaki::spice::lines $path $kind] {
         incr number
         if {[catch {llength $line} count] || $count != 2} {
             error "$kind $path, line $number: not a key and a value"

@@ -389,14 +389,7 @@ proc asaki::lib::write {path header rows} {
 proc asaki::lib::library {path {failed 0}} {
     variable format
     variable header_keys
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no library $path"
-    }
-    set lines [split [fileutil::cat $path] \n]
-    if {[lindex $lines end] ne ""} {
-        error "library $path does not end with a whole line"
-    }
-    set lines [lrange $lines 0 end-1]
+    set lines [asaki::spice::lines $path library]
     set header [dict create]
     set number 0
     foreach line $lines {

@@ -1,5 +1,7 @@
 # ngspice runs for studies and tests: one process a run, one thread, its own folder
 
+package require fileutil
+
 namespace eval asaki::spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -59,6 +61,18 @@ proc asaki::spice::check {folder code log} {
     if {$found} {
         error "ngspice in $folder: $line"
     }
+}
+
+# a text file as its lines, which must end with a whole one; KIND names it in the errors
+proc asaki::spice::lines {path kind} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $kind $path"
+    }
+    set lines [split [fileutil::cat $path] \n]
+    if {[lindex $lines end] ne ""} {
+        error "$kind $path does not end with a whole line"
+    }
+    lrange $lines 0 end-1
 }
 
 proc asaki::spice::read_log {folder} {

@@ -530,6 +530,7 @@ test cell-record-garbled {a cell record with an unknown key fails} -body {
 } -returnCodes error -match glob -result {cell record */cell.txt, line 2: unexpected key 'colour'}
 
 test cell-device-garbled {a device fit whose models are cut short fails when read} -body {
+    tests::cell::fitted tt
     set source [lindex [glob [file join $tests::cell::work devices *.txt]] 0]
     set path [file join $tests::cell::folder garbled_device.txt]
     set lines [split [string trim [fileutil::cat $source]] \n]
@@ -634,6 +635,7 @@ test cell-write-margin-sense {over pass gates weakened step by step the write SN
 } -result {{0 1} {}}
 
 test cell-device-other-name {a device fit read for another corner than its own fails} -body {
+    tests::cell::fitted tt
     set path [lindex [glob [file join $tests::cell::work devices *_tt_27C_0.6V.txt]] 0]
     asaki::cell::read_device $path [dict create corner ss]
 } -returnCodes error -match glob -result {device */*_tt_27C_0.6V.txt holds corner tt, not ss}
