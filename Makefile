@@ -77,15 +77,20 @@ signoff: schematic layout
 	signoff run $(CONFIG)
 
 # lib build against its parse bound on every core, cell eval on one job and on every core
-# beside the ngspice loop, then the CPU time of a whole CI run on two cores
+# beside the ngspice loop, check of 40 samples on every core, then the CPU time of a whole
+# CI run on two cores. Each goes on when one before it fails or is over its budget
 bench: model
 	mkdir -p build/bench
-	tclsh benches/speed/lib_build.tcl -jobs $(JOBS) -dir build/bench/lib > build/bench/lib_build.txt
-	tail -3 build/bench/lib_build.txt
-	tclsh benches/speed/cell_eval.tcl -jobs $(JOBS) -dir build/bench/cell > build/bench/cell_eval.txt
-	cat build/bench/cell_eval.txt
-	/usr/bin/time -v -o build/bench/ci.time taskset -c 0,1 bash .ci/run > build/bench/ci.out 2>&1
-	grep -E 'User time|System time|Elapsed' build/bench/ci.time
+	status=0; \
+	tclsh benches/speed/lib_build.tcl -jobs $(JOBS) -dir build/bench/lib > build/bench/lib_build.txt || status=1; \
+	tail -3 build/bench/lib_build.txt; \
+	tclsh benches/speed/cell_eval.tcl -jobs $(JOBS) -dir build/bench/cell > build/bench/cell_eval.txt || status=1; \
+	cat build/bench/cell_eval.txt; \
+	tclsh benches/speed/check.tcl -jobs $(JOBS) -dir build/bench/check > build/bench/check.txt || status=1; \
+	cat build/bench/check.txt; \
+	/usr/bin/time -v -o build/bench/ci.time taskset -c 0,1 bash .ci/run > build/bench/ci.out 2>&1 || status=1; \
+	grep -E 'User time|System time|Elapsed' build/bench/ci.time; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, and the cases found with the cell solver and a reviewer's read of it, R24 to R34. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, and the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -35,14 +35,14 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - A compact model without a bulk terminal puts the read SNM about 12.7 mV low at tt.
      - serious
      - Bulk-referenced EKV model with a body-effect term; ``lib build`` sweeps three source-to-bulk voltages.
-     - ``lib-model-hand``: the C model at Vg = Vd = 0.6 V, Vs = 0.1 V, Vb = 0 against a hand calculation; ``lib-model-body-sense``: the same Vgs and Vds carry less current with the source 0.1 V above the bulk; ``lib-fixture-nominal-ngspice``: the nominal fits at Vg 0.55, Vd 0.6, Vs 0.1 V against a second ngspice run (n-channel +0.1 %, p-channel -2.6 %); paired ``check``
-     - the model tests exist; the paired ``check`` does not, ``asaki check`` is not built
+     - ``lib-model-hand``: the C model at Vg = Vd = 0.6 V, Vs = 0.1 V, Vb = 0 against a hand calculation; ``lib-model-body-sense``: the same Vgs and Vds carry less current with the source 0.1 V above the bulk; ``lib-fixture-nominal-ngspice``: the nominal fits at Vg 0.55, Vd 0.6, Vs 0.1 V against a second ngspice run (n-channel +0.1 %, p-channel -2.6 %); paired ``check`` in signoff's ``model`` bench, +0.387 mV of read SNM over 40 samples of the extracted cell at tt (``doc/model.md``)
+     - yes
    * - R5
      - The usage commands act on different cells, and the model bench at signoff's header has no mismatch.
      - serious
      - A current cell record read by ``check``, ``size`` and ``osc size``; the model bench loads the ``_mm`` section itself.
-     - tcltest of the six usage commands in order from an empty work folder; so far ``cell-eval-usage`` (``cell eval`` writes ``DIR/cell.txt`` with the sizes of the usage line), ``cell-record-missing`` and ``cell-record-garbled``
-     - in part: ``cell eval`` writes the record and its reader exists; ``check``, ``size`` and ``osc size`` are not built
+     - tcltest of the six usage commands in order from an empty work folder; so far ``check-usage-lines`` (both ``lib build`` lines, ``cell eval`` and ``check`` in one tclsh, three samples that differ), ``cell-eval-usage``, ``cell-record-missing``, ``cell-record-garbled``, ``check-no-record`` and ``check-netlist-other-pass-gate``; the model bench loads ``tt_mm`` and its 40 samples differ (``check`` stops when two draw the same ``delvto``)
+     - in part: ``size`` and ``osc size`` are not built
    * - R6
      - CI as first planned takes about 100 minutes on two cores.
      - serious
@@ -216,4 +216,34 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - minor
      - Each row names its corners, temperatures and supplies, and ``read_snm_mu_over_sigma`` and ``write_trip_range_mc`` are judged beside the table. The tails are a property of drawing from the library and are stated in ``doc/model.md``.
      - ``cell-row-range``, ``cell-statistic-rows``, ``cell-rows-spec``
+     - yes
+   * - R35
+     - The planted test bug that pairs each ngspice sample with the model of the next leaves both rows' figures as they were (sigma error -2.44 % with and without it on the six samples of ``check-shipped``, -0.087 % on the model bench's 40), because the mean and the sigma of the model's values do not depend on their order. Dropping, swapping or negating the shifts of one device pair, or of all six, met both rows in six of seven such faults on the model bench's samples (sigma errors from +1.0 % to -18.6 %, mean errors from +0.29 to +1.77 mV). Swapping the two pull-downs moves the mean error only by sampling noise, 0.2175 mV on the test's six samples and 0.065 mV on the first five, because the two draws are alike. Found while writing and by the reviewer's read.
+     - moderate
+     - The specification's rows are kept as written. A project row ``model_rsnm_pairing`` holds the sigma of the paired differences of read SNM to at most 25 % of the ngspice sigma: 2.3 % on the model bench's 40 samples, and from 37 % to 140 % under each of these faults on the same samples. ``check`` lists it with the two rows' misses.
+     - ``check-planted-next-sample`` (the sigma error, a listed miss), ``check-planted-next-sample-differences``, ``check-planted-swapped-pull-downs`` (the mean error moves, which holds on these six samples only), ``check-planted-swapped-pull-downs-pairing``, ``check-limit-pairing``; signoff row ``model_rsnm_pairing``
+     - yes
+   * - R36
+     - Under signoff every command bench saw ``nproc`` = 1, because signoff sets ``OMP_NUM_THREADS=1`` and ``nproc`` obeys it, so the model bench ran its 80 ngspice runs one at a time, 8.3 min against 1.9 min for the whole sign-off run after the fix. Found while writing.
+     - moderate
+     - ``asaki::options::cores`` runs ``nproc`` without ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT``, so the affinity mask alone bounds the jobs.
+     - ``check-cores-omp``
+     - yes
+   * - R37
+     - A truncated library, a record whose seed is no number and a record size that the kit has no model for passed ``check``'s input checks. They failed after device fits and ngspice runs, after the folder of an earlier check had been emptied. Found by the reviewer's read.
+     - moderate
+     - The record reader checks the seed and count, the devices against the kit and each size against its bins, and ``check`` reads the existing libraries before it fits or runs anything.
+     - ``check-record-refused``, ``check-garbled-library``
+     - yes
+   * - R38
+     - The model bench's write trip comparison doubled its ngspice runs, 80 against 40, so it ran alone for the last 96 s of the sign-off run, and ``check -mc 40`` took 68.7 s on 8 cores, and 60.0 s in a second run, against a budget of 60 s. The specification has no row on it. Found by the reviewer's read.
+     - minor
+     - ``-write 0`` leaves the write trip out, and the model bench uses it. The command's default keeps it, and ``make bench`` times the default, which sits at its budget or over it.
+     - ``benches/speed/check.tcl`` in ``make bench``
+     - yes
+   * - R39
+     - The netlist reader took a capacitor without a value, a transistor with ``w=`` given twice and refused an inline ``$`` comment, so the first two failed only in ngspice after the fits. Found by the reviewer's read.
+     - minor
+     - A capacitor must have two nodes and a number, a parameter may be given once, and inline comments are dropped.
+     - ``check-netlist-refused``, ``check-netlist-comment``
      - yes

@@ -12,6 +12,7 @@ source [file join $asaki::here options.tcl]
 source [file join $asaki::here lib.tcl]
 source [file join $asaki::here bitline.tcl]
 source [file join $asaki::here cell.tcl]
+source [file join $asaki::here check.tcl]
 
 apply {{} {
     variable root
@@ -33,7 +34,7 @@ namespace eval asaki::cell {
 }
 
 namespace eval asaki {
-    namespace export lib cell
+    namespace export lib cell check
     namespace ensemble create
 }
 

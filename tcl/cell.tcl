@@ -90,6 +90,71 @@ proc asaki::cell::normalised {library} {
     lmap value $values {expr {($value - $mean) / $sigma}}
 }
 
+# normalised delvto of the n-channel and p-channel libraries in DIR/lib, as a dict
+# of n and p; a missing library is built first with a seed derived from SEED
+proc asaki::cell::normals {dir n p seed jobs command} {
+    variable library_samples
+    set libraries [dict create]
+    set build {}
+    foreach kind {n p} index {1 2} {
+        set device [set $kind]
+        set path [library_path $dir $device]
+        if {[file exists $path]} {
+            dict set libraries $kind [asaki::lib::library $path 1]
+        } else {
+            lappend build $kind $device $path [library_seed $seed $index]
+        }
+    }
+    foreach {kind device path library_seed} $build {
+        lassign [asaki::kit::smallest $device] w l
+        puts stderr "$command: no library of $device in [file dirname $path], building it with seed $library_seed"
+        if {[catch {asaki lib build -dev $device -w $w -l $l -samples $library_samples \
+                -seed $library_seed -dir $dir -jobs $jobs} problem]} {
+            if {![file exists $path]} {
+                error $problem
+            }
+            puts stderr "$command: $problem"
+        }
+        dict set libraries $kind [asaki::lib::library $path 1]
+    }
+    set normal [dict create]
+    foreach kind {n p} {
+        set header [dict get $libraries $kind header]
+        if {[dict get $header rejected] > [asaki::lib::allowed [dict get $header samples]]} {
+            puts stderr "$command: the library of [dict get $header device] fails its fit's limits\
+                ([dict get $header rejected] of [dict get $header samples] samples rejected);\
+                $command takes only the samples' delvto from it"
+        }
+        dict set normal $kind [normalised [dict get $libraries $kind]]
+    }
+    return $normal
+}
+
+# six delvto a cell for MC cells at each corner: the same library samples at every
+# corner, scaled by each corner's spread at the size
+proc asaki::cell::draws {normal mc seed corners spreads} {
+    expr {srand($seed)}
+    set picks {}
+    for {set cell 0} {$cell < $mc} {incr cell} {
+        foreach kind {n n n n p p} {
+            set samples [dict get $normal $kind]
+            lappend picks [lindex $samples [expr {int(rand() * [llength $samples])}]]
+        }
+    }
+    set drawn [dict create]
+    foreach corner $corners {
+        set sigmas [lmap role {pd pd pg pg pu pu} {dict get $spreads $corner $role}]
+        set draws {}
+        foreach {z0 z1 z2 z3 z4 z5} $picks {
+            foreach z [list $z0 $z1 $z2 $z3 $z4 $z5] sigma $sigmas {
+                lappend draws [expr {$z * $sigma}]
+            }
+        }
+        dict set drawn $corner $draws
+    }
+    return $drawn
+}
+
 # a device at one size, corner, temperature and supply
 proc asaki::cell::device_name {device w l corner temp vdd} {
     asaki::lib::name $device $w $l $corner $temp $vdd
@@ -371,6 +436,37 @@ proc asaki::cell::devices {dir needs jobs command} {
     return $found
 }
 
+# the fitted pull-down, pass gate and pull-up at each corner, fitted first where the
+# work folder lacks them: a dict of devices (each corner's three models against delvto),
+# spreads and bases (each corner's spread and own delvto by role) and warnings
+proc asaki::cell::fitted {dir n p pd pg pu corners temp vdd jobs command} {
+    variable roles
+    set types [dict create n [dict get [asaki::kit::device $n] type] p [dict get [asaki::kit::device $p] type]]
+    set needs {}
+    foreach corner $corners {
+        foreach role $roles kind {n n p} {
+            lassign [set $role] w l
+            lappend needs [dict create device [set $kind] type [dict get $types $kind] \
+                w $w l $l corner $corner temp $temp vdd $vdd]
+        }
+    }
+    set found [devices $dir $needs $jobs $command]
+    set result [dict create devices {} spreads {} bases {} warnings {}]
+    foreach corner $corners {
+        set list {}
+        foreach role $roles kind {n n p} {
+            lassign [set $role] w l
+            set device [dict get $found [device_name [set $kind] $w $l $corner $temp $vdd]]
+            lappend list [dict create delvto [dict get $device delvto] models [dict get $device models]]
+            dict set result spreads $corner $role [dict get $device spread]
+            dict set result bases $corner $role [dict get $device base]
+            dict lappend result warnings {*}[fit_warnings $device]
+        }
+        dict set result devices $corner $list
+    }
+    return $result
+}
+
 # worker processes: each solves a slice of the cells at every corner
 proc asaki::cell::worker_command {folder} {
     set script [file join $asaki::here worker.tcl]
@@ -623,13 +719,29 @@ proc asaki::cell::record {dir} {
             error "cell record $path: $key is no number"
         }
     }
+    foreach key {seed mc} {
+        if {![regexp {^[0-9]{1,9}$} [dict get $record $key]]} {
+            error "cell record $path: $key is no whole number"
+        }
+    }
+    if {[catch {
+        foreach kind {n p} type {nmos pmos} {
+            if {[dict get [asaki::kit::device [dict get $record $kind]] type] ne $type} {
+                error "$kind is [dict get $record $kind], no $type device"
+            }
+        }
+        foreach role {pd pg pu} kind {n n p} {
+            asaki::kit::check_size [dict get $record $kind] {*}[dict get $record $role]
+        }
+    } problem]} {
+        error "cell record $path: $problem"
+    }
     return $record
 }
 
 proc asaki::cell::eval {args} {
     variable roles
     variable record_format
-    variable library_samples
     set command "cell eval"
     set options [asaki::options::parse $command \
         {vdd 0.6 pd {} pg {} pu {} corners {tt ss ff sf fs} mc 1000 temp 27 seed 1
@@ -671,89 +783,16 @@ proc asaki::cell::eval {args} {
         error "$command: $cell_bitline"
     }
 
-    # the libraries that exist are read before anything is written
-    set libraries [dict create]
-    set build {}
-    foreach kind {n p} index {1 2} {
-        set device [set $kind]
-        set path [library_path $dir $device]
-        if {[file exists $path]} {
-            if {[catch {asaki::lib::library $path 1} library]} {
-                error "$command: $library"
-            }
-            dict set libraries $kind $library
-        } else {
-            lappend build $kind $device $path [library_seed $seed $index]
-        }
-    }
-    foreach {kind device path library_seed} $build {
-        lassign [asaki::kit::smallest $device] w l
-        puts stderr "$command: no library of $device in [file dirname $path], building it with seed $library_seed"
-        if {[catch {asaki lib build -dev $device -w $w -l $l -samples $library_samples \
-                -seed $library_seed -dir $dir -jobs $jobs} problem]} {
-            if {![file exists $path]} {
-                error "$command: $problem"
-            }
-            puts stderr "$command: $problem"
-        }
-        dict set libraries $kind [asaki::lib::library $path 1]
-    }
-    foreach kind {n p} {
-        set header [dict get $libraries $kind header]
-        if {[dict get $header rejected] > [asaki::lib::allowed [dict get $header samples]]} {
-            puts stderr "$command: the library of [dict get $header device] fails its fit's limits\
-                ([dict get $header rejected] of [dict get $header samples] samples rejected);\
-                cell eval takes only the samples' delvto from it"
-        }
-        set normal($kind) [normalised [dict get $libraries $kind]]
+    if {[catch {normals $dir $n $p $seed $jobs $command} normal]} {
+        error "$command: $normal"
     }
 
-    # fitted devices at the cell's sizes and every corner
-    set needs {}
-    foreach corner $corners {
-        foreach role $roles kind {n n p} {
-            lassign $sizes($role) w l
-            lappend needs [dict create device [set $kind] type [dict get $types $kind] \
-                w $w l $l corner $corner temp $temp vdd $vdd]
-        }
+    if {[catch {fitted $dir $n $p $sizes(pd) $sizes(pg) $sizes(pu) $corners $temp $vdd $jobs $command} fits]} {
+        error "$command: $fits"
     }
-    if {[catch {devices $dir $needs $jobs $command} fitted]} {
-        error "$command: $fitted"
-    }
-    set devices [dict create]
-    set spreads [dict create]
-    set warnings {}
-    foreach corner $corners {
-        set list {}
-        foreach role $roles kind {n n p} {
-            lassign $sizes($role) w l
-            set device [dict get $fitted [device_name [set $kind] $w $l $corner $temp $vdd]]
-            lappend list [dict create delvto [dict get $device delvto] models [dict get $device models]]
-            dict set spreads $corner $role [dict get $device spread]
-            lappend warnings {*}[fit_warnings $device]
-        }
-        dict set devices $corner $list
-    }
+    dict with fits {}
 
-    # the same library samples at every corner, scaled by each corner's spread at the size
-    expr {srand($seed)}
-    set picks {}
-    for {set cell 0} {$cell < $mc} {incr cell} {
-        foreach kind {n n n n p p} {
-            set count [llength $normal($kind)]
-            lappend picks [lindex $normal($kind) [expr {int(rand() * $count)}]]
-        }
-    }
-    foreach corner $corners {
-        set sigmas [lmap role {pd pd pg pg pu pu} {dict get $spreads $corner $role}]
-        set draws {}
-        foreach {z0 z1 z2 z3 z4 z5} $picks {
-            foreach z [list $z0 $z1 $z2 $z3 $z4 $z5] sigma $sigmas {
-                lappend draws [expr {$z * $sigma}]
-            }
-        }
-        dict set drawn $corner $draws
-    }
+    set drawn [draws $normal $mc $seed $corners $spreads]
     if {[catch {solve $dir $corners $devices $vdd $drawn $jobs $command} solved]} {
         error "$command: $solved"
     }

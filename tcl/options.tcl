@@ -4,9 +4,11 @@ package require cmdline
 
 namespace eval asaki::options {}
 
-# the cores this process may run on, which under taskset can be fewer than the machine's
+# the cores this process may run on, which under taskset can be fewer than the machine's.
+# nproc also obeys OMP_NUM_THREADS, which signoff sets to 1 for its tools' threads and
+# which says nothing of how many single-threaded processes may run, so it is dropped
 proc asaki::options::cores {} {
-    foreach command {{nproc} {getconf _NPROCESSORS_ONLN}} {
+    foreach command {{env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} {getconf _NPROCESSORS_ONLN}} {
         if {![catch {exec {*}$command} count] && [string is integer -strict $count] && $count >= 1} {
             return $count
         }
@@ -15,15 +17,16 @@ proc asaki::options::cores {} {
 }
 
 # defaults is a dict of option names and default values, and the work folder and
-# jobs are added to it; an option whose default is the empty string must be given
-proc asaki::options::parse {command defaults arguments} {
-    set values [given $command [dict merge [dict create dir build/asaki jobs [cores]] $defaults] $arguments]
+# jobs are added to it; an option whose default is the empty string must be given,
+# unless OPTIONAL names it
+proc asaki::options::parse {command defaults arguments {optional {}}} {
+    set values [given $command [dict merge [dict create dir build/asaki jobs [cores]] $defaults] $arguments $optional]
     integer $command jobs [dict get $values jobs] 1
     return $values
 }
 
 # the options of DEFAULTS alone
-proc asaki::options::given {command defaults arguments} {
+proc asaki::options::given {command defaults arguments {optional {}}} {
     set values $defaults
     set names [lmap name [dict keys $defaults] {string cat $name .arg}]
     while {[set status [cmdline::getopt arguments $names name value]] > 0} {
@@ -39,7 +42,7 @@ proc asaki::options::given {command defaults arguments} {
         error "$command: unexpected argument '[lindex $arguments 0]'"
     }
     dict for {name value} $values {
-        if {$value eq ""} {
+        if {$value eq "" && $name ni $optional} {
             error "$command: option -$name must be given"
         }
     }

@@ -14,27 +14,10 @@ set folder [file normalize [dict get $options dir]]
 set corners {tt ss ff sf fs}
 set sizes {-pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6}
 set budgets [dict create 1 60.0 8 10.0]
-file delete -force $folder
-file mkdir [file join $folder work lib]
-foreach library [glob -directory [file join $root tests fixtures lib] *.csv] {
-    file copy $library [file join $folder work lib]
-}
-
-# elapsed, user and system seconds of one command, with its children
-proc timed {folder name args} {
-    set times [file join $folder $name.time]
-    if {[catch {exec /usr/bin/time -f "%e %U %S" -o $times {*}$args > [file join $folder $name.out] 2> [file join $folder $name.err]} problem]} {
-        error "$name failed: $problem"
-    }
-    set words [regexp -all -inline {\S+} [lindex [split [string trim [fileutil::cat $times]] \n] end]]
-    if {[llength $words] != 3} {
-        error "$name: /usr/bin/time wrote '[fileutil::cat $times]'"
-    }
-    return $words
-}
+source [file join $root benches speed timed.tcl]
+set work [fresh_work $root $folder]
 
 set asaki [list [info nameofexecutable] [file join $root bin asaki]]
-set work [file join $folder work]
 lassign [timed $folder fits {*}$asaki cell eval {*}$sizes -mc 2 -dir $work -jobs $jobs] fit_wall fit_user fit_system
 puts [format "device fits of five corners, -jobs %d: %.1f s" $jobs $fit_wall]
 

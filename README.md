@@ -1,6 +1,6 @@
 # Asaki
 
-Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. It also holds the first two commands of the Tcl sizing tool: `asaki lib build`, which fits ngspice Monte Carlo samples of one device to a compact model written in C, and `asaki cell eval`, which draws cells from those samples and solves their margins over corners and mismatch in C. The rest of the sizing tool, the 8x8 tile and the word-line pulse oscillator follow in later releases.
+Asaki is a near-threshold SRAM cell library for the always-on memory of an implantable sensor hub, on SKY130 low-threshold 1.8 V devices at a 0.6 V supply. It holds the 6T bitcell `asaki_sram6t`, drawn by a Magic Tcl script from one file of device sizes, and the ngspice benches that judge its hold, read and write margins and its leakage on the extracted layout at every process corner. It also holds the first three commands of the Tcl sizing tool: `asaki lib build`, which fits ngspice Monte Carlo samples of one device to a compact model written in C, `asaki cell eval`, which draws cells from those samples and solves their margins over corners and mismatch in C, and `asaki check`, which holds that model against direct ngspice Monte Carlo of the same cell. The rest of the sizing tool, the 8x8 tile and the word-line pulse oscillator follow in later releases.
 
 ## Set-up
 
@@ -34,8 +34,9 @@ The tool is the Tcl package `asaki` under `tcl/`. From the project root, after `
     % asaki lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 200 -seed 11
 
     % asaki cell eval -vdd 0.6 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt ss ff sf fs} -mc 1000
+    % asaki check -against ngspice -mc 40 -seed 5
 
-or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its method, the solver against the benches and its speed are in `doc/model.md`.
+or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its method, the solver against the benches and its speed are in `doc/model.md`. `check` acts on the current cell, the one that `cell eval` wrote last to `DIR/cell.txt`: it runs ngspice Monte Carlo samples of that cell at tt, solves the model at each sample's own threshold shifts, and prints the paired and unpaired mean and sigma errors of read SNM against the specification's rows, with hold SNM and the write trip at fs, -40 C, 0.57 V beside them (`doc/model.md`, Check against ngspice). `-netlist FILE` simulates a netlist of the cell, the extracted one for example, after checking its sizes against the record. Signoff's `model` bench runs it on the extracted cell with the committed libraries.
 
 ## Layout of the repository
 
@@ -44,7 +45,7 @@ or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a
 | `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script and its geometry |
 | `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the extracted cell, written by `make bitline` |
 | `lef/` | the LEF abstract written by Magic |
-| `benches/` | ngspice decks judged by signoff, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
+| `benches/` | ngspice decks judged by signoff, the `model` bench's script, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
 | `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
 | `csrc/` | the compact device model, its fit and the cell solver, a Tcl extension built against the stubs library |
 | `bin/` | `asaki`, the command from the shell |
@@ -66,5 +67,5 @@ or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a
 | `libs` | builds the two device libraries of `doc/library.md` with every core and copies them to `tests/fixtures/lib/`; outside CI |
 | `test` | the tcltest suites |
 | `signoff` | the whole sign-off run |
-| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, `asaki cell eval` of 1000 cells at five corners on one and eight jobs beside the ngspice loop, into `build/bench/cell_eval.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time` |
+| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, `asaki cell eval` of 1000 cells at five corners on one and eight jobs beside the ngspice loop, into `build/bench/cell_eval.txt`, `asaki check` of 40 samples, into `build/bench/check.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time`; it fails when one of them fails or is over its budget, after running the rest |
 | `clean` | removes `build/` |

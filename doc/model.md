@@ -105,6 +105,45 @@ The nfet_01v8 device at 0.42/0.15 has a spread of 55 mV against about 13 mV that
 
 These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on the uncommitted tree that became the commit adding this file.
 
+## Check against ngspice
+
+`asaki check` holds the model against direct ngspice Monte Carlo of the current cell, the cell that `cell eval` wrote last to `DIR/cell.txt`.
+
+    asaki check -against ngspice -mc 40 -seed 5
+
+| option | default | meaning |
+|---|---|---|
+| `-against` | ngspice | the second method; ngspice is the only one |
+| `-mc` | 40 | ngspice samples, at least 2 |
+| `-seed` | 1 | seed of the ngspice samples |
+| `-corner` | tt | process corner of the read and hold samples |
+| `-netlist` | none | a netlist of the cell to simulate, such as the extracted one |
+| `-cells` | 1000 | model cells of the unpaired comparison |
+| `-write` | 1 | 0 leaves out the write trip samples |
+| `-dir`, `-jobs` | build/asaki, the core count | work folder and ngspice processes at once |
+
+Each sample is one ngspice process with one thread in its own folder under `DIR/runs/check/`. A read sample loads the corner's `_mm` section at the record's temperature and supply with `.option seed` set from the seed and the sample index (the rule of `lib build`), prints the `delvto` of the six devices, sweeps the hold butterfly, and then runs `benches/read.sp` itself. A write sample does the same at fs, -40 C, 0.57 V with `benches/write.sp`. Both butterflies go through `benches/snm.tcl`, so only the device model differs between the two sides. Without `-netlist` the samples simulate the record's sizes as written by `layout/schematic.tcl`. With `-netlist` they simulate that netlist, whose six transistors are found by their places in the cell (the ports by position, the storage nodes by their names q and qb, in either case). A netlist whose devices or sizes differ from the record, or that holds anything but six single kit transistors and capacitors in `asaki_sram6t`, is refused before anything is written.
+
+The paired comparison gives the solver each sample's six `delvto`, less each device's own `delvto` at that size and corner (the `base` of its device file). The mean error is the mean of the model's value less the ngspice value of each sample. The sigma error is the model's sigma over these samples less the ngspice sigma, over the ngspice sigma. The rows `model_rsnm_mean_error` (at most 5 mV) and `model_rsnm_sigma_error` (at most 20 %) take the size of each. Both are figures of the set of model values, whatever their order, so a fault that pairs a sample with another sample's shifts leaves them unchanged, and dropping or swapping one device pair's shifts met both in six of seven cases tried (design review R35). The project's own row `model_rsnm_pairing` therefore holds the sigma of the paired differences to at most 25 % of the ngspice sigma. The command lists the misses against all three rows and prints the correlation of the two sides beside them. The unpaired comparison sets the ngspice samples against `-cells` model cells drawn as `cell eval` draws them, with the record's seed, so at the record's count they are the cells of the `cell eval` table. The paired hold SNM and the paired write trip at fs, -40 C, 0.57 V are printed beside them. Where the write condition cannot be fitted or ngspice gives no write trip, a note says so and the read comparison goes on.
+
+The time per cell-sample is taken in the same run: each ngspice process's CPU time (the shell's `times` after it ends), load of the kit included, and the CPU time of the command's own process (`/proc/self/stat`) while the solver takes the paired cells.
+
+Signoff's `model` bench runs `benches/model.tcl` once at tt. It makes a fresh work folder under the run's folder, copies the committed libraries into it, reads the sizes from the extracted netlist that signoff hands over, runs `cell eval` at tt with 1000 cells to write the record, and runs `check -mc 40 -seed 5 -write 0` on that netlist. The write trip would double its ngspice runs, and no row takes it (design review R38). It prints `rsnm_mean_error_mv`, `rsnm_sigma_error_pct` and `rsnm_difference_sigma_pct`. The header that signoff gives a row without samples carries no mismatch, so the command loads the `_mm` section itself.
+
+The shipped cell, extracted, from the `model` bench of `signoff run signoff/sram6t.toml` on 2026-12-25 on the uncommitted tree that became the commit adding this section. Errors are model less ngspice:
+
+| figure | pairs | ngspice mean / sigma (mV) | model mean / sigma (mV) | mean error | sigma error |
+|---|---|---|---|---|---|
+| read SNM, paired | 40 | 102.56 / 4.558 | 102.95 / 4.554 | +0.387 mV | -0.1 % |
+| read SNM, unpaired | 40 against 1000 | 102.56 / 4.558 | 103.42 / 3.944 | +0.866 mV | -13.5 % |
+| hold SNM, paired | 40 | 251.80 / 3.583 | 251.86 / 3.531 | +0.058 mV | -1.4 % |
+
+The three rows are met: 0.387 mV against 5 mV, 0.087 % against 20 %, and paired differences with a sigma of 0.105 mV, 2.3 % of the ngspice sigma, against 25 %. The two sides have a correlation of 0.9997. The unpaired sigma error of -13.5 % is mostly the sampling error of 40 ngspice samples (about 11 % for a sigma), which is why the rows take the paired figures.
+
+`benches/speed/check.tcl` (below) runs the command's default, write trip included, on the schematic cell. Its samples drew other `delvto` for each role, because the extracted netlist lists its devices in another order. It gave +0.374 mV and +0.5 % for read SNM paired, +0.620 mV and -0.2 % unpaired, +0.087 mV and -1.6 % for hold SNM, and -0.071 mV and +0.9 % for the write trip at fs, -40 C, 0.57 V (ngspice 108.68 / 4.021 mV, model 108.61 / 4.057 mV, 40 pairs).
+
+Time per cell-sample in the signoff run, with eight ngspice processes at once beside signoff's other benches: 5.35 s of CPU for a hold and read sample in ngspice, nearly all of it the load of the kit, against 4.25 ms of CPU for the model's cell with every figure, about 1260 times less.
+
 ## Speed
 
 `make bench` runs `benches/speed/cell_eval.tcl`: 1000 cells at five corners with hold, read, write trip, write SNM, leakage and read current, on the shipped cell with its devices already fitted, and in the same run the direct ngspice Monte Carlo of the same cell in one process that redraws the mismatch in a loop (`benches/speed/ngspice_loop.tcl`, 40 samples at tt). From `make bench` on 2026-12-25 on the 8-core machine, on the tree of commit f073157 (`build/bench/cell_eval.txt`):
@@ -121,3 +160,13 @@ These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on t
 | read butterfly | 0.97 ms | 0.137 s | 141 |
 
 The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
+
+`make bench` also runs `benches/speed/check.tcl`: `cell eval` of the shipped cell at tt, a first `check` of 2 samples that fits the devices at fs, -40 C, 0.57 V, then `check -mc 40 -seed 5` on 8 jobs with every device fitted. Run alone twice on 2026-12-25 on the 8-core machine, on the uncommitted trees that became the commit adding this paragraph (`build/bench/check.txt`):
+
+| | first run | second run |
+|---|---|---|
+| `cell eval -mc 1000` at tt with its three device fits, 8 jobs | 21.6 s | 21.1 s |
+| `check -mc 2` with the three device fits at fs, -40 C, 0.57 V, 8 jobs | 26.0 s | 27.5 s |
+| `check -mc 40`, 8 jobs (budget 60 s) | 68.7 s, 496 s of CPU | 60.0 s, 459 s of CPU |
+
+The check sits at its budget or over it. Its 80 ngspice runs, 40 for read and hold and 40 for the write trip at fs, -40 C, 0.57 V, cost 5.6 to 6.1 s of CPU each with eight at once, nearly all of it the load of the kit, so they take ten rounds of about 6 s. The read and hold samples alone would take about half of that (`-write 0`).
