@@ -11,16 +11,17 @@ The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcl
 
 `make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
 
-Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to two cores by `make bench`:
+Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to two cores:
 
 | command | time | cores used | run on |
 |---|---|---|---|
-| `make` from a clean tree | 12 s | all | e72b971 |
-| `make test` | 9.2 min (15.4 CPU minutes) | one, and all for the library builds of `tests/lib.test` and the device fits and benches of `tests/cell.test` | the tree of f073157 |
+| `make` from a clean tree | 52 s (4.6 CPU minutes) | all | e0c9bce |
+| `make test` | 13.3 min (24.9 CPU minutes) | one, and all for the library builds of `tests/lib.test`, the device fits and benches of `tests/cell.test` and the ngspice samples of `tests/check.test` | e0c9bce |
 | `make sweep` | 3 min | all | e72b971 |
 | `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree just before 0aa9507 |
-| `.ci/run` on a clean clone | 7.7 min | all | f073157 |
+| `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1` | 19.4 min (27.9 CPU minutes) | two | e0c9bce |
 | `make bench` | 2.9 min for the library builds, 1.3 min for `cell eval` and the ngspice loop, then 10.3 min (13.9 CPU minutes) for `.ci/run` | all, then two | the tree of f073157 |
+| `tclsh benches/speed/check.tcl`, the `check` part of `make bench` | 1.8 min, of which 60.0 s for `check -mc 40` (`doc/model.md`) | all | the tree just before e0c9bce |
 
 CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
 

@@ -130,7 +130,7 @@ The time per cell-sample is taken in the same run: each ngspice process's CPU ti
 
 Signoff's `model` bench runs `benches/model.tcl` once at tt. It makes a fresh work folder under the run's folder, copies the committed libraries into it, reads the sizes from the extracted netlist that signoff hands over, runs `cell eval` at tt with 1000 cells to write the record, and runs `check -mc 40 -seed 5 -write 0` on that netlist. The write trip would double its ngspice runs, and no row takes it (design review R38). It prints `rsnm_mean_error_mv`, `rsnm_sigma_error_pct` and `rsnm_difference_sigma_pct`. The header that signoff gives a row without samples carries no mismatch, so the command loads the `_mm` section itself.
 
-The shipped cell, extracted, from the `model` bench of `signoff run signoff/sram6t.toml` on 2026-12-25 on the uncommitted tree that became the commit adding this section. Errors are model less ngspice:
+The shipped cell, extracted, from the `model` bench of `signoff run signoff/sram6t.toml` on 2026-12-25 on the uncommitted tree that became commit e0c9bce. `.ci/run` on a clean clone of e0c9bce, and `make` there, gave the same three row figures. Errors are model less ngspice:
 
 | figure | pairs | ngspice mean / sigma (mV) | model mean / sigma (mV) | mean error | sigma error |
 |---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The three rows are met: 0.387 mV against 5 mV, 0.087 % against 20 %, and paired 
 
 `benches/speed/check.tcl` (below) runs the command's default, write trip included, on the schematic cell. Its samples drew other `delvto` for each role, because the extracted netlist lists its devices in another order. It gave +0.374 mV and +0.5 % for read SNM paired, +0.620 mV and -0.2 % unpaired, +0.087 mV and -1.6 % for hold SNM, and -0.071 mV and +0.9 % for the write trip at fs, -40 C, 0.57 V (ngspice 108.68 / 4.021 mV, model 108.61 / 4.057 mV, 40 pairs).
 
-Time per cell-sample in the signoff run, with eight ngspice processes at once beside signoff's other benches: 5.35 s of CPU for a hold and read sample in ngspice, nearly all of it the load of the kit, against 4.25 ms of CPU for the model's cell with every figure, about 1260 times less.
+Time per cell-sample in the signoff run, with eight ngspice processes at once beside signoff's other benches: 5.35 s of CPU for a hold and read sample in ngspice, nearly all of it the load of the kit, against 4.25 ms of CPU for the model's cell with every figure, about 1260 times less. In `make` on the clean clone of e0c9bce, with the same eight at once, the two were 4.06 s and 3.50 ms.
 
 ## Speed
 
@@ -161,7 +161,7 @@ Time per cell-sample in the signoff run, with eight ngspice processes at once be
 
 The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
 
-`make bench` also runs `benches/speed/check.tcl`: `cell eval` of the shipped cell at tt, a first `check` of 2 samples that fits the devices at fs, -40 C, 0.57 V, then `check -mc 40 -seed 5` on 8 jobs with every device fitted. Run alone twice on 2026-12-25 on the 8-core machine, on the uncommitted trees that became the commit adding this paragraph (`build/bench/check.txt`):
+`make bench` also runs `benches/speed/check.tcl`: `cell eval` of the shipped cell at tt, a first `check` of 2 samples that fits the devices at fs, -40 C, 0.57 V, then `check -mc 40 -seed 5` on 8 jobs with every device fitted. Run alone twice on 2026-12-25 on the 8-core machine, on uncommitted trees that became commit e0c9bce (`build/bench/check.txt`):
 
 | | first run | second run |
 |---|---|---|
