@@ -514,15 +514,10 @@ proc asaki::check::main {arguments} {
     }
     set n [dict get $record n]
     set p [dict get $record p]
-    foreach kind {n p} {
-        set path [asaki::cell::library_path $dir [set $kind]]
-        if {[file exists $path] && [catch {asaki::lib::library $path 1} problem]} {
-            error "$command: $problem"
-        }
-    }
     set notes {}
 
-    # the libraries' draws, built where missing, and the fitted devices where the samples run
+    # the libraries' draws, the existing ones read before a missing one is built, and
+    # the fitted devices where the samples run
     if {[catch {asaki::cell::normals $dir $n $p [dict get $record seed] $jobs $command} normal]} {
         error "$command: $normal"
     }
