@@ -16,13 +16,15 @@ TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
 TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
 CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
 MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/asaki.c
+# the fit method's version, which a library or device file records and is checked against
+METHOD = $(shell cat csrc/ekv.h csrc/ekv.c csrc/fit.h csrc/fit.c | sha256sum | cut -c1-16)
 
 model: build/lib/asakimodel.so
 
 build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h csrc/cell.h
 	@test -n "$(TCL_CONFIG)" || { echo "no tclConfig.sh: install tcl-dev"; exit 1; }
 	mkdir -p build/lib
-	$(CC) $(CFLAGS) $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm
+	$(CC) $(CFLAGS) -DASAKI_METHOD='"$(METHOD)"' $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm
 	mv $@.tmp $@
 
 schematic: build/cells/$(CELL).spice

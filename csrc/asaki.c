@@ -69,6 +69,30 @@ static int get_points(Tcl_Interp *interp, Tcl_Obj *list, int width, struct point
         (*points)[k].vd = v[1];
         (*points)[k].vs = v[2];
         (*points)[k].i = v[3];
+        (*points)[k].weight = 0.0;
+    }
+    return TCL_OK;
+}
+
+/* one minimax weight a point, none negative */
+static int get_weights(Tcl_Interp *interp, Tcl_Obj *list, struct point *points, int count)
+{
+    int length;
+    Tcl_Obj **items;
+
+    if (Tcl_ListObjGetElements(interp, list, &length, &items) != TCL_OK)
+        return TCL_ERROR;
+    if (length != count) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%d weights for %d points", length, count));
+        return TCL_ERROR;
+    }
+    for (int k = 0; k < count; k++) {
+        if (Tcl_GetDoubleFromObj(interp, items[k], &points[k].weight) != TCL_OK)
+            return TCL_ERROR;
+        if (!(points[k].weight >= 0.0) || !isfinite(points[k].weight)) {
+            Tcl_SetObjResult(interp, Tcl_ObjPrintf("weight %d is not a finite number of at least 0", k + 1));
+            return TCL_ERROR;
+        }
     }
     return TCL_OK;
 }
@@ -84,6 +108,8 @@ static void put_model(Tcl_Interp *interp, Tcl_Obj *dict, const struct ekv *model
 static void put_report(Tcl_Interp *interp, Tcl_Obj *dict, const struct fit_report *report)
 {
     Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report->rms));
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("worst", -1), Tcl_NewDoubleObj(report->worst));
+    Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("weighted", -1), Tcl_NewIntObj(report->weighted));
     Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("used", -1), Tcl_NewIntObj(report->used));
     Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("iterations", -1), Tcl_NewIntObj(report->iterations));
     Tcl_DictObjPut(interp, dict, Tcl_NewStringObj("converged", -1), Tcl_NewIntObj(report->converged));
@@ -186,18 +212,21 @@ static int threshold_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_
     return TCL_OK;
 }
 
-/* fit POINTS TEMP FLOOR, with points as vg vd vs i */
+/* fit POINTS TEMP FLOOR WEIGHTS, with points as vg vd vs i: least squares of ln
+   current over the points above FLOOR, then the minimax passes over the points of
+   positive weight. The result holds the least-squares fit under the key plain */
 static int fit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     struct ekv model;
     struct fit_report report;
     struct point *points;
+    struct ekv plain;
     double temp, floor;
     int count;
 
     (void)data;
-    if (objc != 4) {
-        Tcl_WrongNumArgs(interp, 1, objv, "points temp floor");
+    if (objc != 5) {
+        Tcl_WrongNumArgs(interp, 1, objv, "points temp floor weights");
         return TCL_ERROR;
     }
     if (Tcl_GetDoubleFromObj(interp, objv[2], &temp) != TCL_OK
@@ -205,7 +234,11 @@ static int fit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *c
         return TCL_ERROR;
     if (get_points(interp, objv[1], 4, &points, &count) != TCL_OK)
         return TCL_ERROR;
-    int status = ekv_fit(points, count, ekv_thermal(temp), floor, &model, &report);
+    if (get_weights(interp, objv[4], points, count) != TCL_OK) {
+        Tcl_Free((char *)points);
+        return TCL_ERROR;
+    }
+    int status = ekv_fit(points, count, ekv_thermal(temp), floor, &model, &plain, &report);
     Tcl_Free((char *)points);
     if (status != 0) {
         Tcl_SetObjResult(interp, Tcl_ObjPrintf(
@@ -213,10 +246,31 @@ static int fit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *c
         return TCL_ERROR;
     }
     Tcl_Obj *result = Tcl_NewDictObj();
+    Tcl_Obj *before = Tcl_NewDictObj();
     put_model(interp, result, &model);
+    put_model(interp, before, &plain);
     Tcl_DictObjPut(interp, result, Tcl_NewStringObj("temp", -1), Tcl_NewDoubleObj(temp));
+    Tcl_DictObjPut(interp, before, Tcl_NewStringObj("temp", -1), Tcl_NewDoubleObj(temp));
     put_report(interp, result, &report);
+    Tcl_DictObjPut(interp, before, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report.plain_rms));
+    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("plain", -1), before);
     Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
+#ifndef ASAKI_METHOD
+#error "ASAKI_METHOD must name the version of the model and fit sources"
+#endif
+
+/* the version of the model and its fit, a checksum of their sources */
+static int method_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    (void)data;
+    if (objc != 1) {
+        Tcl_WrongNumArgs(interp, 1, objv, "");
+        return TCL_ERROR;
+    }
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(ASAKI_METHOD, -1));
     return TCL_OK;
 }
 
@@ -227,19 +281,21 @@ static int names_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
     return name_list(interp, objc, objv, ekv_names, EKV_PARAMETERS);
 }
 
-/* refit MODEL POINTS FLOOR MOVING: descends from MODEL with the named parameters free */
+/* refit MODEL POINTS FLOOR MOVING WEIGHTS: descends from MODEL with the named
+   parameters free, as fit does */
 static int refit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     struct ekv model;
     struct fit_report report;
     struct point *points;
+    struct ekv plain;
     double floor;
     int count, length, moving[EKV_PARAMETERS] = {0};
     Tcl_Obj **names;
 
     (void)data;
-    if (objc != 5) {
-        Tcl_WrongNumArgs(interp, 1, objv, "model points floor moving");
+    if (objc != 6) {
+        Tcl_WrongNumArgs(interp, 1, objv, "model points floor moving weights");
         return TCL_ERROR;
     }
     if (get_model(interp, objv[1], &model) != TCL_OK
@@ -259,7 +315,11 @@ static int refit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
     double ut = model.ut;
     if (get_points(interp, objv[2], 4, &points, &count) != TCL_OK)
         return TCL_ERROR;
-    int status = ekv_refit(points, count, ut, floor, moving, &model, &report);
+    if (get_weights(interp, objv[5], points, count) != TCL_OK) {
+        Tcl_Free((char *)points);
+        return TCL_ERROR;
+    }
+    int status = ekv_refit(points, count, ut, floor, moving, &model, &plain, &report);
     Tcl_Free((char *)points);
     if (status != 0) {
         Tcl_SetObjResult(interp, Tcl_ObjPrintf(
@@ -267,8 +327,12 @@ static int refit_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
         return TCL_ERROR;
     }
     Tcl_Obj *result = Tcl_DuplicateObj(objv[1]);
+    Tcl_Obj *before = Tcl_DuplicateObj(objv[1]);
     put_model(interp, result, &model);
+    put_model(interp, before, &plain);
     put_report(interp, result, &report);
+    Tcl_DictObjPut(interp, before, Tcl_NewStringObj("rms", -1), Tcl_NewDoubleObj(report.plain_rms));
+    Tcl_DictObjPut(interp, result, Tcl_NewStringObj("plain", -1), before);
     Tcl_SetObjResult(interp, result);
     return TCL_OK;
 }
@@ -611,6 +675,7 @@ int Asakimodel_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::asaki::model::threshold", threshold_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::fit", fit_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::names", names_command, NULL, NULL);
+    Tcl_CreateObjCommand(interp, "::asaki::model::method", method_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::refit", refit_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::butterfly", butterfly_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::curve", curve_command, NULL, NULL);

@@ -6,10 +6,15 @@
 #define P EKV_PARAMETERS
 #define ITERATIONS 400
 
+/* power 0 gives the ln error of each point, for least squares; a power p gives
+   (weight x relative error / scale)^(p/2), whose sum of squares leans towards the
+   largest weighted error as p grows */
 struct problem {
     const struct point *points;
     int count;
     double ut;
+    int power;
+    double scale;
 };
 
 /* the fit stays inside these bounds of the fitted vector, because a flat valley
@@ -34,7 +39,8 @@ static double cost(const struct problem *problem, const double *x, double *resid
         double current = ekv_current(&model, p->vg, p->vd, p->vs);
         if (!(current > 0.0) || !isfinite(current))
             return INFINITY;
-        double r = log(current / p->i);
+        double r = problem->power == 0 ? log(current / p->i)
+            : pow(p->weight * fabs(current / p->i - 1.0) / problem->scale, 0.5 * problem->power);
         if (residual)
             residual[k] = r;
         sum += r * r;
@@ -207,46 +213,105 @@ static double descend(const struct problem *problem, const int *free, double *x,
 }
 
 struct workspace {
-    struct problem problem;
-    struct point *used;
+    struct problem problem, weighted;
+    struct point *used, *judged;
     double *residual, *trial_residual, *jacobian;
 };
 
 static void release(struct workspace *work)
 {
     free(work->used);
+    free(work->judged);
     free(work->residual);
     free(work->trial_residual);
     free(work->jacobian);
 }
 
-/* the points above the floor and room for the descent; 0 when too few points
-   are left or memory runs out */
+/* the points above the floor for least squares, the points of positive weight
+   for the minimax passes, and room for the descent; 0 when too few points are
+   left or memory runs out */
 static int prepare(const struct point *points, int count, double ut, double floor,
                    struct workspace *work, struct fit_report *report)
 {
     memset(work, 0, sizeof *work);
     memset(report, 0, sizeof *report);
-    work->problem.ut = ut;
+    work->problem.ut = work->weighted.ut = ut;
     work->used = malloc(sizeof *work->used * (count > 0 ? count : 1));
-    if (!work->used)
+    work->judged = malloc(sizeof *work->judged * (count > 0 ? count : 1));
+    if (!work->used || !work->judged)
         return 0;
-    for (int k = 0; k < count; k++)
-        if (points[k].i > floor && isfinite(points[k].i))
+    for (int k = 0; k < count; k++) {
+        if (!(points[k].i > 0.0) || !isfinite(points[k].i))
+            continue;
+        if (points[k].i > floor)
             work->used[work->problem.count++] = points[k];
+        if (points[k].weight > 0.0)
+            work->judged[work->weighted.count++] = points[k];
+    }
     work->problem.points = work->used;
+    work->weighted.points = work->judged;
     report->used = work->problem.count;
+    report->weighted = work->weighted.count;
     if (work->problem.count < 2 * P)
         return 0;
-    work->residual = malloc(sizeof *work->residual * work->problem.count);
-    work->trial_residual = malloc(sizeof *work->trial_residual * work->problem.count);
-    work->jacobian = malloc(sizeof *work->jacobian * work->problem.count * P);
+    int most = work->problem.count > work->weighted.count ? work->problem.count : work->weighted.count;
+    work->residual = malloc(sizeof *work->residual * most);
+    work->trial_residual = malloc(sizeof *work->trial_residual * most);
+    work->jacobian = malloc(sizeof *work->jacobian * most * P);
     return work->residual && work->trial_residual && work->jacobian;
+}
+
+/* the largest weighted relative error of the model at X */
+static double worst(const struct problem *weighted, const double *x)
+{
+    struct ekv model;
+    double largest = 0.0;
+
+    ekv_from_vector(x, weighted->ut, &model);
+    for (int k = 0; k < weighted->count; k++) {
+        const struct point *p = &weighted->points[k];
+        double error = p->weight * fabs(ekv_current(&model, p->vg, p->vd, p->vs) / p->i - 1.0);
+        if (!isfinite(error))
+            return INFINITY;
+        largest = fmax(largest, error);
+    }
+    return largest;
+}
+
+/* two descents on rising powers of the weighted relative error after least squares,
+   because acceptance judges the largest error where least squares weighs every point
+   alike; a pass is kept when it lowers the largest weighted error */
+static void minimax(struct workspace *work, const int *free, double *x, struct fit_report *report)
+{
+    static const int powers[] = {8, 32};
+    double best[P];
+    double least = worst(&work->weighted, x);
+    int converged;
+
+    memcpy(best, x, sizeof best);
+    report->worst = least;
+    if (work->weighted.count == 0 || !isfinite(least) || !(least > 0.0))
+        return;
+    for (size_t pass = 0; pass < sizeof powers / sizeof powers[0]; pass++) {
+        double trial[P];
+        memcpy(trial, best, sizeof trial);
+        work->weighted.power = powers[pass];
+        work->weighted.scale = least;
+        descend(&work->weighted, free, trial, work->residual, work->trial_residual, work->jacobian,
+                &report->iterations, &converged);
+        double largest = worst(&work->weighted, trial);
+        if (largest < least) {
+            least = largest;
+            memcpy(best, trial, sizeof best);
+        }
+    }
+    memcpy(x, best, sizeof best);
+    report->worst = least;
 }
 
 /* descends from the given model with only the MOVING parameters free */
 int ekv_refit(const struct point *points, int count, double ut, double floor,
-              const int *moving, struct ekv *model, struct fit_report *report)
+              const int *moving, struct ekv *model, struct ekv *plain, struct fit_report *report)
 {
     struct workspace work;
     double x[P];
@@ -257,7 +322,11 @@ int ekv_refit(const struct point *points, int count, double ut, double floor,
         double c = descend(&work.problem, moving, x, work.residual, work.trial_residual,
                            work.jacobian, &report->iterations, &report->converged);
         if (isfinite(c)) {
-            report->rms = sqrt(c / work.problem.count);
+            report->plain_rms = sqrt(c / work.problem.count);
+            if (plain)
+                ekv_from_vector(x, ut, plain);
+            minimax(&work, moving, x, report);
+            report->rms = sqrt(cost(&work.problem, x, NULL) / work.problem.count);
             ekv_from_vector(x, ut, model);
             status = 0;
         }
@@ -267,7 +336,7 @@ int ekv_refit(const struct point *points, int count, double ut, double floor,
 }
 
 int ekv_fit(const struct point *points, int count, double ut, double floor,
-            struct ekv *model, struct fit_report *report)
+            struct ekv *model, struct ekv *plain, struct fit_report *report)
 {
     /* two starts, each descended directly and after the core terms alone,
        because the fit has more than one minimum */
@@ -301,7 +370,11 @@ int ekv_fit(const struct point *points, int count, double ut, double floor,
     if (!isfinite(best))
         goto done;
 
-    report->rms = sqrt(best / work.problem.count);
+    report->plain_rms = sqrt(best / work.problem.count);
+    if (plain)
+        ekv_from_vector(chosen, ut, plain);
+    minimax(&work, every, chosen, report);
+    report->rms = sqrt(cost(&work.problem, chosen, NULL) / work.problem.count);
     ekv_from_vector(chosen, ut, model);
     status = 0;
 

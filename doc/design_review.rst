@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, and the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder, R40 to R44, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -246,4 +246,40 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - minor
      - A capacitor must have two nodes and a number, a parameter may be given once, and inline comments are dropped.
      - ``check-netlist-refused``, ``check-netlist-comment``
+     - yes
+   * - R40
+     - Two commands in one work folder collided: two ``cell eval`` runs that both needed device fits deleted each other's run folders, and one failed with ``the spread run printed 0 of 1000 delvto``, which blames the spread run. Two runs with ``-jobs`` above 1 share ``DIR/runs/cells/part_NNN/``, so a worker could hand back the other run's cells.
+     - serious
+     - ``lib build``, ``cell eval`` and ``check`` take a lock on the work folder (``DIR/lock``, made with EXCL, holding the process id, its start time and the command) after their input checks and hold it until they return, by error or not. A second command fails at once with a line that names the holder. A lock whose process has ended, or whose id a later process reuses, is taken over with a note on stderr. The lock is re-entrant within a process, so ``cell eval`` still builds a missing library through ``lib build``.
+     - ``work-lock-held``, ``work-lock-stale``, ``work-lock-reused``, ``work-lock-killed``, ``work-lock-nested``, ``work-lock-error``, ``work-lock-garbled``; ``cell-missing-library`` for the nested build
+     - yes
+   * - R41
+     - A SIGTERM to the tool (exit 143, no message) left its ngspice runs as orphans that ran to completion, because killing each run's ``sh`` does not reach the ngspice below it, and a rebuild started at once ran six ngspice processes with ``-jobs 3``. A SIGINT to a build in the background let it start one more sample.
+     - moderate
+     - Each batch run is started under ``setsid`` and leads its own process group. While a command holds its lock, the extension traps SIGINT and SIGTERM (``csrc/signals.c``, Tcl_AsyncMark from the handler). The Tcl handler stops every batch from starting runs, sends TERM to each run's group and KILL after 2 s to what is left, removes the locks, prints one line and exits 130 or 143. ``asaki::spice::run``, the blocking run of the benches and tests, is not covered (README).
+     - ``work-interrupt-term`` and ``work-interrupt-int`` (a build of 6 samples on 2 jobs: no live process of its folder after the signal, no run log added after it, exit 143 or 130, one line), ``work-spice-groups``, ``lib-killed``
+     - yes
+   * - R42
+     - The least-squares fit weighs every point above 10 pA alike while acceptance judges the largest error above 1 % of the on current, so the p-channel library of the usage line rejected 42 of 200 samples, up to 14.0 %, and the build's table said ``largest 10.0 %`` because it was taken over the accepted samples only.
+     - serious
+     - Two minimax passes after least squares, on a per-point weight that ``tcl/lib.tcl`` hands to ``csrc/fit.c`` (judged points 1, the rest above the floor and the off point 0.5). A pass is kept only if it leaves the judged points within the limit or no worse, because a flat leakage that no channel model reaches would otherwise be bought with them. Each run's job slot fits its own sample. The table's figures are over every fitted sample. Both libraries rebuilt: 200 of 200 accepted each, largest errors 1.4 % and 6.8 % (``doc/library.md``).
+     - ``lib-fit-sweep-pfet``, ``lib-weights``, ``lib-fit-unreachable-off``, ``lib-show-failed``, ``lib-fixture-rebuild``; the budget of ``make bench``
+     - yes
+   * - R43
+     - ``cell eval`` took whatever library lay in the work folder: a 3-sample rebuild moved ``read_time_tt`` from 81.5 % of cells met to 100 % with no word, and ``-seed 2`` took the libraries of seeds 11 and 12 where they existed.
+     - moderate
+     - The table's header and the cell record name the libraries taken (file, seed, samples), a note says where one differs from what the command would build, and ``check`` refuses libraries other than the record's.
+     - ``cell-libraries-named``, ``cell-libraries-same``
+     - yes
+   * - R44
+     - Libraries and device fits were not tied to the kit or to the fit: ``cell eval`` under a PDK_ROOT of two files ran no ngspice and printed the same table, and a library's delvto times ten, a header width changed, a device file's spread doubled or its vto changed all read without error.
+     - serious
+     - Every library and device file records a checksum of the kit files that its decks load, the version of the fit (a checksum of the model and fit sources and the fit's numbers), the spread run's instances and seed, and a checksum of its own lines. A device file of another record is fitted again, a library of another record is refused, and a file whose lines were changed fails when read.
+     - ``lib-read-edited-*``, ``lib-read-width``, ``lib-read-other-kit``, ``lib-read-other-method``, ``cell-device-edited-*``, ``cell-device-stale``, ``cell-kit-reduced``
+     - yes
+   * - T1
+     - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.
+     - serious
+     - The fit's floor is 10 pA or a thousandth of the on current, whichever is lower. The threshold is looked for inside the sweep and left empty where the model does not reach it there. The off point enters the minimax passes only where it is channel current, and each shifted fit starts from its neighbour's vto moved by the step, which took the usage cell's fits at fs, -40 C, 0.57 V from 171 % to within 6.1 %. Every fit of the screen's conditions completes. The off current of nfet_01v8 stays out of reach, a gate-independent leakage of about 10 fA, so its library fails on its nominal off current (-24.9 %) and ``cell eval`` takes only its delvto, with a note (``doc/library.md``, Conditions of the screen; pending row ``asaki:lib-build``).
+     - ``cell-conditions-fs-cold``, ``cell-conditions-low-supply``, ``cell-conditions-regular``, ``cell-conditions-regular-low-supply``, ``lib-threshold-outside``, ``lib-floor-relative``; ``asaki check -corner fs`` on the usage cell at fs, -40 C, 0.57 V (8 samples, seed 5: 0.12 mV mean error, 0.7 % sigma error, 1.5 % pairing)
      - yes

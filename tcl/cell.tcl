@@ -4,8 +4,8 @@ package require fileutil
 package require math::statistics
 
 namespace eval asaki::cell {
-    variable device_format "asaki-device 1"
-    variable record_format "asaki-cell 1"
+    variable device_format "asaki-device 2"
+    variable record_format "asaki-cell 2"
     variable points 201
     variable instances 1000
     variable spread_seed 7
@@ -91,9 +91,20 @@ proc asaki::cell::normalised {library} {
 }
 
 # normalised delvto of the n-channel and p-channel libraries in DIR/lib, as a dict
-# of n and p; a missing library is built first with a seed derived from SEED
-proc asaki::cell::normals {dir n p seed jobs command} {
+# of n and p; a missing library is built first with a seed derived from SEED. USED
+# names a variable that gets the libraries taken, each as kind, file, seed, samples
+# and checksum, and NOTES one that gets a line for each library that is not the one
+# this command would build
+proc asaki::cell::normals {dir n p seed jobs command {used ""} {notes ""}} {
     variable library_samples
+    if {$used ne ""} {
+        upvar 1 $used taken
+    }
+    if {$notes ne ""} {
+        upvar 1 $notes said
+    }
+    set taken {}
+    set said {}
     set libraries [dict create]
     set build {}
     foreach kind {n p} index {1 2} {
@@ -118,14 +129,26 @@ proc asaki::cell::normals {dir n p seed jobs command} {
         dict set libraries $kind [asaki::lib::library $path 1]
     }
     set normal [dict create]
-    foreach kind {n p} {
+    foreach kind {n p} index {1 2} {
         set header [dict get $libraries $kind header]
-        if {[dict get $header rejected] > [asaki::lib::allowed [dict get $header samples]]} {
-            puts stderr "$command: the library of [dict get $header device] fails its fit's limits\
-                ([dict get $header rejected] of [dict get $header samples] samples rejected);\
+        set path [library_path $dir [set $kind]]
+        lappend taken [list $kind $path [dict get $header seed] [dict get $header samples] [dict get $header checksum]]
+        set wanted [list [library_seed $seed $index] $library_samples]
+        if {[list [dict get $header seed] [dict get $header samples]] ne $wanted} {
+            lappend said [format "the library %s holds %s samples of seed %s, where %s would build %s of seed %s" \
+                $path [dict get $header samples] [dict get $header seed] $command [lindex $wanted 1] [lindex $wanted 0]]
+        }
+        if {[dict get $header rejected] > [asaki::lib::allowed [dict get $header samples]]
+                || ![asaki::lib::accepted [dict get $header nominal max_error] [dict get $header nominal ioff_error]]} {
+            lappend said "the library $path fails its fit's limits ([dict get $header rejected] of\
+                [dict get $header samples] samples rejected, nominal fit [format "%.1f %%" [expr {100 * [dict get $header nominal max_error]}]]\
+                and [format "%+.1f %%" [expr {100 * [dict get $header nominal ioff_error]}]] in its off current);\
                 $command takes only the samples' delvto from it"
         }
         dict set normal $kind [normalised [dict get $libraries $kind]]
+    }
+    foreach line $said {
+        puts stderr "$command: $line"
     }
     return $normal
 }
@@ -193,11 +216,13 @@ proc asaki::cell::spread_values {log device} {
 }
 
 # the nominal fit at delvto 0, then each shift refitted from its neighbour towards 0
-# with only the terms that a threshold shift moves
+# with only the terms that a threshold shift moves. The refit starts from the
+# neighbour's vto moved by the step, because from the neighbour as it is the descent
+# stalls far from the shifted curves in deep subthreshold (355 % off at +21 mV at
+# fs, -40 C, 0.57 V), where a plain shift of vto is within 4 %
 proc asaki::cell::fit_shifts {folder type w l temp vdd shifts} {
     variable moving
     variable drains
-    set floor $asaki::lib::floor
     set middle [lsearch -exact $shifts 0]
     set models [lrepeat [llength $shifts] {}]
     set errors [lrepeat [llength $shifts] {}]
@@ -213,18 +238,29 @@ proc asaki::cell::fit_shifts {folder type w l temp vdd shifts} {
         set from $middle
         for {set index [expr {$middle + $direction}]} {$index >= 0 && $index < [llength $shifts]} {incr index $direction} {
             set points [asaki::lib::points $folder $type $vdd iv_[expr {$index + 1}].dat $drains]
-            set start [dict remove [lindex $models $from] rms used iterations converged]
-            if {[catch {asaki::model::refit $start $points $floor $moving} model]} {
+            set start [dict remove [lindex $models $from] rms used iterations converged worst weighted]
+            set sign [expr {$type eq "pmos" ? -1 : 1}]
+            dict set start vto [expr {[dict get $start vto] + $sign * ([lindex $shifts $index] - [lindex $shifts $from])}]
+            if {[catch {
+                asaki::lib::refit $start $points $vdd $moving
+            } model]} {
                 error "the fit at delvto [lindex $shifts $index] in $folder failed: $model"
             }
-            lset models $index [dict remove $model rms used iterations converged]
+            lset models $index [dict remove $model rms used iterations converged worst weighted]
             lset errors $index [dict get [asaki::lib::errors $model $points $vdd] max_error]
             set from $index
         }
     }
-    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged]
+    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged worst weighted]
     dict create models $models errors $errors max_error [dict get $nominal max_error] \
         ioff_error [dict get $nominal ioff_error] residual [dict get $nominal residual]
+}
+
+# the fits of one device's run and its own delvto, carried out in the run's job slot
+proc asaki::cell::fit_run {folder type w l temp vdd shifts} {
+    set fit [fit_shifts $folder $type $w $l $temp $vdd $shifts]
+    dict set fit base [asaki::lib::delvto [asaki::spice::read_log $folder]]
+    return $fit
 }
 
 proc asaki::cell::write_lines {path pairs} {
@@ -263,8 +299,41 @@ proc asaki::cell::read_lines {path kind keys} {
 }
 
 proc asaki::cell::device_keys {} {
-    list format device type w l corner temp vdd drains base instances seed spread spread_mean \
-        max_error ioff_error residual shift_errors delvto models
+    list format kit_checksum method device type w l corner temp vdd drains base instances seed spread spread_mean \
+        max_error ioff_error residual shift_errors delvto models checksum
+}
+
+# the version of the device fits: the library's fit, the procedures of the spread and
+# the shifted fits, and their numbers
+proc asaki::cell::method {} {
+    variable moving
+    variable steps
+    variable drains
+    set bodies [lmap name {spread_deck spread_values fit_shifts fit_run} {info body [namespace current]::$name}]
+    asaki::lib::checksum [list [asaki::lib::method] $bodies $moving $steps $drains]
+}
+
+# what a device file must record to be taken, beside its device and conditions
+proc asaki::cell::provenance {corner} {
+    variable instances
+    variable spread_seed
+    dict create kit_checksum [asaki::kit::checksum $corner] method [method] \
+        instances $instances seed $spread_seed
+}
+
+# KEY VALUE lines with the checksum of the others last
+proc asaki::cell::write_summed {path pairs} {
+    set lines [lmap {key value} $pairs {list $key $value}]
+    write_lines $path [concat $pairs [list checksum [asaki::lib::checksum [join $lines \n]]]]
+}
+
+proc asaki::cell::check_sum {path kind} {
+    set lines [asaki::spice::lines $path $kind]
+    set last [lindex $lines end]
+    if {[catch {llength $last} count] || $count != 2 || [lindex $last 0] ne "checksum"
+            || [asaki::lib::checksum [join [lrange $lines 0 end-1] \n]] ne [lindex $last 1]} {
+        error "$kind $path was changed after it was written: its checksum does not match its lines"
+    }
 }
 
 proc asaki::cell::device_path {dir name} {
@@ -279,6 +348,7 @@ proc asaki::cell::read_device {path {expected {}}} {
     if {[dict get $device format] ne $device_format} {
         error "device $path is not in the format '$device_format'"
     }
+    check_sum $path device
     dict for {key value} $expected {
         if {[dict get $device $key] ne $value} {
             error "device $path holds $key [dict get $device $key], not $value"
@@ -359,12 +429,21 @@ proc asaki::cell::devices {dir needs jobs command} {
         }
         set path [device_path $dir $name]
         if {[file exists $path]} {
-            dict set found $name [read_device $path \
-                [dict create device $device w $w l $l corner $corner temp $temp vdd $vdd]]
-        } else {
-            lappend missing $name
-            set plan($name) $need
+            set fit [read_device $path [dict create device $device w $w l $l corner $corner temp $temp vdd $vdd]]
+            set stale {}
+            dict for {key value} [provenance $corner] {
+                if {[dict get $fit $key] ne $value} {
+                    lappend stale "$key [dict get $fit $key], not $value"
+                }
+            }
+            if {![llength $stale]} {
+                dict set found $name $fit
+                continue
+            }
+            puts stderr "$command: the fit of $name in [file join $dir devices] was made with [join $stale {, }]; fitting it again"
         }
+        lappend missing $name
+        set plan($name) $need
     }
     if {![llength $missing]} {
         return $found
@@ -386,7 +465,9 @@ proc asaki::cell::devices {dir needs jobs command} {
         asaki::spice::check $folder $code $log
         lassign [dict get $owners $folder] name device
         dict set asaki::cell::spreads $name [asaki::cell::spread_values $log $device]
-    }} [array get owner]]
+    }} [array get owner]] [list apply {{command total done} {
+        puts stderr "$command: $done of $total spread runs"
+    }} $command [llength $folders]]
 
     set folders {}
     array unset owner
@@ -397,30 +478,27 @@ proc asaki::cell::devices {dir needs jobs command} {
         set shifts [lmap step $steps {expr {$step == 0 ? 0 : [format %.6g [expr {$step * $sigma}]]}}]
         set folder [file join $dir runs devices $name fit]
         file delete -force $folder
-        asaki::spice::prepare $folder [asaki::lib::deck $device $type $w $l $corner "" $temp $vdd $shifts $drains]
+        asaki::spice::prepare_slot $folder [asaki::lib::deck $device $type $w $l $corner "" $temp $vdd $shifts $drains] \
+            [list asaki::cell::fit_run $folder $type $w $l $temp $vdd $shifts]
         lappend folders $folder
         set owner($folder) $name
         set grid($name) $shifts
     }
     variable fitted [dict create]
-    asaki::spice::batch $folders $jobs [list apply {{owners grids plans folder code} {
-        set log [asaki::spice::read_log $folder]
-        asaki::spice::check $folder $code $log
-        set name [dict get $owners $folder]
-        dict with plans $name {}
-        set fit [asaki::cell::fit_shifts $folder $type $w $l $temp $vdd [dict get $grids $name]]
-        dict set fit base [asaki::lib::delvto $log]
-        dict set asaki::cell::fitted $name $fit
-    }} [array get owner] [array get grid] [array get plan]]
+    asaki::spice::batch $folders $jobs [list apply {{owners folder code} {
+        asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+        dict set asaki::cell::fitted [dict get $owners $folder] [asaki::spice::slot_result $folder]
+    }} [array get owner]] [list apply {{command total done} {
+        puts stderr "$command: $done of $total device fits"
+    }} $command [llength $folders]] asaki::spice::slot_command
 
     foreach name $missing {
         dict with plan($name) {}
         set values [dict get $spreads $name]
         set fit [dict get $fitted $name]
         set path [device_path $dir $name]
-        write_lines $path [list format $device_format device $device type $type w $w l $l \
+        write_summed $path [list format $device_format {*}[provenance $corner] device $device type $type w $w l $l \
             corner $corner temp $temp vdd $vdd drains $drains base [format %.7g [dict get $fit base]] \
-            instances $instances seed $spread_seed \
             spread [format %.7g [math::statistics::stdev $values]] \
             spread_mean [format %.7g [math::statistics::mean $values]] \
             max_error [format %.5g [dict get $fit max_error]] \
@@ -649,6 +727,10 @@ proc asaki::cell::print {result} {
         {*}[dict get $record pd] {*}[dict get $record pg] {*}[dict get $record pu] \
         [dict get $record n] [dict get $record p] [dict get $record vdd] [dict get $record temp] \
         [dict get $record mc] [dict get $record seed]]
+    foreach entry [dict get $record libraries] {
+        lassign $entry kind file library_seed samples
+        puts [format "library   %s, seed %s, %s samples" $file $library_seed $samples]
+    }
     puts [format "%-6s %-16s %9s %8s %7s %9s %9s %9s %-16s %6s" corner figure mean sigma mean/sd \
         least greatest "3 sigma" row meets]
     dict for {corner entry} $corners {
@@ -689,7 +771,7 @@ proc asaki::cell::print {result} {
 }
 
 proc asaki::cell::record_keys {} {
-    list format n p pd pg pu vdd temp corners seed mc
+    list format n p pd pg pu vdd temp corners seed mc libraries
 }
 
 proc asaki::cell::record_path {dir} {
@@ -723,6 +805,11 @@ proc asaki::cell::record {dir} {
         if {![regexp {^[0-9]{1,9}$} [dict get $record $key]]} {
             error "cell record $path: $key is no whole number"
         }
+    }
+    set libraries [dict get $record libraries]
+    if {[catch {lmap entry $libraries {llength $entry}} counts] || $counts ne {5 5}
+            || [lsort [lmap entry $libraries {lindex $entry 0}]] ne {n p}} {
+        error "cell record $path: libraries is not an n and a p entry of kind, file, seed, samples and checksum"
     }
     if {[catch {
         foreach kind {n p} type {nmos pmos} {
@@ -783,7 +870,7 @@ proc asaki::cell::eval {args} {
         error "$command: $cell_bitline"
     }
 
-    if {[catch {normals $dir $n $p $seed $jobs $command} normal]} {
+    if {[catch {normals $dir $n $p $seed $jobs $command used notes} normal]} {
         error "$command: $normal"
     }
 
@@ -799,10 +886,10 @@ proc asaki::cell::eval {args} {
     set summary [summarise $corners $solved $temp $vdd $cell_bitline]
 
     set record [dict create format $record_format n $n p $p pd $sizes(pd) pg $sizes(pg) pu $sizes(pu) \
-        vdd $vdd temp $temp corners $corners seed $seed mc $mc]
+        vdd $vdd temp $temp corners $corners seed $seed mc $mc libraries $used]
     write_lines [record_path $dir] $record
     set result [dict create record $record corners $summary spreads $spreads \
-        bitline $cell_bitline record_file [record_path $dir] warnings $warnings]
+        bitline $cell_bitline record_file [record_path $dir] warnings [concat $notes $warnings]]
     print $result
     return $result
 }

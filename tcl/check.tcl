@@ -518,7 +518,13 @@ proc asaki::check::main {arguments} {
 
     # the libraries' draws, the existing ones read before a missing one is built, and
     # the fitted devices where the samples run
-    if {[catch {asaki::cell::normals $dir $n $p [dict get $record seed] $jobs $command} normal]} {
+    if {[catch {
+        set normal [asaki::cell::normals $dir $n $p [dict get $record seed] $jobs $command used]
+        if {$used ne [dict get $record libraries]} {
+            error "the libraries in $dir are not the ones that cell eval took for the current cell: run cell eval again"
+        }
+        set normal
+    } normal]} {
         error "$command: $normal"
     }
     set sizes [list [dict get $record pd] [dict get $record pg] [dict get $record pu]]

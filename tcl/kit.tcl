@@ -114,3 +114,58 @@ proc asaki::kit::smallest {name} {
     set l [tcl::mathfunc::min {*}[lmap bin $bins {lindex $bin 0}]]
     list [format %g [expr {round($w * 1e8) / 100.0}]] [format %g [expr {round($l * 1e8) / 100.0}]]
 }
+
+# the files that `.lib LIBRARY SECTION` loads, the library first, each once
+proc asaki::kit::section_files {library section {seen {}}} {
+    set text [fileutil::cat $library]
+    if {![regexp -line "^\\.lib\\s+[string map {. \\.} $section]\\s*\$" $text]} {
+        error "the kit's model library $library has no section $section"
+    }
+    set body [lindex [regexp -inline -line "^\\.lib\\s+$section\\s*\\n((?:(?!^\\.endl).*\\n)*)" $text] 1]
+    set files [list $library]
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend files {*}[included [file join [file dirname $library] $name]]
+        } elseif {[regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> name inner]} {
+            lappend files {*}[section_files [file join [file dirname $library] $name] $inner]
+        }
+    }
+    lsort -unique $files
+}
+
+proc asaki::kit::included {path} {
+    if {![file readable $path]} {
+        error "the kit's model file $path cannot be read"
+    }
+    set files [list $path]
+    foreach line [split [fileutil::cat $path] \n] {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend files {*}[included [file join [file dirname $path] $name]]
+        }
+    }
+    return $files
+}
+
+# a checksum of every kit file that the sections CORNER and CORNER_mm load, by path
+# under the kit and content, kept for the process
+proc asaki::kit::checksum {corner} {
+    variable checksums
+    if {[info exists checksums($corner)]} {
+        return $checksums($corner)
+    }
+    set library [asaki::spice::library]
+    set top [file dirname [file dirname [file dirname $library]]]
+    set files [lsort -unique [lmap path [concat [section_files $library $corner] [section_files $library ${corner}_mm]] {
+        file normalize $path
+    }]]
+    if {[catch {exec sha256sum {*}$files} sums]} {
+        error "cannot take the checksum of the kit's model files: $sums"
+    }
+    set lines {}
+    foreach line [split $sums \n] {
+        lassign $line sum path
+        lappend lines "$sum [string range $path [string length $top]+1 end]"
+    }
+    set checksums($corner) [string range [lindex [exec sha256sum << [join $lines \n]] 0] 0 15]
+}

@@ -5,16 +5,43 @@ package require fileutil
 package require math::statistics
 
 namespace eval asaki::lib {
-    variable format "asaki-library 1"
+    variable format "asaki-library 2"
     variable step 0.005
     variable drains {0.05 0.1 0.3}
     variable sources {0 0.15 0.3 0.45}
     variable floor 1e-11
+    variable relative_floor 1e-3
     variable reference 1e-8
     variable region 0.01
+    variable weights [dict create judged 1.0 below 0.5 off 1.0]
+    variable channel_rise 2.0
     variable limits [dict create error 0.10 ioff 0.20 rejected 0.05]
-    variable header_keys {format kit device type w l corner vdd temp seed samples floor reference command nominal accepted rejected}
-    variable figures {vt shift n ioff ion_sim ioff_sim residual max_error ioff_error}
+    variable header_keys {format kit kit_checksum method device type w l corner vdd temp seed samples floor reference command nominal accepted rejected checksum}
+    variable figures {vt shift n ioff ion_sim ioff_sim residual max_error low_error ioff_error}
+}
+
+# the version of the fit: the model and fit sources, the Tcl procedures that sweep,
+# weigh, fit and judge a device, and every number they take
+proc asaki::lib::method {} {
+    variable floor
+    variable relative_floor
+    variable region
+    variable weights
+    variable channel_rise
+    variable limits
+    variable drains
+    variable sources
+    variable step
+    variable reference
+    set bodies [lmap name {deck points simulated on_off floor_of is_off channel_off weights errors accepted threshold fit refit choose judge} {
+        info body [namespace current]::$name
+    }]
+    checksum [list [asaki::model::method] $bodies $floor $relative_floor $region $weights $channel_rise \
+        $limits $drains $sources $step $reference]
+}
+
+proc asaki::lib::checksum {text} {
+    string range [lindex [exec sha256sum << $text] 0] 0 15
 }
 
 proc asaki::lib::columns {} {
@@ -137,28 +164,83 @@ proc asaki::lib::simulated {points vg vd vs} {
     error "no swept point at vg $vg vd $vd vs $vs"
 }
 
-# errors of a model against the points it was fitted to: the largest relative
-# error where the current exceeds REGION times the on current, and the error of
-# the off current
-proc asaki::lib::errors {model points vdd} {
-    variable region
+# the bias points of acceptance in the n-channel frame: on at Vgs = Vds = vdd, off at
+# Vgs 0 and Vds vdd, both with the source at the bulk
+proc asaki::lib::on_off {points vdd} {
     set on [simulated $points $vdd $vdd 0]
     set off [simulated $points 0 $vdd 0]
     if {!($on > 0) || !($off > 0)} {
         error "the swept on and off currents must be positive, not $on and $off A"
     }
+    list $on $off
+}
+
+# the least current fitted by least squares: the floor, or a thousandth of the on
+# current where the whole sweep lies low, in subthreshold at a low supply or temperature
+proc asaki::lib::floor_of {on} {
+    variable floor
+    variable relative_floor
+    expr {min($floor, $relative_floor * $on)}
+}
+
+proc asaki::lib::is_off {vg vd vs vdd} {
+    expr {abs($vg) < 1e-6 && abs($vd - $vdd) < 1e-6 && abs($vs) < 1e-6}
+}
+
+# whether the off current is mostly channel current: it must at least double from
+# Vgs 0 to 50 mV, where a channel current in subthreshold grows about 3.4 times. The
+# swept off current of nfet_01v8, and of every n-channel device at -40 C, is a leakage
+# of about 10 fA that barely moves with the gate, which no channel model can carry
+proc asaki::lib::channel_off {points vdd} {
+    variable channel_rise
+    lassign [on_off $points $vdd] on off
+    expr {[simulated $points 0.05 $vdd 0] >= $channel_rise * $off}
+}
+
+# the minimax weight of each point: the judged points, above REGION times the on
+# current, the points between them and the floor, and the off point, which enters
+# even below the floor where it is channel current
+proc asaki::lib::weights {points vdd} {
+    variable region
+    variable weights
+    lassign [on_off $points $vdd] on
+    set floor [floor_of $on]
+    set off [channel_off $points $vdd]
+    lmap {vg vd vs current} $points {
+        if {$off && [is_off $vg $vd $vs $vdd]} {
+            dict get $weights off
+        } elseif {$current > $region * $on} {
+            dict get $weights judged
+        } elseif {$current > $floor} {
+            dict get $weights below
+        } else {
+            expr {0.0}
+        }
+    }
+}
+
+# errors of a model against the points it was fitted to: the largest relative
+# error where the current exceeds REGION times the on current, the largest below it
+# down to the floor, and the error of the off current
+proc asaki::lib::errors {model points vdd} {
+    variable region
+    lassign [on_off $points $vdd] on off
+    set floor [floor_of $on]
     set fitted [asaki::model::currents $model $points]
     set worst 0.0
+    set low 0.0
     foreach {vg vd vs current} $points value $fitted {
+        set error [expr {abs($value / $current - 1.0)}]
         if {$current > $region * $on} {
-            set error [expr {abs($value / $current - 1.0)}]
             if {!($error <= $worst)} {
                 set worst $error
             }
+        } elseif {$current > $floor && !($error <= $low)} {
+            set low $error
         }
     }
     set model_off [asaki::model::current $model 0 $vdd 0]
-    return [dict create max_error $worst ioff_error [expr {$model_off / $off - 1.0}] \
+    return [dict create max_error $worst low_error $low ioff_error [expr {$model_off / $off - 1.0}] \
         ioff $model_off ioff_sim $off ion_sim $on]
 }
 
@@ -180,17 +262,44 @@ proc asaki::lib::check_rejected {count samples} {
 }
 
 # a constant-current threshold: where the model carries REFERENCE times W/L at 50 mV,
-# looked for within half a volt of the swept gate range
+# looked for within the swept gate range. A model that does not reach that current
+# there, as in subthreshold at a low supply or temperature, gives none, because
+# outside the range it was fitted to it may fall again
 proc asaki::lib::threshold {model w l vdd} {
     variable reference
-    return [asaki::model::threshold $model 0.05 [expr {$reference * $w / $l}] -0.5 [expr {$vdd + 0.5}]]
+    set current [expr {$reference * $w / $l}]
+    if {[asaki::model::current $model 0 0.05 0] >= $current || [asaki::model::current $model $vdd 0.05 0] <= $current} {
+        return ""
+    }
+    return [asaki::model::threshold $model 0.05 $current 0 $vdd]
 }
 
 # fit of one run and its judgement
+# the fit of a sweep: least squares, then the minimax passes, which are kept where they
+# leave the judged points within the limit or no worse than least squares did. The
+# passes also weigh the off point, and a pass that buys it with the judged points is
+# dropped (the pull-up 0.42/6.0 at fs, -40 C, 0.57 V went from 12.1 to 13.5 % for it)
+proc asaki::lib::fit {points temp vdd} {
+    lassign [on_off $points $vdd] on
+    choose [asaki::model::fit $points $temp [floor_of $on] [weights $points $vdd]] $points $vdd
+}
+
+# a refit from START with the MOVING parameters free, the same way
+proc asaki::lib::refit {start points vdd moving} {
+    lassign [on_off $points $vdd] on
+    choose [asaki::model::refit $start $points [floor_of $on] $moving [weights $points $vdd]] $points $vdd
+}
+
+proc asaki::lib::choose {fitted points vdd} {
+    variable limits
+    set plain [dict merge [dict remove $fitted plain] [dict get $fitted plain]]
+    set bound [expr {max([dict get $limits error], [dict get [errors $plain $points $vdd] max_error])}]
+    expr {[dict get [errors $fitted $points $vdd] max_error] <= $bound ? [dict remove $fitted plain] : $plain}
+}
+
 proc asaki::lib::judge {points temp vdd w l} {
-    variable floor
     set result [dict create]
-    if {[catch {asaki::model::fit $points $temp $floor} model]} {
+    if {[catch {fit $points $temp $vdd} model]} {
         return [dict create fitted 0 problem $model accepted 0]
     }
     if {[catch {
@@ -205,6 +314,13 @@ proc asaki::lib::judge {points temp vdd w l} {
     dict set result n [dict get $model n]
     dict set result accepted [accepted [dict get $result max_error] [dict get $result ioff_error]]
     return $result
+}
+
+# the fit of one run's sweep and its judgement, carried out in the run's job slot
+proc asaki::lib::judge_run {folder type temp vdd w l} {
+    set entry [judge [points $folder $type $vdd] $temp $vdd $w $l]
+    dict set entry delvto [delvto [asaki::spice::read_log $folder]]
+    return $entry
 }
 
 # a supply on the sweep's grid
@@ -256,50 +372,50 @@ proc asaki::lib::build {args} {
     # one folder and deck a run: the nominal device, then the samples
     set folders {}
     set plan [dict create]
+    set fit [list asaki::lib::judge_run {} $type $temp $vdd $w $l]
     set nominal [file join $runs nominal]
     file delete -force $nominal
-    asaki::spice::prepare $nominal [deck $dev $type $w $l $corner "" $temp $vdd]
+    asaki::spice::prepare_slot $nominal [deck $dev $type $w $l $corner "" $temp $vdd] [lreplace $fit 1 1 $nominal]
     lappend folders $nominal
     dict set plan $nominal [dict create sample 0 seed ""]
     for {set index 1} {$index <= $samples} {incr index} {
         set folder [file join $runs [format sample_%05d $index]]
         set sample_seed [sample_seed $seed $index]
         file delete -force $folder
-        asaki::spice::prepare $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd]
+        asaki::spice::prepare_slot $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd] \
+            [lreplace $fit 1 1 $folder]
         lappend folders $folder
         dict set plan $folder [dict create sample $index seed $sample_seed]
     }
 
+    # each slot fits its own sample after its run
     variable results [dict create]
     set total [llength $folders]
     if {[catch {asaki::spice::batch $folders $jobs \
-        [list apply {{plan type temp vdd w l folder code} {
-            set log [asaki::spice::read_log $folder]
-            asaki::spice::check $folder $code $log
-            set entry [dict get $plan $folder]
-            dict set entry delvto [asaki::lib::delvto $log]
-            set points [asaki::lib::points $folder $type $vdd]
-            set entry [dict merge $entry [asaki::lib::judge $points $temp $vdd $w $l]]
+        [list apply {{plan folder code} {
+            asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+            set entry [dict merge [dict get $plan $folder] [asaki::spice::slot_result $folder]]
             dict set asaki::lib::results [dict get $entry sample] $entry
-        }} $plan $type $temp $vdd $w $l] \
+        }} $plan] \
         [list apply {{total done} {
             if {$done == $total || $done % max(1, $total / 20) == 0} {
                 puts stderr "lib build: $done of $total runs"
             }
-        }} $total]} problem]} {
+        }} $total] asaki::spice::slot_command} problem]} {
         error "$command: $problem"
     }
 
     set nominal [dict get $results 0]
-    if {![dict get $nominal fitted] || ![dict get $nominal accepted]} {
-        error "$command: the nominal device's fit fails its limits: [describe $nominal]"
+    if {![dict get $nominal fitted]} {
+        error "$command: the nominal device's fit failed: [describe $nominal]"
     }
     set rows {}
     set rejected {}
     for {set index 1} {$index <= $samples} {incr index} {
         set entry [dict get $results $index]
         if {[dict get $entry fitted]} {
-            dict set entry shift [expr {[dict get $entry vt] - [dict get $nominal vt]}]
+            dict set entry shift [expr {[dict get $entry vt] eq "" || [dict get $nominal vt] eq ""
+                ? "" : [dict get $entry vt] - [dict get $nominal vt]}]
         }
         if {![dict get $entry accepted]} {
             lappend rejected $index
@@ -309,7 +425,8 @@ proc asaki::lib::build {args} {
         dict set results $index $entry
     }
 
-    set header [dict create format $format kit sky130A device $dev type $type w $w l $l \
+    set header [dict create format $format kit sky130A kit_checksum [asaki::kit::checksum $corner] \
+        method [method] device $dev type $type w $w l $l \
         corner $corner vdd $vdd temp $temp seed $seed samples $samples floor $floor \
         reference $reference command $canonical \
         nominal [nominal_text $nominal] \
@@ -319,8 +436,15 @@ proc asaki::lib::build {args} {
     set summary [summarise [library $library 1]]
     dict set summary file $library
     print $summary
+    set problems {}
+    if {![dict get $nominal accepted]} {
+        lappend problems "the nominal device's fit fails its limits: [describe $nominal]"
+    }
     if {[catch {check_rejected [llength $rejected] $samples} problem]} {
-        error "$command: $problem; the library $library lists them"
+        lappend problems "$problem; the library $library lists them"
+    }
+    if {[llength $problems]} {
+        error "$command: [join $problems {; }]"
     }
     return $summary
 }
@@ -329,15 +453,15 @@ proc asaki::lib::describe {entry} {
     if {![dict get $entry fitted]} {
         return "no fit: [dict get $entry problem]"
     }
-    format "largest error %.1f %%, off current error %+.1f %%, residual %.1f %%" \
-        [expr {100 * [dict get $entry max_error]}] [expr {100 * [dict get $entry ioff_error]}] \
-        [expr {100 * [dict get $entry residual]}]
+    format "largest error %.1f %%, below 1 %% of the on current %.1f %%, off current error %+.1f %%, residual %.1f %%" \
+        [expr {100 * [dict get $entry max_error]}] [expr {100 * [dict get $entry low_error]}] \
+        [expr {100 * [dict get $entry ioff_error]}] [expr {100 * [dict get $entry residual]}]
 }
 
 proc asaki::lib::nominal_text {entry} {
     set values [dict create]
-    foreach key {delvto vt ioff ion_sim ioff_sim residual max_error ioff_error} {
-        dict set values $key [format %.7g [dict get $entry $key]]
+    foreach key {delvto vt ioff ion_sim ioff_sim residual max_error low_error ioff_error} {
+        dict set values $key [expr {[dict get $entry $key] eq "" ? "" : [format %.7g [dict get $entry $key]]}]
     }
     dict for {key value} [dict get $entry model] {
         if {$key in [asaki::model::names]} {
@@ -357,7 +481,8 @@ proc asaki::lib::row {entry} {
         } elseif {![dict get $entry fitted]} {
             lappend row ""
         } elseif {[dict exists $entry $column]} {
-            lappend row [format %.7g [dict get $entry $column]]
+            set value [dict get $entry $column]
+            lappend row [expr {$value eq "" ? "" : [format %.7g $value]}]
         } else {
             lappend row [format %.7g [dict get $entry model $column]]
         }
@@ -365,33 +490,45 @@ proc asaki::lib::row {entry} {
     return $row
 }
 
+# the lines of a library, the checksum of every other line last in the header
+proc asaki::lib::text {header rows} {
+    variable header_keys
+    set lines {}
+    foreach key $header_keys {
+        if {$key ne "checksum"} {
+            lappend lines "# $key: [dict get $header $key]"
+        }
+    }
+    set body [list [csv::join [columns]]]
+    foreach row $rows {
+        lappend body [csv::join $row]
+    }
+    set sum [checksum [join [concat $lines $body] \n]]
+    join [concat $lines [list "# checksum: $sum"] $body] \n
+}
+
 # written to a temporary name and renamed, so that no partial library is left
 proc asaki::lib::write {path header rows} {
-    variable header_keys
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
     fconfigure $channel -translation lf
-    foreach key $header_keys {
-        puts $channel "# $key: [dict get $header $key]"
-    }
-    puts $channel [csv::join [columns]]
-    foreach row $rows {
-        puts $channel [csv::join $row]
-    }
+    puts $channel [text $header $rows]
     close $channel
     file rename -force $temporary $path
 }
 
 # a library as a dict of its header and its rows, each row a dict; anything
-# missing, unparsed or out of count fails
-# a library whose rejected samples exceed the limit is refused unless FAILED is 1
-proc asaki::lib::library {path {failed 0}} {
+# missing, unparsed, out of count or changed since it was written fails.
+# A library whose rejected samples exceed the limit, or whose nominal fit fails,
+# is refused unless FAILED is 1, and one of another kit or fit method unless CURRENT is 0
+proc asaki::lib::library {path {failed 0} {current 1}} {
     variable format
     variable header_keys
     set lines [asaki::spice::lines $path library]
     set header [dict create]
     set number 0
+    set summed {}
     foreach line $lines {
         if {![string match "#*" $line]} {
             break
@@ -400,7 +537,13 @@ proc asaki::lib::library {path {failed 0}} {
         if {![regexp {^# (\w+): (.*)$} $line -> key value]} {
             error "library $path, line $number: not a header line: '$line'"
         }
+        if {[dict exists $header $key]} {
+            error "library $path, line $number: a second header line '$key'"
+        }
         dict set header $key $value
+        if {$key ne "checksum"} {
+            lappend summed $line
+        }
     }
     foreach key $header_keys {
         if {![dict exists $header $key]} {
@@ -409,6 +552,25 @@ proc asaki::lib::library {path {failed 0}} {
     }
     if {[dict get $header format] ne $format} {
         error "library $path is not in the format '$format'"
+    }
+    if {[checksum [join [concat $summed [lrange $lines $number end]] \n]] ne [dict get $header checksum]} {
+        error "library $path was changed after it was written: its checksum does not match its lines"
+    }
+    set name [name [dict get $header device] [dict get $header w] [dict get $header l] \
+        [dict get $header corner] [dict get $header temp] [dict get $header vdd]].csv
+    if {[file tail $path] ne $name} {
+        error "library $path holds the library $name"
+    }
+    if {$current} {
+        if {[catch {asaki::kit::checksum [dict get $header corner]} kit]} {
+            error "library $path: $kit"
+        }
+        if {[dict get $header kit_checksum] ne $kit} {
+            error "library $path was built on other kit model files (checksum [dict get $header kit_checksum], the kit under PDK_ROOT gives $kit): build it again"
+        }
+        if {[dict get $header method] ne [method]} {
+            error "library $path was fitted by another version of the fit ([dict get $header method], this one is [method]): build it again"
+        }
     }
     set samples [dict get $header samples]
     if {![string is integer -strict $samples] || $samples < 2} {
@@ -423,8 +585,9 @@ proc asaki::lib::library {path {failed 0}} {
     if {[catch {dict size $nominal}]} {
         error "library $path: the nominal fit is not a list of names and values"
     }
-    foreach key [list delvto vt ioff {*}[asaki::model::names]] {
-        if {![dict exists $nominal $key] || ![regexp $asaki::spice::number [dict get $nominal $key]]} {
+    foreach key [list delvto vt ioff max_error ioff_error {*}[asaki::model::names]] {
+        if {![dict exists $nominal $key] || !([regexp $asaki::spice::number [dict get $nominal $key]]
+                || ($key eq "vt" && [dict get $nominal $key] eq ""))} {
             error "library $path: the nominal fit has no number for $key"
         }
     }
@@ -450,7 +613,9 @@ proc asaki::lib::library {path {failed 0}} {
         }
         foreach column $columns {
             set field [dict get $row $column]
-            if {$field eq "" && ![dict get $row accepted] && $column ni {sample seed delvto accepted}} {
+            # a threshold outside the sweep leaves vt and shift empty
+            if {$field eq "" && (![dict get $row accepted] && $column ni {sample seed delvto accepted}
+                    || $column in {vt shift})} {
                 continue
             }
             if {![regexp $asaki::spice::number $field]} {
@@ -490,56 +655,78 @@ proc asaki::lib::library {path {failed 0}} {
     if {!$failed && [catch {check_rejected [expr {$samples - $accepted}] $samples} problem]} {
         error "library $path failed its fit's limits: $problem"
     }
+    if {!$failed && ![accepted [dict get $nominal max_error] [dict get $nominal ioff_error]]} {
+        error "library $path failed its fit's limits: the nominal device's fit is [format "%.1f %% off at its worst point and %+.1f %% off in its off current" \
+            [expr {100 * [dict get $nominal max_error]}] [expr {100 * [dict get $nominal ioff_error]}]]"
+    }
     return [dict create header $header rows $rows]
 }
 
+# figures over every fitted sample, the rejected ones included
 proc asaki::lib::summarise {library} {
     set header [dict get $library header]
     set rows [dict get $library rows]
+    set nominal [dict get $header nominal]
     set delvto [lmap row $rows {dict get $row delvto}]
     set sign [expr {[dict get $header type] eq "pmos" ? -1.0 : 1.0}]
-    set nominal_delvto [dict get $header nominal delvto]
-    set kept [lmap row $rows {expr {[dict get $row accepted] ? $row : [continue]}}]
-    set offsets [lmap row $kept {expr {[dict get $row shift] - $sign * ([dict get $row delvto] - $nominal_delvto)}}]
-    set residuals [lmap row $kept {dict get $row residual}]
-    set errors [lmap row $kept {dict get $row max_error}]
-    set off_errors [lmap row $kept {expr {abs([dict get $row ioff_error])}}]
+    set fitted [lmap row $rows {expr {[dict get $row residual] ne "" ? $row : [continue]}}]
+    set shifted [lmap row $fitted {expr {[dict get $row shift] ne "" ? $row : [continue]}}]
+    set offsets [lmap row $shifted {
+        expr {[dict get $row shift] - $sign * ([dict get $row delvto] - [dict get $nominal delvto])}
+    }]
     set summary [dict create \
         device [dict get $header device] w [dict get $header w] l [dict get $header l] \
         corner [dict get $header corner] temp [dict get $header temp] vdd [dict get $header vdd] \
-        samples [dict get $header samples] accepted [dict get $header accepted] \
+        seed [dict get $header seed] samples [dict get $header samples] accepted [dict get $header accepted] \
         rejected [lmap row $rows {expr {[dict get $row accepted] ? [continue] : [dict get $row sample]}}] \
-        allowed [allowed [dict get $header samples]] \
+        allowed [allowed [dict get $header samples]] fitted [llength $fitted] \
         delvto_mean [math::statistics::mean $delvto] \
         delvto_sigma [math::statistics::stdev $delvto] \
-        vt [dict get $header nominal vt] \
-        ioff [dict get $header nominal ioff]]
-    if {[llength $kept] >= 2} {
+        vt [dict get $nominal vt] ioff [dict get $nominal ioff] \
+        nominal_error [dict get $nominal max_error] nominal_ioff_error [dict get $nominal ioff_error] \
+        nominal_accepted [accepted [dict get $nominal max_error] [dict get $nominal ioff_error]]]
+    if {[llength $offsets] >= 2} {
         dict set summary shift_offset_spread [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
         dict set summary shift_offset_mean [math::statistics::mean $offsets]
-        dict set summary residual_median [math::statistics::median $residuals]
-        dict set summary residual_max [tcl::mathfunc::max {*}$residuals]
-        dict set summary error_median [math::statistics::median $errors]
-        dict set summary error_max [tcl::mathfunc::max {*}$errors]
-        dict set summary ioff_error_max [tcl::mathfunc::max {*}$off_errors]
+    }
+    if {[llength $fitted] >= 2} {
+        foreach {key column} {residual residual error max_error low_error low_error} {
+            set values [lmap row $fitted {dict get $row $column}]
+            dict set summary ${key}_median [math::statistics::median $values]
+            dict set summary ${key}_max [tcl::mathfunc::max {*}$values]
+        }
+        dict set summary ioff_error_max [tcl::mathfunc::max {*}[lmap row $fitted {expr {abs([dict get $row ioff_error])}}]]
     }
     return $summary
 }
 
 proc asaki::lib::print {summary} {
+    variable limits
     dict with summary {}
+    set error_limit [expr {100 * [dict get $limits error]}]
+    set ioff_limit [expr {100 * [dict get $limits ioff]}]
     puts [format "%-10s %s" library [dict get $summary file]]
     puts [format "%-10s %s W %s um L %s um, %s, %s C, %s V" device $device $w $l $corner $temp $vdd]
-    puts [format "%-10s %d, %d accepted, %d rejected (at most %d)%s" samples $samples $accepted [llength $rejected] $allowed \
+    puts [format "%-10s %d, seed %s, %d accepted, %d rejected (at most %d)%s" samples $samples $seed $accepted [llength $rejected] $allowed \
         [expr {[llength $rejected] > $allowed ? ": the library fails its limits" : ""}]]
+    puts [format "%-10s largest error %.1f %%, off current error %+.1f %%%s" nominal \
+        [expr {100 * $nominal_error}] [expr {100 * $nominal_ioff_error}] \
+        [expr {$nominal_accepted ? "" : ": the nominal fit fails its limits, so the library does"}]]
     puts [format "%-10s mean %.2f mV, sigma %.2f mV" delvto [expr {1e3 * $delvto_mean}] [expr {1e3 * $delvto_sigma}]]
-    puts [format "%-10s nominal %.1f mV, off current %.3g pA" threshold [expr {1e3 * $vt}] [expr {1e12 * $ioff}]]
-    if {[dict exists $summary error_max]} {
+    puts [format "%-10s nominal %s, off current %.3g pA" threshold \
+        [expr {$vt eq "" ? "none within the sweep" : [format "%.1f mV" [expr {1e3 * $vt}]]}] [expr {1e12 * $ioff}]]
+    if {[dict exists $summary shift_offset_mean]} {
         puts [format "%-10s shift minus delvto: mean %+.2f mV, spread %.2f mV" "" \
             [expr {1e3 * $shift_offset_mean}] [expr {1e3 * $shift_offset_spread}]]
+    }
+    if {[dict exists $summary error_max]} {
+        puts [format "%-10s over the %d fitted samples, rejected ones included" figures $fitted]
         puts [format "%-10s median %.2f %%, largest %.2f %%" residual [expr {100 * $residual_median}] [expr {100 * $residual_max}]]
-        puts [format "%-10s median %.1f %%, largest %.1f %% (limit 10 %%)" "max error" [expr {100 * $error_median}] [expr {100 * $error_max}]]
-        puts [format "%-10s largest %.1f %% (limit 20 %%)" "off error" [expr {100 * $ioff_error_max}]]
+        puts [format "%-10s median %.1f %%, largest %.1f %% (limit %g %%)" "max error" \
+            [expr {100 * $error_median}] [expr {100 * $error_max}] $error_limit]
+        puts [format "%-10s median %.1f %%, largest %.1f %% (below 1 %% of the on current, not judged)" "low error" \
+            [expr {100 * $low_error_median}] [expr {100 * $low_error_max}]]
+        puts [format "%-10s largest %.1f %% (limit %g %%)" "off error" [expr {100 * $ioff_error_max}] $ioff_limit]
     }
 }
 
@@ -548,11 +735,14 @@ proc asaki::lib::show {args} {
         error "lib show: usage: asaki lib show LIBRARY"
     }
     set path [lindex $args 0]
-    if {[catch {library $path 1} library]} {
+    if {[catch {library $path 1 0} library]} {
         error "lib show: $library"
     }
     set summary [summarise $library]
     dict set summary file $path
     print $summary
+    if {[catch {library $path 1 1} problem]} {
+        puts "note: $problem"
+    }
     return $summary
 }

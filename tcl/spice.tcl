@@ -42,6 +42,37 @@ proc asaki::spice::command {folder} {
     return [list sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b deck.sp > run.log 2>&1; echo \$?"]
 }
 
+# the command of a job slot: the run of a prepared folder, then the Tcl command in
+# its slot.txt, which the run's own process carries out, so that a fit runs beside
+# the other runs instead of after them in the caller's process
+proc asaki::spice::slot_command {folder} {
+    list [info nameofexecutable] [file join $asaki::here slot.tcl] $folder
+}
+
+proc asaki::spice::prepare_slot {folder text script} {
+    prepare $folder $text
+    set channel [open [file join $folder slot.txt] w]
+    puts $channel $script
+    close $channel
+}
+
+# the result of a slot's command, once its run has been checked
+proc asaki::spice::slot_result {folder} {
+    set path [file join $folder result.txt]
+    if {![file exists $path]} {
+        error "the run in $folder left no result of its slot"
+    }
+    set text [fileutil::cat $path]
+    if {[catch {llength $text} count] || $count != 2 || [lindex $text 0] ni {ok error}} {
+        error "the slot result in $folder is garbled"
+    }
+    lassign $text status result
+    if {$status eq "error"} {
+        error "in $folder: $result"
+    }
+    return $result
+}
+
 # runs one deck and returns the log; fails on a non-zero exit or an ngspice error
 proc asaki::spice::run {folder text} {
     prepare $folder $text

@@ -489,7 +489,7 @@ foreach {name setup pattern} {
         set index [lsearch -regexp $lines {^1,}]
         lset lines $index [regsub {^1,[0-9]+,} [lindex $lines $index] {1,x,}]
         fileutil::writeFile $path [join $lines \n]
-    } {asaki: cell eval: library */pfet_01v8_lvt_*.csv, line *}
+    } {asaki: cell eval: library */pfet_01v8_lvt_*.csv was changed after it was written*}
     truncated_library {
         set path [glob [file join $work lib nfet*.csv]]
         set text [fileutil::cat $path]
@@ -517,6 +517,102 @@ test cell-missing-library {a missing library is built with a seed from the comma
     set library [asaki::lib::library [asaki::cell::library_path $work pfet_01v8_lvt] 1]
     list [dict get $library header seed] [dict get $library header samples]
 } -output * -errorOutput {*no library of pfet_01v8_lvt in */missing/lib, building it with seed 62*} -match glob -result {62 3}
+
+test cell-libraries-named {the table and the record name the libraries taken, and a note says where a library is not the one the command would build} -body {
+    set result [tests::cell::shipped libraries_named -corners tt -mc 4 -seed 2]
+    set record [asaki::cell::record [file join $tests::cell::folder libraries_named]]
+    list [lmap entry [dict get $record libraries] {lrange $entry 0 0}] [lmap entry [dict get $record libraries] {lrange $entry 2 3}] \
+        [llength [lsearch -all -glob [dict get $result warnings] "the library *holds 200 samples of seed 1?, where cell eval would build 200 of seed 2?"]]
+} -output {*library   */libraries_named/lib/nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv, seed 11, 200 samples*} \
+  -errorOutput {*holds 200 samples of seed 12, where cell eval would build 200 of seed 22*} \
+  -match glob -result {{n p} {{11 200} {12 200}} 2}
+
+test cell-libraries-same {a library of the command's own seed and count gives no note} -body {
+    set result [tests::cell::shipped libraries_same -corners tt -mc 4 -seed 1]
+    llength [lsearch -all -glob [dict get $result warnings] "the library *"]
+} -output * -match glob -result 0
+
+# device files changed after they were written, their checksum left as it was
+foreach {name edit} {
+    spread {lmap line $lines {expr {[lindex $line 0] eq "spread" ? [list spread [expr {2 * [lindex $line 1]}]] : $line}}}
+    vto {lmap line $lines {expr {[lindex $line 0] eq "models" ? [list models [lmap model [lindex $line 1] {dict replace $model vto 0.3}]] : $line}}}
+} {
+    test cell-device-edited-$name "a device fit whose $name was changed after it was written fails when read" -body {
+        tests::cell::fitted tt
+        set source [lindex [glob [file join $tests::cell::work devices *.txt]] 0]
+        set path [file join $tests::cell::folder edited_$name [file tail $source]]
+        file mkdir [file dirname $path]
+        set lines [split [string trim [fileutil::cat $source]] \n]
+        fileutil::writeFile $path [join [apply [list lines $edit] $lines] \n]\n
+        asaki::cell::read_device $path
+    } -returnCodes error -match glob -result {device * was changed after it was written: its checksum does not match its lines}
+}
+
+test cell-device-stale {a device fit made by another version of the fit is fitted again, and one of another spread seed too} -body {
+    tests::cell::fitted tt
+    set work [file join $tests::cell::folder stale]
+    file delete -force $work
+    file mkdir [file join $work devices]
+    set need [lindex [tests::cell::needs tt] 0]
+    set name [asaki::cell::device_name {*}[dict values [dict remove $need type]]]
+    set lines [split [string trim [fileutil::cat [asaki::cell::device_path $tests::cell::work $name]]] \n]
+    set pairs [concat {*}[lrange $lines 0 end-1]]
+    dict set pairs method 0000000000000000
+    asaki::cell::write_summed [asaki::cell::device_path $work $name] [dict remove $pairs checksum]
+    set found [asaki::cell::devices $work [list $need] 2 "cell test"]
+    list [dict get $found $name method] [asaki::cell::method]
+} -errorOutput "*the fit of * in */stale/devices was made with method 0000000000000000, not *; fitting it again*" \
+  -match glob -result [list [asaki::cell::method] [asaki::cell::method]]
+
+test cell-kit-reduced {a kit tree that holds only the files the tool reads for corners and bins is refused before any figure} -body {
+    set kit [file join $tests::cell::folder reduced_kit]
+    file delete -force $kit
+    set combined [file join $kit sky130A libs.tech combined]
+    file mkdir [file join $combined continuous]
+    file copy [asaki::spice::library] $combined
+    file copy [file join [file dirname [asaki::spice::library]] continuous models_fet.spice] [file join $combined continuous]
+    set work [file join $tests::cell::folder reduced_work]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $tests::cell::work lib] [file join $tests::cell::work devices] $work
+    lassign [tests::call $tests::cell::folder reduced {*}[tests::asaki_command] cell eval -dir $work -pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6 \
+        -corners tt -mc 4] status output errors
+    list $status [string match "*the kit's model file * cannot be read*" $errors]
+} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $tests::cell::folder reduced_kit]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {1 1}
+
+# conditions where size screens, which the fits must complete (design review T1)
+proc tests::cell::usage {name args} {
+    variable folder
+    set work [file join $folder conditions]
+    file mkdir [file join $work lib]
+    foreach library [glob -directory $tests::cell::fixtures *.csv] {
+        file copy -force $library [file join $work lib]
+    }
+    set samples $asaki::cell::library_samples
+    set asaki::cell::library_samples 20
+    try {
+        asaki cell eval -dir $work -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -mc 20 {*}$args
+    } finally {
+        set asaki::cell::library_samples $samples
+    }
+}
+
+foreach {name arguments corners} {
+    fs-cold {-vdd 0.57 -temp -40 -corners fs} fs
+    low-supply {-vdd 0.4 -corners {ss fs}} {ss fs}
+    regular {-n nfet_01v8 -corners {tt fs}} {tt fs}
+    regular-low-supply {-n nfet_01v8 -vdd 0.4 -corners tt} tt
+} {
+    test cell-conditions-$name "the usage cell at $arguments gives every figure at every corner" -body {
+        set result [tests::cell::usage $name {*}$arguments]
+        lmap corner $corners {dict get $result corners $corner hold count}
+    } -output * -errorOutput * -match glob -result [lrepeat [llength $corners] 20]
+}
 
 test cell-record-missing {reading the current cell from a folder without one fails} -body {
     asaki::cell::record [file join $tests::cell::folder nowhere]

@@ -65,6 +65,18 @@ proc tests::lib::perturb {points model vg vd vs error} {
     return $result
 }
 
+# the measured current at one grid point multiplied by FACTOR
+proc tests::lib::perturb_measured {points vg vd vs factor} {
+    set result {}
+    foreach {g d s i} $points {
+        if {abs($g - $vg) < 1e-9 && abs($d - $vd) < 1e-9 && abs($s - $vs) < 1e-9} {
+            set i [expr {$i * $factor}]
+        }
+        lappend result $g $d $s $i
+    }
+    return $result
+}
+
 proc tests::lib::nominal {type} {
     variable libraries
     set library [asaki::lib::library [dict get $libraries $type] 1]
@@ -163,6 +175,92 @@ foreach {type device w l} {nmos nfet 0.42 0.15 pmos pfet 0.42 0.35} {
         list [dict get $result accepted] [expr {[dict get $result residual] < 0.05}]
     } -result {1 1}
 }
+
+test lib-threshold-outside {a model that does not reach the reference current within the swept gate range gives no threshold} -body {
+    list [asaki::lib::threshold [dict replace [tests::lib::hand_model] vto 1.5] 0.42 0.15 0.6] \
+        [asaki::lib::threshold [dict replace [tests::lib::hand_model] vto -0.8] 0.42 0.15 0.6]
+} -result {{} {}}
+
+test lib-weights {the judged points weigh 1, the points between 1 % of the on current and the floor one half, the off point 1 even below the floor, the rest 0} -body {
+    # a weak device whose off current, about 0.1 pA, lies under the floor
+    set model [dict replace [tests::lib::hand_model] vto 0.75 is 2e-8]
+    set points [tests::lib::grid $model 0.6]
+    set on [asaki::model::current $model 0.6 0.6 0]
+    set floor [asaki::lib::floor_of $on]
+    set counts [dict create]
+    foreach {vg vd vs i} $points weight [asaki::lib::weights $points 0.6] {
+        set kind [expr {$i > 0.01 * $on ? "judged" : $i > $floor ? "below" : [asaki::lib::is_off $vg $vd $vs 0.6] ? "off" : "under"}]
+        dict lappend counts $kind $weight
+    }
+    list [expr {[asaki::model::current $model 0 0.6 0] < $floor}] \
+        {*}[lmap kind {judged below off under} {lsort -unique [dict get $counts $kind]}]
+} -result {1 1.0 0.5 1.0 0.0}
+
+test lib-weights-flat-off {an off current that does not double from Vgs 0 to 50 mV is no channel current and weighs as any point of its current} -body {
+    set model [tests::lib::hand_model]
+    set points [tests::lib::grid $model 0.6]
+    set off [asaki::model::current $model 0 0.6 0]
+    set rising [asaki::lib::channel_off $points 0.6]
+    # a leakage of 100 times the channel's off current under both points
+    set flat [tests::lib::perturb_measured [tests::lib::perturb_measured $points 0 0.6 0 100] 0.05 0.6 0 \
+        [expr {(100 * $off + [asaki::model::current $model 0.05 0.6 0]) / [asaki::model::current $model 0.05 0.6 0]}]]
+    set index [lsearch -exact [lmap {vg vd vs i} $flat {expr {abs($vg) < 1e-9 && abs($vd - 0.6) < 1e-9 && abs($vs) < 1e-9}}] 1]
+    list $rising [asaki::lib::channel_off $flat 0.6] [lindex [asaki::lib::weights $flat 0.6] $index]
+} -result {1 0 0.5}
+
+test lib-choose {of the fits before and after the minimax passes the one whose judged points stay within the limit or no worse is kept, in either order} -body {
+    set model [tests::lib::hand_model]
+    set points [tests::lib::grid $model 0.6]
+    set good [dict merge $model {rms 0}]
+    set bad [dict replace $good vto 0.5]
+    set take {{fitted points} {
+        set chosen [asaki::lib::choose $fitted $points 0.6]
+        expr {[dict get $chosen vto] == 0.45 ? "good" : "bad"}
+    }}
+    list [apply $take [dict merge $bad [list plain $good]] $points] [apply $take [dict merge $good [list plain $bad]] $points]
+} -result {good good}
+
+test lib-floor-relative {the floor is 10 pA, or a thousandth of the on current where that is lower} -body {
+    list [format %g [asaki::lib::floor_of 1e-6]] [format %g [asaki::lib::floor_of 1e-9]]
+} -result {1e-11 1e-12}
+
+test lib-fit-unreachable-off {an off current below the floor that no model of the fit can reach is not bought with the judged points} -body {
+    # twenty times the swept currents at Vgs 0 and 50 mV stays under the 10 pA floor and
+    # keeps their ratio, so the off point is taken as channel current and weighed by the
+    # minimax passes alone
+    set run [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt]
+    set points [tests::lib::perturb_measured [asaki::lib::points $run nmos 0.6] 0 0.6 0 20]
+    set points [tests::lib::perturb_measured $points 0.05 0.6 0 20]
+    set result [asaki::lib::judge $points 27 0.6 0.42 0.15]
+    list [expr {[dict get $result max_error] <= 0.10}] [expr {[dict get $result ioff_error] < -0.9}] [dict get $result accepted]
+} -result {1 1 0}
+
+test lib-fit-weights-count {a fit given fewer weights than points fails} -body {
+    set run [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt]
+    set points [asaki::lib::points $run nmos 0.6]
+    asaki::model::fit $points 27 1e-11 [lrange [asaki::lib::weights $points 0.6] 1 end]
+} -returnCodes error -result {1935 weights for 1936 points}
+
+test lib-fit-weights-negative {a negative weight fails} -body {
+    set run [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt]
+    set points [asaki::lib::points $run nmos 0.6]
+    asaki::model::fit $points 27 1e-11 [lreplace [asaki::lib::weights $points 0.6] 4 4 -1]
+} -returnCodes error -result {weight 5 is not a finite number of at least 0}
+
+test lib-slot-none {a run whose slot left no result fails} -body {
+    set run [file join $tests::lib::folder slot_none]
+    file mkdir $run
+    asaki::spice::slot_result $run
+} -returnCodes error -match glob -result {the run in * left no result of its slot}
+
+test lib-slot-garbled {a garbled slot result fails, and a slot's error is raised with its folder} -body {
+    set run [file join $tests::lib::folder slot_garbled]
+    file mkdir $run
+    fileutil::writeFile [file join $run result.txt] "done \{"
+    set first [catch {asaki::spice::slot_result $run} problem]
+    fileutil::writeFile [file join $run result.txt] [list error "the fit failed"]
+    list $first $problem [catch {asaki::spice::slot_result $run} other] $other
+} -match glob -result {1 {the slot result in * is garbled} 1 {in *slot_garbled: the fit failed}}
 
 test lib-points-short {a sweep with a point missing fails} -body {
     set run [file join $tests::lib::folder short_sweep]
@@ -372,15 +470,46 @@ test lib-refused-kit {a build without PDK_ROOT gives one error line and leaves t
 
 # libraries handed to a later command
 
-proc tests::lib::damaged {name edit} {
+# a copy of the n-channel library with EDIT applied to its lines, which end with an
+# empty one where the file ends with a whole line; with SUM the
+# checksum is taken again, as a writer with a fault of its own would leave it
+proc tests::lib::damaged {name edit {sum 1} {source nmos}} {
     variable folder
     variable libraries
-    set path [file join $folder $name.csv]
-    set lines [split [contents [dict get $libraries nmos]] \n]
+    set path [file join $folder $name [file tail [dict get $libraries $source]]]
+    file mkdir [file dirname $path]
+    set lines [apply [list lines $edit] [split [contents [dict get $libraries $source]] \n]]
+    if {$sum} {
+        set body [lsearch -all -inline -not -glob $lines "# checksum:*"]
+        if {[lindex $body end] eq ""} {
+            set body [lrange $body 0 end-1]
+        }
+        set index [lsearch -glob $lines "# checksum:*"]
+        set lines [lreplace $lines $index $index "# checksum: [asaki::lib::checksum [join $body \n]]"]
+    }
     set channel [open $path w]
-    puts -nonewline $channel [join [apply [list lines $edit] $lines] \n]
+    puts -nonewline $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# a library whose first ELEVEN samples are marked rejected, one of them 14 % off
+proc tests::lib::failing {name} {
+    damaged $name {
+        set result {}
+        foreach line $lines {
+            if {[regexp {^([0-9]+),} $line -> sample] && $sample <= 11} {
+                set fields [csv::split $line]
+                lset fields end 0
+                if {$sample == 3} {
+                    lset fields [lsearch [asaki::lib::columns] max_error] 0.14
+                }
+                set line [csv::join $fields]
+            }
+            lappend result [regsub {^# accepted: 200} [regsub {^# rejected: 0} $line {# rejected: 11}] {# accepted: 189}]
+        }
+        lappend result {}
+    }
 }
 
 foreach {name edit pattern} {
@@ -393,6 +522,7 @@ foreach {name edit pattern} {
     sum {list {*}[lmap line $lines {regsub {^# rejected: 0} $line {# rejected: 7}}] {}} {asaki: lib show: library *: 200 accepted and 7 rejected are not its 200 samples}
     seed {list {*}[lmap line $lines {regsub {^# seed: 11} $line {# seed: 12}}] {}} {asaki: lib show: library *: sample 1 was not drawn with seed 12}
     type {list {*}[lmap line $lines {regsub {^# type: nmos} $line {# type: pmos}}] {}} {asaki: lib show: library *: nfet_01v8_lvt is nmos in the kit, not pmos}
+    width {list {*}[lmap line $lines {regsub {^# w: 0.42} $line {# w: 0.84}}] {}} {asaki: lib show: library * holds the library nfet_01v8_lvt_w0.84_l0.15_tt_27C_0.6V.csv}
 } {
     test lib-read-$name "a library that is $name fails with one error line when handed to a later command" -body {
         set path [tests::lib::damaged $name $edit]
@@ -402,18 +532,57 @@ foreach {name edit pattern} {
     } -result {1 1 1}
 }
 
+# rows changed after the write, with the checksum left as written
+foreach {name edit} {
+    delvto {list {*}[lmap line $lines {expr {[regexp {^1,} $line] ? [join [lreplace [split $line ,] 2 2 [expr {10 * [lindex [split $line ,] 2]}]] ,] : $line}}] {}}
+    width {list {*}[lmap line $lines {regsub {^# w: 0.42} $line {# w: 0.84}}] {}}
+} {
+    test lib-read-edited-$name "a library whose $name was changed after it was written fails when read" -body {
+        asaki::lib::library [tests::lib::damaged edited-$name $edit 0]
+    } -returnCodes error -match glob -result {library * was changed after it was written: its checksum does not match its lines}
+}
+
+test lib-read-other-kit {a library of other kit model files is refused by the commands, and lib show says so} -body {
+    set path [tests::lib::damaged other-kit {list {*}[lmap line $lines {regsub {^# kit_checksum: .*} $line {# kit_checksum: 0000000000000000}}] {}}]
+    set refused [catch {asaki::lib::library $path} problem]
+    lassign [tests::lib::asaki other-kit {*}[tests::asaki_command] lib show $path] status output errors
+    list $refused [string match {library * was built on other kit model files (checksum 0000000000000000, *): build it again} $problem] \
+        $status [string match {*note: library * was built on other kit model files*} $output]
+} -result {1 1 0 1}
+
+test lib-read-other-method {a library fitted by another version of the fit is refused} -body {
+    asaki::lib::library [tests::lib::damaged other-method {list {*}[lmap line $lines {regsub {^# method: .*} $line {# method: 0000000000000000}}] {}}]
+} -returnCodes error -match glob -result {library * was fitted by another version of the fit (0000000000000000, this one is *): build it again}
+
+test lib-kit-checksum-files {the kit checksum covers the model library, the FET models and the mismatch parameters of both sections} -body {
+    set files [concat [asaki::kit::section_files [asaki::spice::library] tt] [asaki::kit::section_files [asaki::spice::library] tt_mm]]
+    lmap pattern {*/sky130.lib.spice */models_fet.spice */parameters_fet_tt.spice *mismatch*} {
+        expr {[lsearch -glob $files $pattern] >= 0}
+    }
+} -result {1 1 1 1}
+
+test lib-kit-checksum-section {a section the model library lacks fails} -body {
+    asaki::kit::section_files [asaki::spice::library] nokit
+} -returnCodes error -match glob -result {the kit's model library * has no section nokit}
+
 test lib-read-none {a library that is not there fails} -body {
     asaki::lib::library [file join $tests::lib::folder none.csv]
 } -returnCodes error -match glob -result {no library *none.csv}
 
 test lib-read-failed {a library whose rejected samples exceed the limit is refused by the reader} -body {
-    asaki::lib::library [dict get $tests::lib::libraries pmos]
-} -returnCodes error -match glob -result {library * failed its fit's limits: 42 of 200 samples fail the fit's limits, more than 10}
+    asaki::lib::library [tests::lib::failing read-failed]
+} -returnCodes error -match glob -result {library * failed its fit's limits: 11 of 200 samples fail the fit's limits, more than 10}
 
-test lib-show-failed {lib show lists a library that failed its limits and says so} -body {
-    lassign [tests::lib::asaki show-failed {*}[tests::asaki_command] lib show [dict get $tests::lib::libraries pmos]] status output errors
-    list $status [regexp {samples +200, 158 accepted, 42 rejected \(at most 10\): the library fails its limits} $output]
-} -result {0 1}
+test lib-show-failed {lib show lists a library that failed its limits and says so, with its figures over every sample} -body {
+    lassign [tests::lib::asaki show-failed {*}[tests::asaki_command] lib show [tests::lib::failing show-failed]] status output errors
+    list $status [regexp {samples +200, seed 11, 189 accepted, 11 rejected \(at most 10\): the library fails its limits} $output] \
+        [regexp {max error +median [0-9.]+ %, largest 14.0 % \(limit 10 %\)} $output]
+} -result {0 1 1}
+
+test lib-read-nominal-failed {a library whose nominal fit fails its limits is refused by the reader and taken with FAILED} -body {
+    set path [tests::lib::damaged nominal-failed {list {*}[lmap line $lines {regsub {ioff_error -?[0-9.e-]+} $line {ioff_error -0.249}}] {}}]
+    list [catch {asaki::lib::library $path} problem] $problem [dict get [asaki::lib::library $path 1] header accepted]
+} -match glob -result {1 {library * failed its fit's limits: the nominal device's fit is * off at its worst point and -24.9 % off in its off current} 200}
 
 test lib-show {a committed library is read back with its counts} -body {
     set summary [asaki lib show [dict get $tests::lib::libraries nmos]]
