@@ -61,7 +61,8 @@ proc asaki::cell::row {figure corner {temp 27} {vdd 0.6}} {
 
 # W/L in um as two numbers
 proc asaki::cell::size {command role text} {
-    if {![regexp {^([^/]+)/([^/]+)$} $text -> w l]} {
+    if {![regexp {^([^/]+)/([^/]+)$} $text -> w l]
+            || ![regexp $asaki::spice::number $w] || ![regexp $asaki::spice::number $l]} {
         error "$command: -$role takes W/L in um, not '$text'"
     }
     set w [format %g [asaki::options::number $command $role $w 0.01 1000]]

@@ -221,6 +221,16 @@ proc asaki::lib::delvto {log} {
     return [expr {double([asaki::spice::value $log {@m\.xdevice\.\S+\[delvto\]}])}]
 }
 
+# a run folder made afresh
+proc asaki::lib::prepare {command folder text} {
+    if {[catch {
+        file delete -force $folder
+        asaki::spice::prepare $folder $text
+    } problem]} {
+        error "$command: $problem"
+    }
+}
+
 proc asaki::lib::build {args} {
     variable format
     variable floor
@@ -257,15 +267,13 @@ proc asaki::lib::build {args} {
     set folders {}
     set plan [dict create]
     set nominal [file join $runs nominal]
-    file delete -force $nominal
-    asaki::spice::prepare $nominal [deck $dev $type $w $l $corner "" $temp $vdd]
+    prepare $command $nominal [deck $dev $type $w $l $corner "" $temp $vdd]
     lappend folders $nominal
     dict set plan $nominal [dict create sample 0 seed ""]
     for {set index 1} {$index <= $samples} {incr index} {
         set folder [file join $runs [format sample_%05d $index]]
         set sample_seed [sample_seed $seed $index]
-        file delete -force $folder
-        asaki::spice::prepare $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd]
+        prepare $command $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd]
         lappend folders $folder
         dict set plan $folder [dict create sample $index seed $sample_seed]
     }
@@ -314,9 +322,12 @@ proc asaki::lib::build {args} {
         reference $reference command $canonical \
         nominal [nominal_text $nominal] \
         accepted [expr {$samples - [llength $rejected]}] rejected [llength $rejected]]
-    write $library $header $rows
-
-    set summary [summarise [library $library 1]]
+    if {[catch {
+        write $library $header $rows
+        set summary [summarise [library $library 1]]
+    } problem]} {
+        error "$command: $problem"
+    }
     dict set summary file $library
     print $summary
     if {[catch {check_rejected [llength $rejected] $samples} problem]} {

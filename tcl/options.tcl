@@ -2,7 +2,15 @@
 
 package require cmdline
 
-namespace eval asaki::options {}
+namespace eval asaki::options {
+    variable takes {
+        dir "a folder" jobs "a whole number" dev "a device of the kit" n "an n-channel device of the kit"
+        p "a p-channel device of the kit" w "a width in um" l "a length in um" pd "W/L in um" pg "W/L in um"
+        pu "W/L in um" corner "a corner" corners "a list of corners" vdd "a supply in V"
+        temp "a temperature in C" samples "a whole number" seed "a whole number" mc "a whole number"
+        cells "a whole number" write "0 or 1" against ngspice netlist "a netlist file"
+    }
+}
 
 # the cores this process may run on, which under taskset can be fewer than the machine's.
 # nproc also obeys OMP_NUM_THREADS, which signoff sets to 1 for its tools' threads and
@@ -20,17 +28,40 @@ proc asaki::options::cores {} {
 # jobs are added to it; an option whose default is the empty string must be given,
 # unless OPTIONAL names it
 proc asaki::options::parse {command defaults arguments {optional {}}} {
-    set values [given $command [dict merge [dict create dir build/asaki jobs [cores]] $defaults] $arguments $optional]
-    integer $command jobs [dict get $values jobs] 1
+    set cores [cores]
+    set values [given $command [dict merge [dict create dir build/asaki jobs $cores] $defaults] $arguments $optional]
+    set jobs [integer $command jobs [dict get $values jobs] 1]
+    if {$jobs > 2 * $cores} {
+        error "$command: -jobs takes at most [expr {2 * $cores}], twice the $cores cores, not $jobs"
+    }
+    folder $command [dict get $values dir]
     return $values
+}
+
+# a work folder that is a file, or lies below one, is refused before anything is made
+proc asaki::options::folder {command dir} {
+    set path [file normalize $dir]
+    while {![file exists $path]} {
+        set parent [file dirname $path]
+        if {$parent eq $path} {
+            return
+        }
+        set path $parent
+    }
+    if {![file isdirectory $path]} {
+        error "$command: -dir $dir is no folder: $path is a file"
+    }
 }
 
 # the options of DEFAULTS alone
 proc asaki::options::given {command defaults arguments {optional {}}} {
+    variable takes
     set values $defaults
     set names [lmap name [dict keys $defaults] {string cat $name .arg}]
+    set explicit {}
     while {[set status [cmdline::getopt arguments $names name value]] > 0} {
         dict set values $name $value
+        lappend explicit $name
     }
     if {$status < 0} {
         if {[regexp {^Option "(\S+)" requires an argument} $value -> name]} {
@@ -42,9 +73,14 @@ proc asaki::options::given {command defaults arguments {optional {}}} {
         error "$command: unexpected argument '[lindex $arguments 0]'"
     }
     dict for {name value} $values {
-        if {$value eq "" && $name ni $optional} {
+        if {$value ne "" || $name in $optional} {
+            continue
+        }
+        if {$name ni $explicit} {
             error "$command: option -$name must be given"
         }
+        set what [expr {[dict exists $takes $name] ? [dict get $takes $name] : "a value"}]
+        error "$command: -$name takes $what, not an empty string"
     }
     return $values
 }

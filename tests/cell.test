@@ -467,7 +467,11 @@ proc tests::cell::refused {name arguments {setup {}}} {
 foreach {name arguments pattern} {
     narrow_pull_down {-pd 0.3/0.15 -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: the kit has no model of nfet_01v8_lvt at W 0.3 L 0.15 um*}
     short_pull_up {-pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.15} {asaki: cell eval: the kit has no model of pfet_01v8_lvt at W 0.42 L 0.15 um*}
-    size_word {-pd wide/0.15 -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd takes a number, not 'wide'}
+    size_word {-pd wide/0.15 -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd takes W/L in um, not 'wide/0.15'}
+    size_trailing {-pd 0.84/0.15x -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd takes W/L in um, not '0.84/0.15x'}
+    size_small {-pd 0.84/0.001 -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd must lie between 0.01 and 1000, not 0.001}
+    size_empty {-pd {} -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd takes W/L in um, not an empty string}
+    corners_empty {-pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {}} {asaki: cell eval: -corners takes a list of corners, not an empty string}
     size_one_number {-pd 0.84 -pg 0.42/0.15 -pu 0.42/0.35} {asaki: cell eval: -pd takes W/L in um, not '0.84'}
     corner {-pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt nokit}} {asaki: cell eval: unknown corner 'nokit'*}
     one_cell {-pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -mc 1} {asaki: cell eval: -mc must lie between 2 and *}
@@ -501,6 +505,20 @@ foreach {name setup pattern} {
         list $status $count $unchanged [string match $pattern $line] $line
     } -match glob -result [list 1 1 1 1 *]
 }
+
+test cell-corners-empty-tclsh {-corners {} from tclsh says what -corners takes, not that it must be given} -body {
+    set work [file join $tests::cell::folder corners_empty]
+    list [catch {asaki cell eval -dir $work -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {}} problem] $problem \
+        [file exists $work]
+} -result {1 {cell eval: -corners takes a list of corners, not an empty string} 0}
+
+test cell-refused-dir-file {a -dir below a regular file is refused as no folder} -body {
+    set path [file join $tests::cell::folder dir_file]
+    fileutil::writeFile $path "text\n"
+    set dir [file join $path work]
+    list [catch {asaki cell eval -dir $dir -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35} problem] \
+        [expr {$problem eq "cell eval: -dir $dir is no folder: $path is a file"}] [tests::contents $path]
+} -result {1 1 text}
 
 test cell-missing-library {a missing library is built with a seed from the command's own and the command says so; 3 samples to keep the test short} -body {
     set work [file join $tests::cell::folder missing]

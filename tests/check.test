@@ -119,6 +119,13 @@ test check-refused-options {-against other than ngspice, -mc 1, an unknown corne
     list {*}$problems [expr {[tests::snapshot $work] eq $before}]
 } -match glob -result {{check: -against takes ngspice, not 'spectre'} {check: -mc must lie between 2 and 10000, not 1} {check: -mc takes a whole number, not 'x'} {check: unknown corner 'nokit'*} {check: -cells must lie between 2 and 1000000, not 1} {check: -seed takes a whole number, not '-1'} {check: unknown option '-samples'*} {check: -write must lie between 0 and 1, not 2} 1}
 
+test check-refused-dir-file {a -dir that is a regular file is refused as no folder} -body {
+    set path [file join $tests::check::folder dir_file]
+    fileutil::writeFile $path "text\n"
+    list [catch {asaki check -mc 3 -dir $path} problem] [expr {$problem eq "check: -dir $path is no folder: $path is a file"}] \
+        [tests::contents $path]
+} -result {1 1 text}
+
 test check-netlist-other-pass-gate {a netlist whose pass gate differs from the current cell is refused, and the folder stays as it was} -body {
     set work [tests::check::record netlist]
     set path [tests::check::altered other_pg {w=1.68 l=0.8} {w=0.84 l=0.8}]

@@ -364,6 +364,40 @@ foreach {name arguments pattern} {
     } -result {1 1 1 1}
 }
 
+test lib-refused-jobs-bound {more jobs than twice the cores are refused before the work folder is touched} -body {
+    set cores [asaki::options::cores]
+    lassign [tests::lib::refused jobs_bound [list {*}[tests::asaki_command] lib build] \
+        [list -dev nfet_01v8_lvt -w 0.42 -l 0.15 -jobs [expr {2 * $cores + 1}]]] status count unchanged line
+    list $status $count $unchanged [expr {$line eq "asaki: lib build: -jobs takes at most [expr {2 * $cores}], twice the $cores cores, not [expr {2 * $cores + 1}]"}]
+} -result {1 1 1 1}
+
+test lib-refused-empty {an option given as the empty string says what it takes} -body {
+    lassign [tests::lib::refused empty [list {*}[tests::asaki_command] lib build] {-dev {} -w 0.42 -l 0.15}] status count unchanged line
+    list $status $count $unchanged $line
+} -result {1 1 1 {asaki: lib build: -dev takes a device of the kit, not an empty string}}
+
+test lib-refused-dir-file {a -dir that is a file, or lies below one, is refused as no folder, and the file is left as it was} -body {
+    set path [file join $tests::lib::folder dir_file]
+    fileutil::writeFile $path "text\n"
+    set found {}
+    foreach dir [list $path [file join $path below]] {
+        lassign [tests::lib::asaki dir_file {*}[tests::asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+            -dir $dir] status output errors
+        lappend found $status [expr {[string trim $errors] eq "asaki: lib build: -dir $dir is no folder: $path is a file"}]
+    }
+    lappend found [tests::contents $path]
+} -result {1 1 1 1 text}
+
+test lib-work-folder-prefix {a work folder whose runs cannot be made fails with the command's prefix} -body {
+    set work [file join $tests::lib::folder runs_file]
+    file mkdir $work
+    fileutil::writeFile [file join $work runs] "text\n"
+    lassign [tests::lib::asaki runs_file {*}[tests::asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 \
+        -samples 2 -dir $work] status output errors
+    set lines [split [string trim $errors] \n]
+    list $status [llength $lines] [string match "asaki: lib build: *" [lindex $lines 0]]
+} -result {1 1 1}
+
 test lib-refused-kit {a build without PDK_ROOT gives one error line and leaves the work folder} -body {
     lassign [tests::lib::refused kit [list env -u PDK_ROOT {*}[tests::asaki_command] lib build] \
         {-dev nfet_01v8_lvt -w 0.42 -l 0.15}] status count unchanged line

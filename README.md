@@ -37,7 +37,7 @@ The tool is the Tcl package `asaki` under `tcl/`. From the project root, after `
     % asaki cell eval -vdd 0.6 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt ss ff sf fs} -mc 1000
     % asaki check -against ngspice -mc 40 -seed 5
 
-or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its method, the solver against the benches and its speed are in `doc/model.md`. `check` acts on the current cell, the one that `cell eval` wrote last to `DIR/cell.txt`: it runs ngspice Monte Carlo samples of that cell at tt, solves the model at each sample's own threshold shifts, and prints the paired and unpaired mean and sigma errors of read SNM against the specification's rows, with hold SNM and the write trip at fs, -40 C, 0.57 V beside them (`doc/model.md`, Check against ngspice). `-netlist FILE` simulates a netlist of the cell, the extracted one for example, after checking its sizes against the record. Signoff's `model` bench runs it on the extracted cell with the committed libraries.
+or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). A command refuses a `-jobs` of more than twice the core count. `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its method, the solver against the benches and its speed are in `doc/model.md`. `check` acts on the current cell, the one that `cell eval` wrote last to `DIR/cell.txt`: it runs ngspice Monte Carlo samples of that cell at tt, solves the model at each sample's own threshold shifts, and prints the paired and unpaired mean and sigma errors of read SNM against the specification's rows, with hold SNM and the write trip at fs, -40 C, 0.57 V beside them (`doc/model.md`, Check against ngspice). `-netlist FILE` simulates a netlist of the cell, the extracted one for example, after checking its sizes against the record. Signoff's `model` bench runs it on the extracted cell with the committed libraries.
 
 ## Layout of the repository
 
