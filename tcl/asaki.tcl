@@ -9,6 +9,7 @@ namespace eval asaki {
 source [file join $asaki::here spice.tcl]
 source [file join $asaki::here kit.tcl]
 source [file join $asaki::here options.tcl]
+source [file join $asaki::here work.tcl]
 source [file join $asaki::here lib.tcl]
 source [file join $asaki::here bitline.tcl]
 source [file join $asaki::here cell.tcl]

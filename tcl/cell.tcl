@@ -783,6 +783,7 @@ proc asaki::cell::eval {args} {
     if {[catch {bitline} cell_bitline]} {
         error "$command: $cell_bitline"
     }
+    asaki::work::lock $command $dir
 
     if {[catch {normals $dir $n $p $seed $jobs $command} normal]} {
         error "$command: $normal"

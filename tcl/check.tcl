@@ -512,6 +512,7 @@ proc asaki::check::main {arguments} {
             error "$command: $problem"
         }
     }
+    asaki::work::lock $command $dir
     set n [dict get $record n]
     set p [dict get $record p]
     set notes {}

@@ -257,6 +257,7 @@ proc asaki::lib::build {args} {
     } problem]} {
         error "$command: $problem"
     }
+    asaki::work::lock $command $dir
 
     set name [name $dev $w $l $corner $temp $vdd]
     set runs [file join $dir runs $name]
