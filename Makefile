@@ -15,11 +15,11 @@ TCL_CONFIG ?= $(firstword $(wildcard /usr/lib/x86_64-linux-gnu/tcl8.6/tclConfig.
 TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
 TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
 CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
-MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/asaki.c
+MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/signals.c csrc/asaki.c
 
 model: build/lib/asakimodel.so
 
-build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h csrc/cell.h
+build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h csrc/cell.h csrc/signals.h
 	@test -n "$(TCL_CONFIG)" || { echo "no tclConfig.sh: install tcl-dev"; exit 1; }
 	mkdir -p build/lib
 	$(CC) $(CFLAGS) $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm

@@ -5,6 +5,7 @@
 #include "ekv.h"
 #include "fit.h"
 #include "cell.h"
+#include "signals.h"
 
 #define GRID_MOST 32
 
@@ -618,5 +619,6 @@ int Asakimodel_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::asaki::model::margins", margins_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::cells", cells_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::model::shifted", shifted_command, NULL, NULL);
+    signals_init(interp);
     return Tcl_PkgProvide(interp, "asakimodel", "0.1");
 }

@@ -5,6 +5,8 @@ package require fileutil
 namespace eval asaki::spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable running [dict create]
+    variable stopped 0
 }
 
 proc asaki::spice::library {} {
@@ -130,13 +132,23 @@ proc asaki::spice::batch {folders jobs done {progress {}} {command asaki::spice:
 }
 
 proc asaki::spice::starts {state} {
+    variable running
+    variable stopped
     upvar #0 $state run
     while {$run(running) < $run(jobs) && [llength $run(queue)] && $run(failed) eq ""} {
+        if {$stopped} {
+            set run(failed) "the runs were stopped by a signal"
+            return
+        }
         set run(queue) [lassign $run(queue) folder]
-        if {[catch {open |[{*}$run(command) $folder] r} channel]} {
+
+        # setsid makes the run the leader of its own process group, so that stop
+        # reaches the ngspice below its shell
+        if {[catch {open |[list setsid {*}[{*}$run(command) $folder]] r} channel]} {
             set run(failed) "cannot start a run in $folder: $channel"
             return
         }
+        dict set running [pid $channel] $folder
         fconfigure $channel -blocking 0
         fileevent $channel readable [list asaki::spice::finished $state $channel $folder]
         incr run(running)
@@ -144,11 +156,13 @@ proc asaki::spice::starts {state} {
 }
 
 proc asaki::spice::finished {state channel folder} {
+    variable running
     upvar #0 $state run
     append run(output,$channel) [read $channel]
     if {![eof $channel]} {
         return
     }
+    dict unset running [pid $channel]
     set code [string trim $run(output,$channel)]
     unset run(output,$channel)
     fconfigure $channel -blocking 1
@@ -167,4 +181,45 @@ proc asaki::spice::finished {state channel folder} {
             }
         }
     }
+}
+
+# ends the runs under way in every batch and lets none start another: TERM to each
+# run's process group, then KILL to what is left after two seconds. Returns the
+# count of runs ended
+proc asaki::spice::stop {} {
+    variable running
+    variable stopped 1
+    set groups [dict keys $running]
+    signal TERM $groups
+    for {set wait 0} {$wait < 40 && [llength [members $groups]]} {incr wait} {
+        after 50
+    }
+    if {[llength [members $groups]]} {
+        signal KILL $groups
+    }
+    set running [dict create]
+    llength $groups
+}
+
+# the process itself as well as its group, in case its setsid has not yet made the group
+proc asaki::spice::signal {name groups} {
+    foreach group $groups {
+        catch {exec kill -$name -- -$group $group}
+    }
+}
+
+# the processes still alive of the given process groups, or of those ids themselves
+proc asaki::spice::members {groups} {
+    set found {}
+    foreach path [glob -nocomplain {/proc/[0-9]*/stat}] {
+        if {[catch {fileutil::cat $path} text]} {
+            continue
+        }
+        set process [file tail [file dirname $path]]
+        lassign [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]] state parent group
+        if {$state ne "Z" && ($group in $groups || $process in $groups)} {
+            lappend found $process
+        }
+    }
+    return $found
 }

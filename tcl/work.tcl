@@ -2,6 +2,7 @@ package require fileutil
 
 namespace eval asaki::work {
     variable held [dict create]
+    variable command ""
 }
 
 # the work folder's lock for as long as the caller runs. Within one process it is
@@ -13,6 +14,10 @@ proc asaki::work::lock {command dir} {
         dict incr held $dir
     } else {
         take $command $dir
+        if {![dict size $held]} {
+            set asaki::work::command $command
+            asaki::signals::trap asaki::work::interrupted
+        }
         dict set held $dir 1
     }
 
@@ -94,8 +99,29 @@ proc asaki::work::release {dir args} {
         return
     }
     dict unset held $dir
+    remove $dir
+    if {![dict size $held]} {
+        asaki::signals::trap {}
+    }
+}
+
+proc asaki::work::remove {dir} {
     set path [path $dir]
     if {![catch {fileutil::cat $path} text] && [lindex $text 0] == [pid]} {
         file delete $path
     }
+}
+
+# SIGINT or SIGTERM while a command holds a lock: its runs are ended, its locks
+# removed, and the process exits with the status a shell gives that signal
+proc asaki::work::interrupted {signal} {
+    variable held
+    variable command
+    set ended [asaki::spice::stop]
+    foreach dir [dict keys $held] {
+        remove $dir
+    }
+    set held [dict create]
+    puts stderr "asaki: $command stopped by $signal, $ended [expr {$ended == 1 ? "run" : "runs"}] ended"
+    exit [dict get {SIGINT 130 SIGTERM 143} $signal]
 }

@@ -130,3 +130,90 @@ test work-lock-garbled {a lock that holds no process id is refused and left for 
     list [catch {apply {{work} {asaki::work::lock test $work}} $work} problem] $problem \
         [tests::contents [tests::work::lock_file $work]]
 } -match glob -result {1 {test: the lock */garbled/lock holds no process id; delete it if no command runs in */garbled} someone}
+
+# interrupted runs
+
+# live processes that run in WORK or name it on their command line
+proc tests::work::survivors {work} {
+    set found {}
+    foreach path [glob -nocomplain {/proc/[0-9]*}] {
+        if {[catch {
+            set stat [fileutil::cat $path/stat]
+            set command [string map {\0 " "} [fileutil::cat $path/cmdline]]
+            set place [file readlink $path/cwd]
+        }]} {
+            continue
+        }
+        set state [lindex [string range $stat [string last ")" $stat]+1 end] 0]
+        if {$state ne "Z" && ([string first $work/ $place/] == 0 || [string first $work $command] >= 0)} {
+            lappend found [file tail $path]
+        }
+    }
+    return $found
+}
+
+proc tests::work::logs {work} {
+    lsort [glob -nocomplain -directory [file join $work runs nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V] */run.log]
+}
+
+# a build of 6 samples on 2 jobs, sent SIGNAL once its first run is done: the
+# processes of the build while it ran and after, the run logs before the signal
+# and after, its exit status and its last line
+proc tests::work::interrupted {name signal} {
+    variable folder
+    set work [file join $folder $name]
+    file delete -force $work
+    set channel [open |[list {*}[asaki_command] lib build -dev nfet_01v8_lvt -w 0.42 -l 0.15 -samples 6 -seed 3 \
+        -jobs 2 -dir $work 2>@1] r]
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        lappend lines $line
+        if {[string match "*1 of 7 runs*" $line]} {
+            break
+        }
+    }
+    set running [llength [survivors $work]]
+    set before [logs $work]
+    exec kill -$signal [pid $channel]
+    while {[gets $channel line] >= 0} {
+        lappend lines $line
+    }
+    set status 0
+    if {[catch {close $channel} problem options]} {
+        lassign [dict get $options -errorcode] kind process status
+    }
+    list [expr {$running > 0}] [llength [survivors $work]] [expr {[llength $before] >= 3}] [expr {[logs $work] eq $before}] $status \
+        [lindex $lines end] [file exists [file join $work lock]]
+}
+
+test work-spice-groups {each run of a batch leads its own process group, whose id is the process id that Tcl holds} -body {
+    set folders {}
+    foreach name {first second} {
+        set run [file join $tests::work::folder groups $name]
+        file mkdir $run
+        lappend folders $run
+    }
+    set seen {}
+    after 300 {set seen $asaki::spice::running}
+    asaki::spice::batch $folders 2 {apply {{folder code} {
+        if {$code ne "0"} {
+            error "the run in $folder exited $code"
+        }
+    }}} {} {apply {{folder} {
+        list sh -c "cut -d' ' -f5 /proc/\$\$/stat > '$folder/group'; echo \$\$ >> '$folder/group'; sleep 1; echo 0"
+    }}}
+    set found {}
+    dict for {process run} $seen {
+        lassign [split [string trim [tests::contents [file join $run group]]] \n] group shell
+        lappend found [file tail $run] [expr {$group == $process && $shell == $process}]
+    }
+    lsort -stride 2 $found
+} -result {first 1 second 1}
+
+test work-interrupt-term {SIGTERM to a build ends its ngspice runs, which were going, and exits 143 with one line} -body {
+    tests::work::interrupted term TERM
+} -result {1 0 1 1 143 {asaki: lib build stopped by SIGTERM, 2 runs ended} 0}
+
+test work-interrupt-int {SIGINT to a build ends its ngspice runs, starts no run after it, and exits 130 with one line} -body {
+    tests::work::interrupted int INT
+} -result {1 0 1 1 130 {asaki: lib build stopped by SIGINT, 2 runs ended} 0}

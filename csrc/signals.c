@@ -1,0 +1,106 @@
+#define _POSIX_C_SOURCE 200809L
+#include <signal.h>
+#include <string.h>
+#include <unistd.h>
+#include <tcl.h>
+#include "signals.h"
+
+static Tcl_AsyncHandler handler;
+static Tcl_Interp *target;
+static Tcl_Obj *script;
+static volatile sig_atomic_t received;
+static struct sigaction previous_interrupt, previous_terminate;
+static int trapped;
+static pid_t owner;
+
+/* only the flag and the mark here: the script runs later, where Tcl allows it. A
+   child forked for a pipeline and not yet exec'd dies as it would have untrapped */
+static void caught(int number)
+{
+    if (getpid() != owner) {
+        signal(number, SIG_DFL);
+        raise(number);
+        return;
+    }
+    received = number;
+    Tcl_AsyncMark(handler);
+}
+
+static int deliver(ClientData data, Tcl_Interp *interp, int code)
+{
+    (void)data;
+    (void)interp;
+    int number = received;
+    received = 0;
+    if (script == NULL || number == 0)
+        return code;
+
+    Tcl_Obj *command = Tcl_DuplicateObj(script);
+    Tcl_IncrRefCount(command);
+    Tcl_ListObjAppendElement(NULL, command, Tcl_NewStringObj(number == SIGINT ? "SIGINT" : "SIGTERM", -1));
+    Tcl_InterpState state = Tcl_SaveInterpState(target, code);
+    int status = Tcl_EvalObjEx(target, command, TCL_EVAL_GLOBAL);
+    if (status != TCL_OK)
+        Tcl_BackgroundException(target, status);
+    Tcl_DecrRefCount(command);
+    return Tcl_RestoreInterpState(target, state);
+}
+
+static void release(void)
+{
+    if (!trapped)
+        return;
+    sigaction(SIGINT, &previous_interrupt, NULL);
+    sigaction(SIGTERM, &previous_terminate, NULL);
+    trapped = 0;
+}
+
+/* trap SCRIPT: SIGINT and SIGTERM run SCRIPT with the signal's name appended;
+   trap with an empty script puts back the actions that were there before */
+static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    (void)data;
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "script");
+        return TCL_ERROR;
+    }
+    int length;
+    Tcl_GetStringFromObj(objv[1], &length);
+    if (length == 0) {
+        release();
+        if (script != NULL)
+            Tcl_DecrRefCount(script);
+        script = NULL;
+        return TCL_OK;
+    }
+
+    if (handler == NULL)
+        handler = Tcl_AsyncCreate(deliver, NULL);
+    Tcl_IncrRefCount(objv[1]);
+    if (script != NULL)
+        Tcl_DecrRefCount(script);
+    script = objv[1];
+    target = interp;
+    owner = getpid();
+    if (!trapped) {
+        struct sigaction action;
+        memset(&action, 0, sizeof action);
+        action.sa_handler = caught;
+        action.sa_flags = SA_RESTART;
+        sigemptyset(&action.sa_mask);
+        sigaddset(&action.sa_mask, SIGINT);
+        sigaddset(&action.sa_mask, SIGTERM);
+        if (sigaction(SIGINT, &action, &previous_interrupt) != 0
+                || sigaction(SIGTERM, &action, &previous_terminate) != 0) {
+            Tcl_SetObjResult(interp, Tcl_NewStringObj("cannot trap SIGINT and SIGTERM", -1));
+            return TCL_ERROR;
+        }
+        trapped = 1;
+    }
+    return TCL_OK;
+}
+
+void signals_init(Tcl_Interp *interp)
+{
+    Tcl_CreateObjCommand(interp, "::asaki::signals::trap", trap_command, NULL, NULL);
+}
