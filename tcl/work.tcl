@@ -48,6 +48,7 @@ proc asaki::work::take {command dir} {
             }
             return
         }
+        set problem $channel
         if {[catch {fileutil::cat $path} text]} {
             if {[file exists $path]} {
                 error "$command: cannot read the lock $path: $text"
@@ -67,7 +68,7 @@ proc asaki::work::take {command dir} {
             set stale $owner
         }
     }
-    error "$command: cannot take the lock $path"
+    error "$command: cannot take the lock $path: $problem"
 }
 
 # the start time of a process in clock ticks after boot, or an error when it is not
@@ -81,7 +82,7 @@ proc asaki::work::started {process} {
     lindex $fields 19
 }
 
-# a process of that id that started at START; a reused id started later
+# whether the process still runs; an id that a later process reuses has another start time
 proc asaki::work::alive {process start} {
     if {[catch {started $process} now]} {
         return 0
