@@ -337,6 +337,16 @@ proc asaki::lib::delvto {log} {
     return [expr {double([asaki::spice::value $log {@m\.xdevice\.\S+\[delvto\]}])}]
 }
 
+# a run folder made afresh
+proc asaki::lib::prepare {command folder text script} {
+    if {[catch {
+        file delete -force $folder
+        asaki::spice::prepare_slot $folder $text $script
+    } problem]} {
+        error "$command: $problem"
+    }
+}
+
 proc asaki::lib::build {args} {
     variable format
     variable floor
@@ -363,6 +373,7 @@ proc asaki::lib::build {args} {
     } problem]} {
         error "$command: $problem"
     }
+    asaki::work::lock $command $dir
 
     set name [name $dev $w $l $corner $temp $vdd]
     set runs [file join $dir runs $name]
@@ -374,15 +385,13 @@ proc asaki::lib::build {args} {
     set plan [dict create]
     set fit [list asaki::lib::judge_run {} $type $temp $vdd $w $l]
     set nominal [file join $runs nominal]
-    file delete -force $nominal
-    asaki::spice::prepare_slot $nominal [deck $dev $type $w $l $corner "" $temp $vdd] [lreplace $fit 1 1 $nominal]
+    prepare $command $nominal [deck $dev $type $w $l $corner "" $temp $vdd] [lreplace $fit 1 1 $nominal]
     lappend folders $nominal
     dict set plan $nominal [dict create sample 0 seed ""]
     for {set index 1} {$index <= $samples} {incr index} {
         set folder [file join $runs [format sample_%05d $index]]
         set sample_seed [sample_seed $seed $index]
-        file delete -force $folder
-        asaki::spice::prepare_slot $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd] \
+        prepare $command $folder [deck $dev $type $w $l ${corner}_mm $sample_seed $temp $vdd] \
             [lreplace $fit 1 1 $folder]
         lappend folders $folder
         dict set plan $folder [dict create sample $index seed $sample_seed]
@@ -431,9 +440,12 @@ proc asaki::lib::build {args} {
         reference $reference command $canonical \
         nominal [nominal_text $nominal] \
         accepted [expr {$samples - [llength $rejected]}] rejected [llength $rejected]]
-    write $library $header $rows
-
-    set summary [summarise [library $library 1]]
+    if {[catch {
+        write $library $header $rows
+        set summary [summarise [library $library 1]]
+    } problem]} {
+        error "$command: $problem"
+    }
     dict set summary file $library
     print $summary
     set problems {}
