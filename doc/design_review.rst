@@ -262,8 +262,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R42
      - The least-squares fit weighs every point above 10 pA alike while acceptance judges the largest error above 1 % of the on current, so the p-channel library of the usage line rejected 42 of 200 samples, up to 14.0 %, and the build's table said ``largest 10.0 %`` because it was taken over the accepted samples only.
      - serious
-     - Two minimax passes after least squares, on a per-point weight that ``tcl/lib.tcl`` hands to ``csrc/fit.c`` (judged points 1, the rest above the floor and the off point 0.5). A pass is kept only if it leaves the judged points within the limit or no worse, because a flat leakage that no channel model reaches would otherwise be bought with them. Each run's job slot fits its own sample. The table's figures are over every fitted sample. Both libraries rebuilt: 200 of 200 accepted each, largest errors 1.4 % and 6.8 % (``doc/library.md``).
-     - ``lib-fit-sweep-pfet``, ``lib-weights``, ``lib-fit-unreachable-off``, ``lib-show-failed``, ``lib-fixture-rebuild``; the budget of ``make bench``
+     - Two minimax passes after least squares, on a per-point weight that ``tcl/lib.tcl`` hands to ``csrc/fit.c``: judged points 1, the rest above the floor 0.5, the off point 1 where it is channel current. The minimax fit is kept where its judged points stay within the limit or no worse than least squares left them, because an off current that no channel model reaches would otherwise be bought with them. Each run's job slot fits its own sample. The table's figures are over every fitted sample. Both libraries rebuilt: 200 of 200 accepted each, largest errors 1.5 % and 6.8 % (``doc/library.md``).
+     - ``lib-fit-sweep-pfet``, ``lib-weights``, ``lib-weights-flat-off``, ``lib-choose``, ``lib-fit-unreachable-off``, ``lib-show-failed``, ``lib-fixture-rebuild``; the budget of ``make bench``
      - yes
    * - R43
      - ``cell eval`` took whatever library lay in the work folder: a 3-sample rebuild moved ``read_time_tt`` from 81.5 % of cells met to 100 % with no word, and ``-seed 2`` took the libraries of seeds 11 and 12 where they existed.
@@ -280,6 +280,6 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.
      - serious
-     - The fit's floor is 10 pA or a thousandth of the on current, whichever is lower. The threshold is looked for inside the sweep and left empty where the model does not reach it there. The off point enters the minimax passes only where it is channel current, and each shifted fit starts from its neighbour's vto moved by the step, which took the usage cell's fits at fs, -40 C, 0.57 V from 171 % to within 6.1 %. Every fit of the screen's conditions completes. The off current of nfet_01v8 stays out of reach, a gate-independent leakage of about 10 fA, so its library fails on its nominal off current (-24.9 %) and ``cell eval`` takes only its delvto, with a note (``doc/library.md``, Conditions of the screen; pending row ``asaki:lib-build``).
+     - The fit's floor is 10 pA or a thousandth of the on current, whichever is lower. The threshold is looked for inside the sweep and left empty where the model does not reach it there. The off point enters the minimax passes only where it is channel current, and each shifted fit starts from its neighbour's vto moved by the step, which took the usage cell's fits at fs, -40 C, 0.57 V from 171 % to within 6.1 %. Every fit of the screen's conditions completes. The off current of nfet_01v8 stays out of reach, a gate-independent leakage of about 10 fA, so its library at tt, 0.6 V rejects 97 of 200 samples on their off current and ``cell eval`` takes only its delvto, with a note (``doc/library.md``, Conditions of the screen; pending row ``asaki:lib-build``).
      - ``cell-conditions-fs-cold``, ``cell-conditions-low-supply``, ``cell-conditions-regular``, ``cell-conditions-regular-low-supply``, ``lib-threshold-outside``, ``lib-floor-relative``; ``asaki check -corner fs`` on the usage cell at fs, -40 C, 0.57 V (8 samples, seed 5: 0.12 mV mean error, 0.7 % sigma error, 1.5 % pairing)
      - yes

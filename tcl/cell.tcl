@@ -133,7 +133,7 @@ proc asaki::cell::normals {dir n p seed jobs command {used ""} {notes ""}} {
     foreach kind {n p} index {1 2} {
         set header [dict get $libraries $kind header]
         set path [library_path $dir [set $kind]]
-        lappend taken [list $kind $path [dict get $header seed] [dict get $header samples] [dict get $header checksum]]
+        lappend taken [list $kind [file normalize $path] [dict get $header seed] [dict get $header samples] [dict get $header checksum]]
         set wanted [list [library_seed $seed $index] $library_samples]
         if {[list [dict get $header seed] [dict get $header samples]] ne $wanted} {
             lappend said [format "the library %s holds %s samples of seed %s, where %s would build %s of seed %s" \
@@ -239,20 +239,20 @@ proc asaki::cell::fit_shifts {folder type w l temp vdd shifts} {
         set from $middle
         for {set index [expr {$middle + $direction}]} {$index >= 0 && $index < [llength $shifts]} {incr index $direction} {
             set points [asaki::lib::points $folder $type $vdd iv_[expr {$index + 1}].dat $drains]
-            set start [dict remove [lindex $models $from] rms used iterations converged worst weighted]
+            set start [dict remove [lindex $models $from] rms used iterations converged worst weighted minimax]
             set sign [expr {$type eq "pmos" ? -1 : 1}]
             dict set start vto [expr {[dict get $start vto] + $sign * ([lindex $shifts $index] - [lindex $shifts $from])}]
             if {[catch {
-                asaki::lib::refit $start $points $vdd $moving
+                asaki::lib::refit $start $points $vdd $moving [dict get $nominal model minimax]
             } model]} {
                 error "the fit at delvto [lindex $shifts $index] in $folder failed: $model"
             }
-            lset models $index [dict remove $model rms used iterations converged worst weighted]
+            lset models $index [dict remove $model rms used iterations converged worst weighted minimax]
             lset errors $index [dict get [asaki::lib::errors $model $points $vdd] max_error]
             set from $index
         }
     }
-    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged worst weighted]
+    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged worst weighted minimax]
     dict create models $models errors $errors max_error [dict get $nominal max_error] \
         ioff_error [dict get $nominal ioff_error] residual [dict get $nominal residual]
 }

@@ -521,7 +521,8 @@ proc asaki::check::main {arguments} {
     # the fitted devices where the samples run
     if {[catch {
         set normal [asaki::cell::normals $dir $n $p [dict get $record seed] $jobs $command used]
-        if {$used ne [dict get $record libraries]} {
+        set drop {{entries} {lmap entry $entries {lreplace $entry 1 1}}}
+        if {[apply $drop $used] ne [apply $drop [dict get $record libraries]]} {
             error "the libraries in $dir are not the ones that cell eval took for the current cell: run cell eval again"
         }
         set normal

@@ -33,7 +33,7 @@ proc asaki::lib::method {} {
     variable sources
     variable step
     variable reference
-    set bodies [lmap name {deck points simulated on_off floor_of is_off channel_off weights errors accepted threshold fit refit choose judge} {
+    set bodies [lmap name {deck points simulated on_off floor_of is_off channel_off weights errors accepted threshold fit refit choose guard judge} {
         info body [namespace current]::$name
     }]
     checksum [list [asaki::model::method] $bodies $floor $relative_floor $region $weights $channel_rise \
@@ -275,26 +275,38 @@ proc asaki::lib::threshold {model w l vdd} {
 }
 
 # fit of one run and its judgement
-# the fit of a sweep: least squares, then the minimax passes, which are kept where they
-# leave the judged points within the limit or no worse than least squares did. The
-# passes also weigh the off point, and a pass that buys it with the judged points is
-# dropped (the pull-up 0.42/6.0 at fs, -40 C, 0.57 V went from 12.1 to 13.5 % for it)
+# the fit of a sweep: the minimax fit where its judged points stay within the limit or
+# no further off than least squares left them, else least squares
 proc asaki::lib::fit {points temp vdd} {
     lassign [on_off $points $vdd] on
     choose [asaki::model::fit $points $temp [floor_of $on] [weights $points $vdd]] $points $vdd
 }
 
-# a refit from START with the MOVING parameters free, the same way
-proc asaki::lib::refit {start points vdd moving} {
+# a refit from START with the MOVING parameters free. A shifted fit follows its nominal:
+# least squares where the nominal took it, else the minimax fit under the same guard,
+# because a model that switches between the two along the shifts jumps between them
+proc asaki::lib::refit {start points vdd moving minimax} {
     lassign [on_off $points $vdd] on
-    choose [asaki::model::refit $start $points [floor_of $on] $moving [weights $points $vdd]] $points $vdd
+    set fitted [asaki::model::refit $start $points [floor_of $on] $moving [weights $points $vdd]]
+    set plain [dict merge [dict remove $fitted plain] [dict get $fitted plain] {minimax 0}]
+    if {!$minimax} {
+        return $plain
+    }
+    guard $fitted $plain $points $vdd
 }
 
+# of a fit's least-squares and minimax vectors, the one to take; the key minimax says which
 proc asaki::lib::choose {fitted points vdd} {
+    guard $fitted [dict merge [dict remove $fitted plain] [dict get $fitted plain] {minimax 0}] $points $vdd
+}
+
+# the minimax vector where its judged points stay within the limit or no further off
+# than least squares left them
+proc asaki::lib::guard {fitted plain points vdd} {
     variable limits
-    set plain [dict merge [dict remove $fitted plain] [dict get $fitted plain]]
     set bound [expr {max([dict get $limits error], [dict get [errors $plain $points $vdd] max_error])}]
-    expr {[dict get [errors $fitted $points $vdd] max_error] <= $bound ? [dict remove $fitted plain] : $plain}
+    set passed [dict merge [dict remove $fitted plain] {minimax 1}]
+    expr {[dict get [errors $passed $points $vdd] max_error] <= $bound ? $passed : $plain}
 }
 
 proc asaki::lib::judge {points temp vdd w l} {

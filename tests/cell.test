@@ -593,14 +593,9 @@ test cell-kit-reduced {a kit tree that holds only the files the tool reads for c
     file delete -force $work
     file mkdir $work
     file copy [file join $tests::cell::work lib] [file join $tests::cell::work devices] $work
-    lassign [tests::call $tests::cell::folder reduced {*}[tests::asaki_command] cell eval -dir $work -pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6 \
-        -corners tt -mc 4] status output errors
+    lassign [tests::call $tests::cell::folder reduced env PDK_ROOT=$kit {*}[tests::asaki_command] cell eval -dir $work \
+        -pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6 -corners tt -mc 4] status output errors
     list $status [string match "*the kit's model file * cannot be read*" $errors]
-} -setup {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) [file join $tests::cell::folder reduced_kit]
-} -cleanup {
-    set ::env(PDK_ROOT) $saved
 } -result {1 1}
 
 # conditions where size screens, which the fits must complete (design review T1)
@@ -643,13 +638,13 @@ test cell-record-garbled {a cell record with an unknown key fails} -body {
     asaki::cell::record $path
 } -returnCodes error -match glob -result {cell record */cell.txt, line 2: unexpected key 'colour'}
 
-test cell-device-garbled {a device fit whose models are cut short fails when read} -body {
+test cell-device-garbled {a device fit whose models are cut short fails when read, its checksum taken again} -body {
     tests::cell::fitted tt
     set source [lindex [glob [file join $tests::cell::work devices *.txt]] 0]
     set path [file join $tests::cell::folder garbled_device.txt]
-    set lines [split [string trim [fileutil::cat $source]] \n]
-    set last [lindex $lines end]
-    fileutil::writeFile $path [join [list {*}[lrange $lines 0 end-1] [list models [lrange [lindex $last 1] 0 end-1]]] \n]\n
+    set pairs [concat {*}[lrange [split [string trim [fileutil::cat $source]] \n] 0 end-1]]
+    dict set pairs models [lrange [dict get $pairs models] 0 end-1]
+    asaki::cell::write_summed $path $pairs
     asaki::cell::read_device $path
 } -returnCodes error -match glob -result {device */garbled_device.txt: delvto and models are not lists of one length}
 

@@ -19,7 +19,7 @@ proc tests::check::record {name} {
     file mkdir $work
     asaki::cell::write_lines [asaki::cell::record_path $work] [list format $asaki::cell::record_format \
         n nfet_01v8_lvt p pfet_01v8_lvt pd {0.84 0.35} pg {1.68 0.8} pu {0.42 6} vdd 0.6 temp 27 \
-        corners tt seed 1 mc 20]
+        corners tt seed 1 mc 20 libraries {{n nfet.csv 11 200 0000000000000000} {p pfet.csv 12 200 0000000000000000}}]
     return $work
 }
 

@@ -208,17 +208,18 @@ test lib-weights-flat-off {an off current that does not double from Vgs 0 to 50 
     list $rising [asaki::lib::channel_off $flat 0.6] [lindex [asaki::lib::weights $flat 0.6] $index]
 } -result {1 0 0.5}
 
-test lib-choose {of the fits before and after the minimax passes the one whose judged points stay within the limit or no worse is kept, in either order} -body {
+test lib-choose {the minimax fit is taken where its judged points are within the limit or no further off than least squares left them, else least squares} -body {
     set model [tests::lib::hand_model]
     set points [tests::lib::grid $model 0.6]
     set good [dict merge $model {rms 0}]
-    set bad [dict replace $good vto 0.5]
-    set take {{fitted points} {
-        set chosen [asaki::lib::choose $fitted $points 0.6]
-        expr {[dict get $chosen vto] == 0.45 ? "good" : "bad"}
+    set take {{minimax plain points} {
+        dict get [asaki::lib::choose [dict merge $minimax [list plain $plain]] $points 0.6] minimax
     }}
-    list [apply $take [dict merge $bad [list plain $good]] $points] [apply $take [dict merge $good [list plain $bad]] $points]
-} -result {good good}
+    list [apply $take [dict replace $good vto 0.451] $good $points] \
+        [apply $take $good [dict replace $good vto 0.5] $points] \
+        [apply $take [dict replace $good vto 0.6] [dict replace $good vto 0.5] $points] \
+        [apply $take [dict replace $good vto 0.5] [dict replace $good vto 0.6] $points]
+} -result {1 1 0 1}
 
 test lib-floor-relative {the floor is 10 pA, or a thousandth of the on current where that is lower} -body {
     list [format %g [asaki::lib::floor_of 1e-6]] [format %g [asaki::lib::floor_of 1e-9]]

@@ -22,11 +22,13 @@ The command returns a dict (`record`, `corners`, `spreads`, `bitline`, `record_f
 A cell needs three devices at each corner. For each device, size, corner, temperature and supply that a call needs and the work folder lacks, two ngspice runs are made, each in its own folder under `DIR/runs/devices/` with one thread:
 
 - The spread run loads the corner's `_mm` section with `.option seed=7` and holds 1000 instances of the size in one operating point. The spread of the device is the standard deviation (n-1) of their `delvto`. It is measured at each size because the kit's mismatch does not follow 1/sqrt(WL) for every device (design review R8).
-- The fit run loads the corner's plain section and sweeps one device on the library's grid (Vgs from 0 to vdd in 5 mV steps, Vsb of 0, 0.15, 0.3 and 0.45 V) at Vds of 0.01, 0.02, 0.05, 0.1, 0.3 V and vdd, at nine `delvto` shifts, -4 to +4 times the spread, each added to the corner's own `delvto`. The device at shift 0 gets the library's full fit. Each other shift is refitted from its neighbour nearer 0 with only vto, is, theta, theta2 and kappa free.
+- The fit run loads the corner's plain section and sweeps one device on the library's grid (Vgs from 0 to vdd in 5 mV steps, Vsb of 0, 0.15, 0.3 and 0.45 V) at Vds of 0.01, 0.02, 0.05, 0.1, 0.3 V and vdd, at nine `delvto` shifts, -4 to +4 times the spread, each added to the corner's own `delvto`. The device at shift 0 gets the library's full fit, least squares or minimax as `doc/library.md` (Fit) sets out. Each other shift is refitted from its neighbour nearer 0 with only vto, is, theta, theta2 and kappa free, starting from the neighbour's vto moved by the step, and by the same method as the nominal. Both runs go through the job slots, where each run's process fits its own sweep, and the command prints a line as each run ends.
+
+A device file (`DIR/devices/NAME.txt`, format `asaki-device 2`) records the checksum of the kit's model files, the version of the fit (the library's, with the procedures and numbers of the spread and the shifted fits), the spread run's instances and seed, and a checksum of its own lines. A file whose record differs from the running tool's is fitted again with a note, and one whose lines do not match their checksum fails.
 
 The kit carries a corner's threshold skew in the instance's own `delvto` (-49 mV for the n-channel devices at sf), so an explicit `delvto` replaces it unless the shift is added to it. The drain voltages of 0.01 and 0.02 V are not on the library's grid. Without them the pull-up's model at Vds under 50 mV was up to 40 % high at 85 C, and the hold SNM at tt, 85 C 6 mV high, because the square touches the curve where the pull-up holds the output just under vdd.
 
-The fitted models at the nine shifts are kept, and a device drawn with a shift between them takes the fitted vector (with is, phi, vdibl and sharp in logarithm) interpolated on a straight line, and beyond the ends extended along the last segment. This carries the kit's response to `delvto` as it is, which is not a plain threshold shift: the cell's pull-up, 0.42/6.0, moves by 0.914 of `delvto` near threshold but by 0.77 of it at Vgs 0.6 V (design review R17). With vto, is and theta alone free the refits of the pull-down reached 15 % at -4 sigma; with five terms free, 9 %.
+The fitted models at the nine shifts are kept, and a device drawn with a shift between them takes the fitted vector (with is, phi, vdibl and sharp in logarithm) interpolated on a straight line, and beyond the ends extended along the last segment. This carries the kit's response to `delvto` as it is, which is not a plain threshold shift: the cell's pull-up, 0.42/6.0, moves by 0.914 of `delvto` near threshold but by 0.77 of it at Vgs 0.6 V (design review R17). With vto, is and theta alone free the refits of the pull-down reached 15 % at -4 sigma; with five terms free, 9 %. A refit that starts from its neighbour as it is stalls in deep subthreshold, where the curves of two neighbouring shifts are a factor of two apart: the usage cell's n-channel devices at fs, -40 C, 0.57 V reached 171 % at +85 mV, and from the moved start every shift lies within 6.1 %. A shifted fit that took least squares where its nominal took the minimax fit, or the reverse, made the fitted vector jump along the shifts, and the paired read SNM of `check-shipped` went from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %.
 
 The result is written to `DIR/devices/NAME.txt`, to a temporary name first, where NAME is the device, size, corner, temperature and supply as in a library's name. Later calls read it back, and the command says when it fits new ones. A file that lacks a key, whose models and shifts do not match, whose drain voltages are not the command's, or whose device, size, corner, temperature or supply is not the one its name promises fails when read.
 
@@ -76,16 +78,16 @@ The nominal shipped cell (PD 0.84/0.35, PG 1.68/0.80, PU 0.42/6.0), solver again
 
 | corner | hold SNM (mV) | read SNM (mV) | write trip (mV) | leakage (pA) | read current (uA) |
 |---|---|---|---|---|---|
-| tt | 255.6 / 255.6 | 107.7 / 107.4 | 225.1 / 224.8 | 1.648 / 1.560 (+5.6 %) | 1.221 / 1.252 (-2.5 %) |
-| ss | 241.4 / 241.6 | 91.8 / 91.5 | 247.4 / 247.8 | 0.537 / 0.588 (-8.5 %) | 0.696 / 0.713 (-2.4 %) |
-| ff | 257.4 / 257.6 | 118.9 / 119.1 | 215.0 / 214.8 | 8.51 / 7.77 (+9.6 %) | 2.105 / 2.031 (+3.7 %) |
-| sf | 177.9 / 178.0 | 61.2 / 61.8 | 315.0 / 315.5 | 3.719 / 3.756 (-1.0 %) | 2.397 / 2.311 (+3.7 %) |
-| fs | 223.1 / 223.1 | 150.5 / 149.9 | 158.4 / 158.3 | 26.29 / 24.97 (+5.3 %) | 0.549 / 0.563 (-2.4 %) |
-| fs, -40 C, 0.57 V | 208.3 / 207.9 | 152.6 / 152.8 | 111.5 / 111.8 | 0.432 / 0.192 (+125 %) | 0.0786 / 0.0772 (+1.8 %) |
-| ss, -40 C, 0.57 V | 227.7 / 226.5 | 87.3 / 86.0 | | 0.0016 / 0.0545 (-97 %) | |
-| tt, 85 C, 0.6 V | 246.0 / 246.1 | 101.1 / 100.6 | | 40.9 / 40.6 (+0.8 %) | |
+| tt | 256.1 / 255.6 | 108.5 / 107.4 | 224.3 / 224.8 | 1.500 / 1.560 (-3.9 %) | 1.220 / 1.252 (-2.5 %) |
+| ss | 241.0 / 241.6 | 91.9 / 91.5 | 247.0 / 247.8 | 0.527 / 0.588 (-10.4 %) | 0.700 / 0.713 (-1.8 %) |
+| ff | 257.8 / 257.6 | 119.8 / 119.1 | 214.1 / 214.8 | 7.98 / 7.77 (+2.7 %) | 2.066 / 2.031 (+1.7 %) |
+| sf | 177.9 / 178.0 | 61.4 / 61.8 | 315.5 / 315.5 | 3.714 / 3.756 (-1.1 %) | 2.347 / 2.311 (+1.6 %) |
+| fs | 223.4 / 223.1 | 150.5 / 149.9 | 158.3 / 158.3 | 26.02 / 24.97 (+4.2 %) | 0.554 / 0.563 (-1.5 %) |
+| fs, -40 C, 0.57 V | 208.2 / 207.9 | 152.8 / 152.8 | 111.2 / 111.8 | 0.432 / 0.192 (+125 %) | 0.0787 / 0.0772 (+2.0 %) |
+| ss, -40 C, 0.57 V | 227.1 / 226.5 | 87.1 / 86.0 | | 0.0015 / 0.0545 (-97 %) | |
+| tt, 85 C, 0.6 V | 246.7 / 246.1 | 102.1 / 100.6 | | 40.0 / 40.6 (-1.4 %) | |
 
-Every figure lies within its tolerance except the leakage at -40 C, where the tests `cell-bench-fs--40-leakage` and `cell-bench-ss--40-leakage` are listed misses. There the devices' off currents are about 10 fA, three decades below the fit's 10 pA floor. A floor at a third of each device's off current brings the off current within 6 to 80 % but puts the nominal fit up to 270 % off in the swept range, so the floor stays and the cold leakage is out of the model's reach. No leakage row is set at -40 C. The leakage at 27 C is high at tt because the pull-up's off current is 55 % high; the cell's leakage is mostly the n-channel devices', so the error shrinks to 5.6 %.
+Every figure lies within its tolerance except the leakage at -40 C, where the tests `cell-bench-fs--40-leakage` and `cell-bench-ss--40-leakage` are listed misses. There the n-channel devices' off currents are a gate-independent leakage of about 10 fA that the channel model cannot carry (`doc/library.md`, Conditions of the screen). At fs the pull-up's least-squares fit also puts its off current 190 % high, and its minimax fit, which would bring it to +28 %, puts the judged points further off and the hold SNM 3.3 mV from the bench, so the least-squares fit is kept. No leakage row is set at -40 C. Against the least-squares fits of the previous table, the minimax fits bring the pull-up's off current at tt from 55 % high to within 20 %, and the leakage at tt from +5.6 % to -3.9 %. They move the read SNM at tt from 0.3 mV to 1.1 mV above the bench, and the leakage at ss from -8.5 % to -10.4 %, because a minimax fit spreads its error evenly over the judged points.
 
 The hold and read benches set `gmin` to 1e-15 S. With ngspice's default of 1e-12 S they read 10 mV of hold SNM and 8 mV of read SNM low at ss, -40 C, 0.57 V, where the cell's own currents are a few femtoamperes, and at most 0.15 mV low at 27 C.
 
@@ -103,7 +105,7 @@ Spread of `delvto` and of the on current at Vgs = Vds = 0.6 V, tt, 27 C, the dev
 
 The nfet_01v8 device at 0.42/0.15 has a spread of 55 mV against about 13 mV that 1/sqrt(WL) scaling from the LVT device would give, which is R8. The pull-up's on-current spread is 13 % high in the solver, the largest of the three.
 
-These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on the uncommitted tree that became the commit adding this file.
+These figures are from `tests/cell.test`, run on 2026-12-25 with ngspice 45 on the uncommitted tree that became the commit adding this file. The table of solver and bench figures above was taken again on 2026-12-25 with the repaired fit (issue 14): the solver of `tests::cell::solved` on the tree that became the commit of that repair, against the bench logs that `tests/cell.test` wrote on the same tree.
 
 ## Check against ngspice
 
