@@ -16,8 +16,8 @@ TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
 TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
 CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
 MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/signals.c csrc/asaki.c
-# the fit method's version, which a library or device file records and is checked against
-METHOD = $(shell cat csrc/ekv.h csrc/ekv.c csrc/fit.h csrc/fit.c | sha256sum | cut -c1-16)
+# the version of the model, its fit and their Tcl commands, which a library or device file records
+METHOD = $(shell cat csrc/ekv.h csrc/ekv.c csrc/fit.h csrc/fit.c csrc/asaki.c | sha256sum | cut -c1-16)
 
 model: build/lib/asakimodel.so
 

@@ -9,7 +9,7 @@ static Tcl_AsyncHandler handler;
 static Tcl_Interp *target;
 static Tcl_Obj *script;
 static volatile sig_atomic_t received;
-static struct sigaction previous_interrupt, previous_terminate;
+static struct sigaction previous_interrupt, previous_terminate, previous_hangup;
 static int trapped;
 static pid_t owner;
 
@@ -37,7 +37,8 @@ static int deliver(ClientData data, Tcl_Interp *interp, int code)
 
     Tcl_Obj *command = Tcl_DuplicateObj(script);
     Tcl_IncrRefCount(command);
-    Tcl_ListObjAppendElement(NULL, command, Tcl_NewStringObj(number == SIGINT ? "SIGINT" : "SIGTERM", -1));
+    Tcl_ListObjAppendElement(NULL, command, Tcl_NewStringObj(
+        number == SIGINT ? "SIGINT" : number == SIGHUP ? "SIGHUP" : "SIGTERM", -1));
     Tcl_InterpState state = Tcl_SaveInterpState(target, code);
     int status = Tcl_EvalObjEx(target, command, TCL_EVAL_GLOBAL);
     if (status != TCL_OK)
@@ -52,10 +53,12 @@ static void release(void)
         return;
     sigaction(SIGINT, &previous_interrupt, NULL);
     sigaction(SIGTERM, &previous_terminate, NULL);
+    sigaction(SIGHUP, &previous_hangup, NULL);
     trapped = 0;
 }
 
-/* trap SCRIPT: SIGINT and SIGTERM run SCRIPT with the signal's name appended;
+/* trap SCRIPT: SIGINT, SIGTERM and SIGHUP run SCRIPT with the signal's name appended,
+   SIGHUP because the runs lead sessions of their own that a closed terminal misses;
    trap with an empty script puts back the actions that were there before */
 static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
@@ -90,9 +93,11 @@ static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *
         sigemptyset(&action.sa_mask);
         sigaddset(&action.sa_mask, SIGINT);
         sigaddset(&action.sa_mask, SIGTERM);
+        sigaddset(&action.sa_mask, SIGHUP);
         if (sigaction(SIGINT, &action, &previous_interrupt) != 0
-                || sigaction(SIGTERM, &action, &previous_terminate) != 0) {
-            Tcl_SetObjResult(interp, Tcl_NewStringObj("cannot trap SIGINT and SIGTERM", -1));
+                || sigaction(SIGTERM, &action, &previous_terminate) != 0
+                || sigaction(SIGHUP, &action, &previous_hangup) != 0) {
+            Tcl_SetObjResult(interp, Tcl_NewStringObj("cannot trap SIGINT, SIGTERM and SIGHUP", -1));
             return TCL_ERROR;
         }
         trapped = 1;

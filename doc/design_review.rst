@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder, R40 to R44, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +113,14 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - In this kit ``delvto`` does not move a device's threshold by its own value. An explicit delvto of -50 and +50 mV on the nominal device moves the gate voltage at 10 nA x W/L and Vds 50 mV by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of it for pfet_01v8_lvt 0.42/0.35, in ngspice itself; every other instance parameter of a sample equals the nominal's. So the rule that a sample's fitted threshold moves by its own delvto fails for 54 of the 158 accepted p-channel library samples, by up to 7.2 mV, and a cell drawn with delvto as its threshold shift would overstate the p-channel spread by about 9 %.
      - moderate
      - The library carries the fitted threshold shift (``shift``) beside delvto, and ``doc/library.md`` gives the ratio. A reviewer's read of the library builder found that one ratio a size is not enough for the p-channel devices. Their response to delvto depends on bias: the pull-up 0.42/6.0 moves by 0.914 of delvto at 10 nA x W/L but by 0.770 of it at Vgs 0.6, Vds 0.05 V and 0.834 at Vds 0.6 V, so a threshold shift of 0.914 x delvto would put the pull-up's on-current spread 19 % high. The n-channel ratio depends on size (0.971 at 0.42/0.15, 0.986 at 0.84/0.35, 0.994 at 1.68/0.80). So the nominal-fit run of ``cell eval`` at each size must also fit the device at an explicit delvto of about two sigma either side and carry each parameter's change per volt of delvto (at least vto, is and theta), and a drawn or paired sample's delvto is mapped through those changes. For the n-channel devices a ratio measured at each size is enough.
-     - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss); ``lib-fixture-shift-pmos``, a listed miss; ``lib-fixture-shift-measured-nmos`` and ``-pmos``: every accepted sample within 2 mV of the ratio times its delvto (0.14 and 1.30 mV largest); the R8 test extended to the on-current spread at Vgs = vdd against ngspice
-     - the library tests exist, with two listed misses. ``cell eval`` fits each size at nine shifts of -4 to +4 sigma with vto, is, theta, theta2 and kappa free and interpolates between them; ``cell-on-spread-*`` gives the on-current spread within 2 % (n-channel) and 13 % (pull-up) of ngspice, and ``cell-mismatch-sample`` one read SNM within 0.2 mV
+     - ``lib-fixture-shift-ratio``: the slope of shift against delvto over each committed library against the explicit-delvto run, within 2 % (0.968 against 0.971; -0.893 against -0.912, a listed miss until the libraries of R42 gave 0.966 and -0.910); ``lib-fixture-shift-pmos``, a listed miss (79 of 200 samples beyond 2 mV since R42); ``lib-fixture-shift-measured-nmos`` and ``-pmos``: every accepted sample within 2 mV of the ratio times its delvto (0.14 and 1.30 mV largest); the R8 test extended to the on-current spread at Vgs = vdd against ngspice
+     - the library tests exist, with one listed miss since R42. ``cell eval`` fits each size at nine shifts of -4 to +4 sigma with vto, is, theta, theta2 and kappa free and interpolates between them; ``cell-on-spread-*`` gives the on-current spread within 2 % (n-channel) and 13 % (pull-up) of ngspice, and ``cell-mismatch-sample`` one read SNM within 0.2 mV
    * - R18
      - The EKV model does not hold the short p-channel device of the library's usage line, pfet_01v8_lvt 0.42/0.35 at tt, within the fit's limits. 42 of its 200 samples exceed the 10 % current limit against at most 10, all at Vgs 0.6 V with Vds 0.3 V or vdd and the source at the bulk, where the model overstates the on current by up to 14.0 %. The nominal fit is 11.9 % high at Vg 0.6, Vd 0.2 V, off the sweep grid. The n-channel library meets every limit.
      - serious
-     - None yet. Twelve model variants were fitted to the same sweeps (``doc/library.md``, Attempts on the p-channel fit); none brought the nominal device under 9 % or every sample under 10 %. ``lib build`` writes the library with the rejected rows and fails, and ``asaki:lib-build`` stays open in ``signoff/pending`` with the figure. The cell's own pull-up, 0.42/6.0, fits within 7.6 % on a prototype sweep; ``cell eval`` takes nominal fits at the cell's sizes.
-     - ``make libs``, which fails on the p-channel library; ``lib-fixture-nominal-ngspice``, a listed miss
-     - yes, the build fails and the test is a listed miss
+     - None at first. Twelve model variants were fitted to the same sweeps (``doc/library.md``, Attempts on the p-channel fit); none brought the nominal device under 9 % or every sample under 10 %. ``lib build`` writes the library with the rejected rows and fails, and ``asaki:lib-build`` stays open in ``signoff/pending`` with the figure. The cell's own pull-up, 0.42/6.0, fits within 7.6 % on a prototype sweep; ``cell eval`` takes nominal fits at the cell's sizes. Fixed by R42: the fit, not the model, was the limit, and with the minimax passes all 200 samples meet the limits, the largest at 6.8 %, and the nominal fit is 7.8 % high at Vg 0.6, Vd 0.2 V.
+     - ``make libs``, which passes since R42; ``lib-fixture-nominal-ngspice``
+     - yes
    * - R19
      - ``lib build`` writes a library that fails its rejection limit to the path a good build uses, and the reader took it without a word, so a later command in the same work folder would draw from the failed p-channel library. Found by the reviewer's read.
      - moderate
@@ -262,8 +262,8 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R42
      - The least-squares fit weighs every point above 10 pA alike while acceptance judges the largest error above 1 % of the on current, so the p-channel library of the usage line rejected 42 of 200 samples, up to 14.0 %, and the build's table said ``largest 10.0 %`` because it was taken over the accepted samples only.
      - serious
-     - Two minimax passes after least squares, on a per-point weight that ``tcl/lib.tcl`` hands to ``csrc/fit.c``: judged points 1, the rest above the floor 0.5, the off point 1 where it is channel current. The minimax fit is kept where its judged points stay within the limit or no worse than least squares left them, because an off current that no channel model reaches would otherwise be bought with them. Each run's job slot fits its own sample. The table's figures are over every fitted sample. Both libraries rebuilt: 200 of 200 accepted each, largest errors 1.5 % and 6.8 % (``doc/library.md``).
-     - ``lib-fit-sweep-pfet``, ``lib-weights``, ``lib-weights-flat-off``, ``lib-choose``, ``lib-fit-unreachable-off``, ``lib-show-failed``, ``lib-fixture-rebuild``; the budget of ``make bench``
+     - Two minimax passes after least squares, on a per-point weight that ``tcl/lib.tcl`` hands to ``csrc/fit.c``: judged points 1, the rest above the floor 0.5, the off point 1 where it is channel current. The minimax fit is kept where its judged points stay within the limit or no worse than least squares left them, because an off current that no channel model reaches would otherwise be bought with them. The devices of ``cell eval`` keep least squares where it meets the limits, and every shift of a device takes its nominal's method, because the even ripple of minimax fits and a switch of method along the shifts put the paired read SNM of the shipped cell 7.5 % of the ngspice sigma off against 3.2 %. Each run's job slot fits its own sample. The table's figures are over every fitted sample. Both libraries rebuilt: 200 of 200 accepted each, largest errors 1.5 % and 6.8 % (``doc/library.md``).
+     - ``lib-fit-sweep-pfet``, ``lib-weights``, ``lib-weights-flat-off``, ``lib-guard``, ``lib-fit-needed``, ``lib-fit-unreachable-off``, ``cell-shifts-one-method``, ``lib-show-failed``, ``lib-fixture-rebuild``, ``check-shipped``; the budget of ``make bench``
      - yes
    * - R43
      - ``cell eval`` took whatever library lay in the work folder: a 3-sample rebuild moved ``read_time_tt`` from 81.5 % of cells met to 100 % with no word, and ``-seed 2`` took the libraries of seeds 11 and 12 where they existed.
@@ -276,6 +276,12 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - serious
      - Every library and device file records a checksum of the kit files that its decks load, the version of the fit (a checksum of the model and fit sources and the fit's numbers), the spread run's instances and seed, and a checksum of its own lines. A device file of another record is fitted again, a library of another record is refused, and a file whose lines were changed fails when read.
      - ``lib-read-edited-*``, ``lib-read-width``, ``lib-read-other-kit``, ``lib-read-other-method``, ``cell-device-edited-*``, ``cell-device-stale``, ``cell-kit-reduced``
+     - yes
+   * - R45
+     - The reviewer's read of R40 to R44 found that the kit checksum changed with the spelling of PDK_ROOT (a symbolic link made ``cell eval`` refuse the committed libraries), that a comment in a fit procedure changed the version while a change to ``csrc/asaki.c`` did not, that a device file or library of the earlier format stopped the command instead of being fitted again or named as old, that a SIGHUP left the runs, which lead sessions of their own, running, that a job slot which died after its ngspice run was blamed on ngspice, and that the shifts of a minimax nominal could fall back to least squares one by one.
+     - moderate
+     - The kit's top folder is normalised like its files. The version hashes the procedures without their comment lines and takes ``csrc/asaki.c``. An old device file is fitted again with a note, and an old library says to build it again. SIGHUP is trapped with SIGINT and SIGTERM and exits 129. A slot writes its ngspice status apart. Every shift of a device takes its nominal's method without the guard. A fallback of the whole device to least squares was tried first and put the usage cell's pull-up at ss 19.3 % off at its nominal, against 7.4 % for its minimax fit.
+     - ``lib-kit-checksum-path``, ``lib-read-old-format``, ``cell-device-old-format``, ``work-interrupt-hup``, ``cell-shifts-one-method``
      - yes
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.

@@ -222,39 +222,58 @@ proc asaki::cell::spread_values {log device} {
 # stalls far from the shifted curves in deep subthreshold (355 % off at +21 mV at
 # fs, -40 C, 0.57 V), where a plain shift of vto is within 4 %
 proc asaki::cell::fit_shifts {folder type w l temp vdd shifts} {
-    variable moving
     variable drains
     set middle [lsearch -exact $shifts 0]
+    set points [asaki::lib::points $folder $type $vdd iv_[expr {$middle + 1}].dat $drains]
+    set nominal [asaki::lib::judge $points $temp $vdd $w $l needed]
+    if {![dict get $nominal fitted]} {
+        error "the nominal fit in $folder failed: [dict get $nominal problem]"
+    }
+    set chain [shift_chain $folder $type $vdd $shifts $nominal]
+    dict create models [dict get $chain models] errors [dict get $chain errors] \
+        max_error [dict get $nominal max_error] ioff_error [dict get $nominal ioff_error] \
+        residual [dict get $nominal residual] minimax [dict get $nominal model minimax]
+}
+
+# the refits along the shifts from the nominal outwards, each by the nominal's method
+# and without the guard, because a model that switches between least squares and
+# minimax along the shifts jumps between them: the usage cell's pull-up at ss, whose
+# minimax nominal is 7.4 % off against 19.3 % by least squares, falls back at one shift
+proc asaki::cell::shift_chain {folder type vdd shifts nominal} {
+    variable moving
+    variable drains
+    set report {rms used iterations converged worst weighted minimax}
+    set middle [lsearch -exact $shifts 0]
+    set method [dict get $nominal model minimax]
     set models [lrepeat [llength $shifts] {}]
     set errors [lrepeat [llength $shifts] {}]
-    set points [asaki::lib::points $folder $type $vdd iv_[expr {$middle + 1}].dat $drains]
-    set judged [asaki::lib::judge $points $temp $vdd $w $l]
-    if {![dict get $judged fitted]} {
-        error "the nominal fit in $folder failed: [dict get $judged problem]"
-    }
-    lset models $middle [dict get $judged model]
-    lset errors $middle [dict get $judged max_error]
-    set nominal $judged
+    lset models $middle [dict remove [dict get $nominal model] {*}$report]
+    lset errors $middle [dict get $nominal max_error]
+    set sign [expr {$type eq "pmos" ? -1 : 1}]
     foreach direction {-1 1} {
         set from $middle
         for {set index [expr {$middle + $direction}]} {$index >= 0 && $index < [llength $shifts]} {incr index $direction} {
             set points [asaki::lib::points $folder $type $vdd iv_[expr {$index + 1}].dat $drains]
-            set start [dict remove [lindex $models $from] rms used iterations converged worst weighted minimax]
-            set sign [expr {$type eq "pmos" ? -1 : 1}]
+            set start [lindex $models $from]
             dict set start vto [expr {[dict get $start vto] + $sign * ([lindex $shifts $index] - [lindex $shifts $from])}]
             if {[catch {
-                asaki::lib::refit $start $points $vdd $moving [dict get $nominal model minimax]
+                lassign [asaki::lib::on_off $points $vdd] on
+                set fitted [asaki::model::refit $start $points [asaki::lib::floor_of $on] $moving \
+                    [asaki::lib::weights $points $vdd]]
+                if {$method} {
+                    dict remove $fitted plain
+                } else {
+                    dict merge [dict remove $fitted plain] [dict get $fitted plain]
+                }
             } model]} {
                 error "the fit at delvto [lindex $shifts $index] in $folder failed: $model"
             }
-            lset models $index [dict remove $model rms used iterations converged worst weighted minimax]
+            lset models $index [dict remove $model {*}$report]
             lset errors $index [dict get [asaki::lib::errors $model $points $vdd] max_error]
             set from $index
         }
     }
-    lset models $middle [dict remove [lindex $models $middle] rms used iterations converged worst weighted minimax]
-    dict create models $models errors $errors max_error [dict get $nominal max_error] \
-        ioff_error [dict get $nominal ioff_error] residual [dict get $nominal residual]
+    dict create models $models errors $errors
 }
 
 # the fits of one device's run and its own delvto, carried out in the run's job slot
@@ -310,7 +329,7 @@ proc asaki::cell::method {} {
     variable moving
     variable steps
     variable drains
-    set bodies [lmap name {spread_deck spread_values fit_shifts fit_run} {info body [namespace current]::$name}]
+    set bodies [lmap name {spread_deck spread_values fit_shifts shift_chain fit_run} {asaki::lib::code [namespace current]::$name}]
     asaki::lib::checksum [list [asaki::lib::method] $bodies $moving $steps $drains]
 }
 
@@ -339,6 +358,16 @@ proc asaki::cell::check_sum {path kind} {
 
 proc asaki::cell::device_path {dir name} {
     file join $dir devices $name.txt
+}
+
+# the format a device file names on its format line, or none
+proc asaki::cell::device_format {path} {
+    foreach line [asaki::spice::lines $path device] {
+        if {![catch {llength $line} count] && $count == 2 && [lindex $line 0] eq "format"} {
+            return [lindex $line 1]
+        }
+    }
+    return none
 }
 
 # a device fit; with EXPECTED, a dict of device, w, l, corner, temp and vdd, it must be that device
@@ -400,7 +429,7 @@ proc asaki::cell::fit_warnings {device} {
     }
     set worst 0
     foreach shift [dict get $device delvto] error [dict get $device shift_errors] {
-        if {$error > [dict get $limits error] && $error > $worst} {
+        if {$shift != 0 && $error > [dict get $limits error] && $error > $worst} {
             set worst $error
             set at $shift
         }
@@ -429,7 +458,9 @@ proc asaki::cell::devices {dir needs jobs command} {
             continue
         }
         set path [device_path $dir $name]
-        if {[file exists $path]} {
+        if {[file exists $path] && [set format [device_format $path]] ne $device_format} {
+            puts stderr "$command: the fit of $name in [file join $dir devices] is in the format '$format'; fitting it again"
+        } elseif {[file exists $path]} {
             set fit [read_device $path [dict create device $device w $w l $l corner $corner temp $temp vdd $vdd]]
             set stale {}
             dict for {key value} [provenance $corner] {
@@ -487,7 +518,7 @@ proc asaki::cell::devices {dir needs jobs command} {
     }
     variable fitted [dict create]
     asaki::spice::batch $folders $jobs [list apply {{owners folder code} {
-        asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+        asaki::spice::check_slot $folder $code
         dict set asaki::cell::fitted [dict get $owners $folder] [asaki::spice::slot_result $folder]
     }} [array get owner]] [list apply {{command total done} {
         puts stderr "$command: $done of $total device fits"

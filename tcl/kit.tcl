@@ -155,7 +155,7 @@ proc asaki::kit::checksum {corner} {
         return $checksums($corner)
     }
     set library [asaki::spice::library]
-    set top [file dirname [file dirname [file dirname $library]]]
+    set top [file normalize [file dirname [file dirname [file dirname $library]]]]
     set files [lsort -unique [lmap path [concat [section_files $library $corner] [section_files $library ${corner}_mm]] {
         file normalize $path
     }]]

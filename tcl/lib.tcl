@@ -33,11 +33,20 @@ proc asaki::lib::method {} {
     variable sources
     variable step
     variable reference
-    set bodies [lmap name {deck points simulated on_off floor_of is_off channel_off weights errors accepted threshold fit refit choose guard judge} {
-        info body [namespace current]::$name
+    set bodies [lmap name {deck points simulated on_off floor_of is_off channel_off weights errors accepted threshold fit guard judge} {
+        code [namespace current]::$name
     }]
-    checksum [list [asaki::model::method] $bodies $floor $relative_floor $region $weights $channel_rise \
+    checksum [list [asaki::model::method] $bodies [code asaki::spice::prepare] $floor $relative_floor $region $weights $channel_rise \
         $limits $drains $sources $step $reference]
+}
+
+# a procedure's arguments and body without its comment lines, so that a comment does
+# not change the version of the fit
+proc asaki::lib::code {name} {
+    set lines [lmap line [split [info body $name] \n] {
+        expr {[string match "#*" [string trim $line]] || [string trim $line] eq "" ? [continue] : [string trim $line]}
+    }]
+    list [info args $name] $lines
 }
 
 proc asaki::lib::checksum {text} {
@@ -275,29 +284,32 @@ proc asaki::lib::threshold {model w l vdd} {
 }
 
 # fit of one run and its judgement
-# the fit of a sweep: the minimax fit where its judged points stay within the limit or
-# no further off than least squares left them, else least squares
-proc asaki::lib::fit {points temp vdd} {
+# the fit of a sweep by POLICY. With minimax, the minimax fit where its judged points
+# stay within the limit or no further off than least squares left them, else least
+# squares. With needed, least squares where it meets the limits and else as minimax, for
+# the fits that the cell solver draws on: there its smaller errors elsewhere serve the
+# cell better than the even ripple of a minimax fit, which moved the paired read SNM of
+# the shipped cell from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %. With
+# plain, least squares
+proc asaki::lib::fit {points temp vdd {policy minimax}} {
+    variable limits
     lassign [on_off $points $vdd] on
-    choose [asaki::model::fit $points $temp [floor_of $on] [weights $points $vdd]] $points $vdd
-}
-
-# a refit from START with the MOVING parameters free. A shifted fit follows its nominal:
-# least squares where the nominal took it, else the minimax fit under the same guard,
-# because a model that switches between the two along the shifts jumps between them
-proc asaki::lib::refit {start points vdd moving minimax} {
-    lassign [on_off $points $vdd] on
-    set fitted [asaki::model::refit $start $points [floor_of $on] $moving [weights $points $vdd]]
+    set fitted [asaki::model::fit $points $temp [floor_of $on] [weights $points $vdd]]
     set plain [dict merge [dict remove $fitted plain] [dict get $fitted plain] {minimax 0}]
-    if {!$minimax} {
-        return $plain
+    switch -- $policy {
+        needed {
+            set found [errors $plain $points $vdd]
+            if {[dict get $found max_error] <= [dict get $limits error]
+                    && (abs([dict get $found ioff_error]) <= [dict get $limits ioff] || ![channel_off $points $vdd])} {
+                return $plain
+            }
+        }
+        minimax {}
+        default {
+            error "no fit policy '$policy'"
+        }
     }
     guard $fitted $plain $points $vdd
-}
-
-# of a fit's least-squares and minimax vectors, the one to take; the key minimax says which
-proc asaki::lib::choose {fitted points vdd} {
-    guard $fitted [dict merge [dict remove $fitted plain] [dict get $fitted plain] {minimax 0}] $points $vdd
 }
 
 # the minimax vector where its judged points stay within the limit or no further off
@@ -309,9 +321,9 @@ proc asaki::lib::guard {fitted plain points vdd} {
     expr {[dict get [errors $passed $points $vdd] max_error] <= $bound ? $passed : $plain}
 }
 
-proc asaki::lib::judge {points temp vdd w l} {
+proc asaki::lib::judge {points temp vdd w l {policy minimax}} {
     set result [dict create]
-    if {[catch {fit $points $temp $vdd} model]} {
+    if {[catch {fit $points $temp $vdd $policy} model]} {
         return [dict create fitted 0 problem $model accepted 0]
     }
     if {[catch {
@@ -414,7 +426,7 @@ proc asaki::lib::build {args} {
     set total [llength $folders]
     if {[catch {asaki::spice::batch $folders $jobs \
         [list apply {{plan folder code} {
-            asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+            asaki::spice::check_slot $folder $code
             set entry [dict merge [dict get $plan $folder] [asaki::spice::slot_result $folder]]
             dict set asaki::lib::results [dict get $entry sample] $entry
         }} $plan] \
@@ -569,13 +581,13 @@ proc asaki::lib::library {path {failed 0} {current 1}} {
             lappend summed $line
         }
     }
+    if {[dict exists $header format] && [dict get $header format] ne $format} {
+        error "library $path is in the format '[dict get $header format]', not '$format': build it again"
+    }
     foreach key $header_keys {
         if {![dict exists $header $key]} {
             error "library $path has no header line '$key'"
         }
-    }
-    if {[dict get $header format] ne $format} {
-        error "library $path is not in the format '$format'"
     }
     if {[checksum [join [concat $summed [lrange $lines $number end]] \n]] ne [dict get $header checksum]} {
         error "library $path was changed after it was written: its checksum does not match its lines"

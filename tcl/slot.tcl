@@ -8,6 +8,9 @@ package require asaki
 
 set folder [file normalize [lindex $argv 0]]
 set code [string trim [exec {*}[asaki::spice::command $folder]]]
+set channel [open [file join $folder ngspice.code] w]
+puts $channel $code
+close $channel
 
 if {$code eq "0"} {
     set status [catch {

@@ -58,6 +58,18 @@ proc asaki::spice::prepare_slot {folder text script} {
     close $channel
 }
 
+# a slot's ngspice run checked as any run, and the slot's own end apart from it
+proc asaki::spice::check_slot {folder code} {
+    set path [file join $folder ngspice.code]
+    if {![file exists $path]} {
+        error "the job slot in $folder ended before its ngspice run did: $code"
+    }
+    check $folder [string trim [fileutil::cat $path]] [read_log $folder]
+    if {$code ne "0"} {
+        error "the job slot in $folder ended without a result after its ngspice run: $code"
+    }
+}
+
 # the result of a slot's command, once its run has been checked
 proc asaki::spice::slot_result {folder} {
     set path [file join $folder result.txt]

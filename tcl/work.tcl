@@ -113,7 +113,7 @@ proc asaki::work::remove {dir} {
     }
 }
 
-# SIGINT or SIGTERM while a command holds a lock: its runs are ended, its locks
+# SIGINT, SIGTERM or SIGHUP while a command holds a lock: its runs are ended, its locks
 # removed, and the process exits with the status a shell gives that signal
 proc asaki::work::interrupted {signal} {
     variable held
@@ -124,5 +124,5 @@ proc asaki::work::interrupted {signal} {
     }
     set held [dict create]
     puts stderr "asaki: $command stopped by $signal, $ended [expr {$ended == 1 ? "run" : "runs"}] ended"
-    exit [dict get {SIGINT 130 SIGTERM 143} $signal]
+    exit [dict get {SIGINT 130 SIGTERM 143 SIGHUP 129} $signal]
 }

@@ -582,6 +582,22 @@ test cell-device-stale {a device fit made by another version of the fit is fitte
 } -errorOutput "*the fit of * in */stale/devices was made with method 0000000000000000, not *; fitting it again*" \
   -match glob -result [list [asaki::cell::method] [asaki::cell::method]]
 
+test cell-device-old-format {a device fit in the format of an earlier version is fitted again} -body {
+    tests::cell::fitted tt
+    set work [file join $tests::cell::folder old_format]
+    file delete -force $work
+    file mkdir [file join $work devices]
+    set need [lindex [tests::cell::needs tt] 0]
+    set name [asaki::cell::device_name {*}[dict values [dict remove $need type]]]
+    set lines [split [string trim [fileutil::cat [asaki::cell::device_path $tests::cell::work $name]]] \n]
+    set pairs [dict remove [concat {*}$lines] kit_checksum method checksum]
+    dict set pairs format {asaki-device 1}
+    asaki::cell::write_lines [asaki::cell::device_path $work $name] $pairs
+    set found [asaki::cell::devices $work [list $need] 2 "cell test"]
+    dict get $found $name format
+} -errorOutput "*the fit of * in */old_format/devices is in the format 'asaki-device 1'; fitting it again*" \
+  -match glob -result {asaki-device 2}
+
 test cell-kit-reduced {a kit tree that holds only the files the tool reads for corners and bins is refused before any figure} -body {
     set kit [file join $tests::cell::folder reduced_kit]
     file delete -force $kit
@@ -618,6 +634,7 @@ proc tests::cell::usage {name args} {
 foreach {name arguments corners} {
     fs-cold {-vdd 0.57 -temp -40 -corners fs} fs
     low-supply {-vdd 0.4 -corners {ss fs}} {ss fs}
+    usage-ss {-corners ss} ss
     regular {-n nfet_01v8 -corners {tt fs}} {tt fs}
     regular-low-supply {-n nfet_01v8 -vdd 0.4 -corners tt} tt
 } {
@@ -626,6 +643,16 @@ foreach {name arguments corners} {
         lmap corner $corners {dict get $result corners $corner hold count}
     } -output * -errorOutput * -match glob -result [lrepeat [llength $corners] 20]
 }
+
+test cell-shifts-one-method {the shifts of a device take its nominal's method: the usage pull-up at ss, 19.3 % off by least squares, keeps its minimax fit at every shift, each within 19 %} -body {
+    set name pfet_01v8_lvt_w0.42_l0.35_ss_27C_0.6V
+    set work [file join $tests::cell::folder conditions]
+    set folder [file join $work runs devices $name fit]
+    set shifts [dict get [asaki::cell::read_device [asaki::cell::device_path $work $name]] delvto]
+    set fitted [asaki::cell::fit_shifts $folder pmos 0.42 0.35 27 0.6 $shifts]
+    list [dict get $fitted minimax] [expr {[dict get $fitted max_error] < 0.10}] \
+        [expr {[tcl::mathfunc::max {*}[dict get $fitted errors]] < 0.19}]
+} -result {1 1 1}
 
 test cell-record-missing {reading the current cell from a folder without one fails} -body {
     asaki::cell::record [file join $tests::cell::folder nowhere]

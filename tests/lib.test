@@ -208,18 +208,25 @@ test lib-weights-flat-off {an off current that does not double from Vgs 0 to 50 
     list $rising [asaki::lib::channel_off $flat 0.6] [lindex [asaki::lib::weights $flat 0.6] $index]
 } -result {1 0 0.5}
 
-test lib-choose {the minimax fit is taken where its judged points are within the limit or no further off than least squares left them, else least squares} -body {
+test lib-guard {the minimax fit is taken where its judged points are within the limit or no further off than least squares left them, else least squares, in either order} -body {
     set model [tests::lib::hand_model]
     set points [tests::lib::grid $model 0.6]
     set good [dict merge $model {rms 0}]
     set take {{minimax plain points} {
-        dict get [asaki::lib::choose [dict merge $minimax [list plain $plain]] $points 0.6] minimax
+        dict get [asaki::lib::guard [dict merge $minimax [list plain {}]] [dict merge $plain {minimax 0}] $points 0.6] minimax
     }}
     list [apply $take [dict replace $good vto 0.451] $good $points] \
         [apply $take $good [dict replace $good vto 0.5] $points] \
         [apply $take [dict replace $good vto 0.6] [dict replace $good vto 0.5] $points] \
         [apply $take [dict replace $good vto 0.5] [dict replace $good vto 0.6] $points]
 } -result {1 1 0 1}
+
+test lib-fit-needed {for the cell's devices least squares is kept where it meets the limits; a library sample takes the minimax fit} -body {
+    set points [asaki::lib::points [file join $tests::lib::fixtures sweep nfet_01v8_lvt_tt] nmos 0.6]
+    list [dict get [asaki::lib::judge $points 27 0.6 0.42 0.15 needed] model minimax] \
+        [dict get [asaki::lib::judge $points 27 0.6 0.42 0.15] model minimax] \
+        [catch {asaki::lib::fit $points 27 0.6 nokit} problem] $problem
+} -result {0 1 1 {no fit policy 'nokit'}}
 
 test lib-floor-relative {the floor is 10 pA, or a thousandth of the on current where that is lower} -body {
     list [format %g [asaki::lib::floor_of 1e-6]] [format %g [asaki::lib::floor_of 1e-9]]
@@ -253,6 +260,16 @@ test lib-slot-none {a run whose slot left no result fails} -body {
     file mkdir $run
     asaki::spice::slot_result $run
 } -returnCodes error -match glob -result {the run in * left no result of its slot}
+
+test lib-slot-ended {a job slot that ends after its ngspice run is not blamed on ngspice, and one that ends before it says so} -body {
+    set run [file join $tests::lib::folder slot_ended]
+    file mkdir $run
+    fileutil::writeFile [file join $run run.log] "ngspice ran\n"
+    set early [catch {asaki::spice::check_slot $run 3} first]
+    fileutil::writeFile [file join $run ngspice.code] "0\n"
+    set late [catch {asaki::spice::check_slot $run 3} second]
+    list $early $first $late $second
+} -match glob -result {1 {the job slot in *slot_ended ended before its ngspice run did: 3} 1 {the job slot in *slot_ended ended without a result after its ngspice run: 3}}
 
 test lib-slot-garbled {a garbled slot result fails, and a slot's error is raised with its folder} -body {
     set run [file join $tests::lib::folder slot_garbled]
@@ -595,6 +612,26 @@ test lib-kit-checksum-files {the kit checksum covers the model library, the FET 
         expr {[lsearch -glob $files $pattern] >= 0}
     }
 } -result {1 1 1 1}
+
+test lib-kit-checksum-path {the kit checksum is the same for the kit named through a symbolic link or a path with a dot} -body {
+    set link [file join $tests::lib::folder kit_link]
+    file delete -force $link
+    file link -symbolic $link $::env(PDK_ROOT)
+    set sums [lmap root [list $::env(PDK_ROOT) $link $::env(PDK_ROOT)/.] {
+        exec env PDK_ROOT=$root [info nameofexecutable] << {
+            lappend auto_path tcl
+            package require asaki
+            puts [asaki::kit::checksum tt]
+        }
+    }]
+    list [llength $sums] [llength [lsort -unique $sums]]
+} -result {3 1} -cleanup {
+    file delete -force [file join $tests::lib::folder kit_link]
+}
+
+test lib-read-old-format {a library in the format of an earlier version says to build it again} -body {
+    asaki::lib::library [tests::lib::damaged old-format {list {*}[lmap line $lines {regsub {^# format: .*} $line {# format: asaki-library 1}}] {}}]
+} -returnCodes error -match glob -result {library * is in the format 'asaki-library 1', not 'asaki-library 2': build it again}
 
 test lib-kit-checksum-section {a section the model library lacks fails} -body {
     asaki::kit::section_files [asaki::spice::library] nokit

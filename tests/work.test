@@ -31,7 +31,7 @@ proc tests::work::record {work} {
     file mkdir $work
     asaki::cell::write_lines [asaki::cell::record_path $work] [list format $asaki::cell::record_format \
         n nfet_01v8_lvt p pfet_01v8_lvt pd {0.84 0.15} pg {0.42 0.15} pu {0.42 0.35} vdd 0.6 temp 27 \
-        corners tt seed 1 mc 20]
+        corners tt seed 1 mc 20 libraries {{n nfet.csv 11 200 0000000000000000} {p pfet.csv 12 200 0000000000000000}}]
 }
 
 proc tests::work::lock_file {work} {
@@ -172,6 +172,10 @@ proc tests::work::interrupted {name signal} {
             break
         }
     }
+    # a job slot starts its ngspice run, and the run its log, a little after the slot
+    for {set try 0} {$try < 100 && [llength [logs $work]] < 3} {incr try} {
+        after 50
+    }
     set running [llength [survivors $work]]
     set before [logs $work]
     exec kill -$signal [pid $channel]
@@ -217,3 +221,7 @@ test work-interrupt-term {SIGTERM to a build ends its ngspice runs, which were g
 test work-interrupt-int {SIGINT to a build ends its ngspice runs, starts no run after it, and exits 130 with one line} -body {
     tests::work::interrupted int INT
 } -result {1 0 1 1 130 {asaki: lib build stopped by SIGINT, 2 runs ended} 0}
+
+test work-interrupt-hup {SIGHUP to a build ends its ngspice runs, which lead sessions of their own that a closed terminal misses, and exits 129 with one line} -body {
+    tests::work::interrupted hup HUP
+} -result {1 0 1 1 129 {asaki: lib build stopped by SIGHUP, 2 runs ended} 0}

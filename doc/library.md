@@ -57,11 +57,11 @@ The moderate-inversion terms are exponential factors, which cannot change sign. 
 
 The fit first minimises the sum of ln(I_model / I_ngspice)^2 over the points above a floor by Levenberg-Marquardt with a forward-difference Jacobian. The floor is 10 pA, or a thousandth of the on current where that is lower, which happens where the whole sweep lies in subthreshold (nfet_01v8 at 0.4 V, for example, carries 0.42 nA at its on point). Four descents are run from two starts, and the lowest sum is kept. Each start takes vto and n from a grid and `is` in closed form, on every eighth point. From each start one descent frees every parameter, and the other first frees only vto, n, is, gamma, phi, eta, theta and lambda, with the rest neutral. The fitted vector is held inside fixed bounds (for example `is` between 1e-14 and 1e-2 A, vdibl between 5 mV and 1.1 kV). Without them, one n-channel sample of 200 ran along a flat valley to values of order 1e13 that cancelled inside the swept range, and its current fell to zero at Vg of 1 V. A descent stops when a step gains less than 1e-8 of the sum, or after 400 iterations.
 
-Acceptance judges the largest error, where least squares weighs every point alike, so two minimax passes follow. Each descends on the sum of (w |I_model / I_ngspice - 1| / s)^p, with p of 8 and then 32 and s the largest weighted error at the pass's start, which leans towards the largest weighted error as p grows, and each is kept when it lowers that error. The judged points (above 1 % of the on current) weigh 1, the points between them and the floor 0.5, and the off point (Vgs 0, Vds vdd, Vsb 0) 1, even below the floor, where it is channel current. `tcl/lib.tcl` hands the weights to the fit, so that the fit and acceptance use the same region and bias points, and the fit returns both its least-squares and its minimax vector. The minimax vector is taken when its judged points lie within the 10 % limit or no further off than the least-squares vector's, which is taken otherwise.
+Acceptance judges the largest error, where least squares weighs every point alike, so two minimax passes follow. Each descends on the sum of (w |I_model / I_ngspice - 1| / s)^p, with p of 8 and then 32 and s the largest weighted error at the pass's start, which leans towards the largest weighted error as p grows, and each is kept when it lowers that error. The judged points (above 1 % of the on current) weigh 1, the points between them and the floor 0.5, and the off point (Vgs 0, Vds vdd, Vsb 0) 1, even below the floor, where it is channel current. `tcl/lib.tcl` hands the weights to the fit, so that the fit and acceptance use the same region and bias points, and the fit returns both its least-squares and its minimax vector. The minimax vector is taken when its judged points lie within the 10 % limit or no further off than the least-squares vector's, which is taken otherwise. `cell eval` fits its devices the same way, except that it keeps the least-squares vector where that meets both limits: for the solver, least squares' smaller errors away from the worst point count for more than the worst point itself. With minimax fits of every device the shipped cell's paired read SNM in `check-shipped` had a difference sigma of 7.5 % of the ngspice sigma, against 3.2 % (`doc/model.md`, Devices).
 
 The off point weighs 1 because the leakage figures of the cell rest on it. At one half, as first tried, the minimax fits of the shipped cell's n-channel devices at ss, 27 C, 0.6 V put their off currents 11.7 and 13.6 % low, twice their largest judged error, and the solver's cell leakage there 15.2 % below the bench, against 10.4 % at a weight of 1.
 
-The swept off current of nfet_01v8, and of every n-channel device at -40 C, is mostly a leakage of about 10 fA that does not move with the gate: at Vds = vdd the current at Vgs 50 mV is 1.00 to 1.10 times that at 0 V there, against about 3.4 times for a channel current in subthreshold. No channel model can carry it, and a pass that chases it gives up the other points: with that point in the passes, the judged points of nfet_01v8 at ss, 0.6 V went 32.5 % off to pull it from -98.7 %. The off point therefore enters the passes only where the current at least doubles from Vgs 0 to 50 mV, and its error is reported as it is. Where it does enter and still cannot be reached at the judged points' price, the least-squares vector is kept: the pull-up 0.42/6.0 at fs, -40 C, 0.57 V, whose off current least squares puts 190 % high, came out of the passes with its judged points at 13.5 % against 12.1 %, and its hold SNM 3.3 mV from the bench against 0.3 mV (tests `lib-fit-unreachable-off`, `lib-choose`).
+The swept off current of nfet_01v8, and of every n-channel device at -40 C, is mostly a leakage of about 10 fA that does not move with the gate: at Vds = vdd the current at Vgs 50 mV is 1.00 to 1.10 times that at 0 V there, against about 3.4 times for a channel current in subthreshold. No channel model can carry it, and a pass that chases it gives up the other points: with that point in the passes, the judged points of nfet_01v8 at ss, 0.6 V went 32.5 % off to pull it from -98.7 %. The off point therefore enters the passes only where the current at least doubles from Vgs 0 to 50 mV, and its error is reported as it is. Where it does enter and still cannot be reached at the judged points' price, the least-squares vector is kept: the pull-up 0.42/6.0 at fs, -40 C, 0.57 V, whose off current least squares puts 190 % high, came out of the passes with its judged points at 13.5 % against 12.1 %, and its hold SNM 3.3 mV from the bench against 0.3 mV (tests `lib-fit-unreachable-off`, `lib-guard`).
 
 A pass over the judged points alone met the limits on the p-channel samples too, but let the points below 1 % of the on current, where the near-threshold cell works, reach 30 %.
 
@@ -119,7 +119,7 @@ Before the minimax passes the same builds gave 200 and 158 accepted samples, lar
 
 One deck of 400 nfet_01v8_lvt 0.42/0.15 instances under one seed gives a delvto spread of 20.31 mV, against 19.83 mV over the 200 library samples.
 
-Both libraries meet every limit. The figures of the second ngspice run of the nominal devices at three bias points off the sweep grid are printed by `lib-fixture-nominal-ngspice`.
+Both libraries meet every limit. A second ngspice run of the nominal devices at three bias points off the sweep grid (`lib-fixture-nominal-ngspice`, in the test run of the commit of this document) agrees within 1.3 % for the n-channel device and within 7.8 % for the p-channel device, whose largest error lies at Vg 0.6, Vd 0.2, Vs 0 V, between the swept drain voltages (11.9 % before the minimax passes).
 
 ## Attempts on the p-channel fit
 
@@ -145,7 +145,7 @@ The staged descent, the bounds and the four starts changed neither library devic
 
 ## Conditions of the screen
 
-`asaki size` screens at fs, -40 C, 0.57 V, and its threshold study runs nfet_01v8 against nfet_01v8_lvt at 0.6 V and 0.4 V. Under least squares with the fixed floor these fits stopped: the threshold search ran outside the sweep, and nfet_01v8 at 0.4 V left 18 points above 10 pA. With the floor tied to the on current, the threshold kept inside the sweep and the minimax passes, every fit of the probe below completes. Nominal fits, largest error above 1 % of Ion and off-current error (the probe script of the commit of this document, run on 2026-12-25):
+`asaki size` screens at fs, -40 C, 0.57 V, and its threshold study runs nfet_01v8 against nfet_01v8_lvt at 0.6 V and 0.4 V. Under least squares with the fixed floor these fits stopped: the threshold search ran outside the sweep, and nfet_01v8 at 0.4 V left 18 points above 10 pA. With the floor tied to the on current, the threshold kept inside the sweep and the minimax passes, every fit of the probe below completes. Nominal fits as `lib build` makes them, largest error above 1 % of Ion and off-current error, from a probe script run on 2026-12-25 on the tree of the commit of this document (`cell eval` keeps least squares where it meets the limits, so its fits of these devices can differ):
 
 | device | condition | on current | largest error | off current error |
 |---|---|---|---|---|

@@ -22,13 +22,13 @@ The command returns a dict (`record`, `corners`, `spreads`, `bitline`, `record_f
 A cell needs three devices at each corner. For each device, size, corner, temperature and supply that a call needs and the work folder lacks, two ngspice runs are made, each in its own folder under `DIR/runs/devices/` with one thread:
 
 - The spread run loads the corner's `_mm` section with `.option seed=7` and holds 1000 instances of the size in one operating point. The spread of the device is the standard deviation (n-1) of their `delvto`. It is measured at each size because the kit's mismatch does not follow 1/sqrt(WL) for every device (design review R8).
-- The fit run loads the corner's plain section and sweeps one device on the library's grid (Vgs from 0 to vdd in 5 mV steps, Vsb of 0, 0.15, 0.3 and 0.45 V) at Vds of 0.01, 0.02, 0.05, 0.1, 0.3 V and vdd, at nine `delvto` shifts, -4 to +4 times the spread, each added to the corner's own `delvto`. The device at shift 0 gets the library's full fit, least squares or minimax as `doc/library.md` (Fit) sets out. Each other shift is refitted from its neighbour nearer 0 with only vto, is, theta, theta2 and kappa free, starting from the neighbour's vto moved by the step, and by the same method as the nominal. Both runs go through the job slots, where each run's process fits its own sweep, and the command prints a line as each run ends.
+- The fit run loads the corner's plain section and sweeps one device on the library's grid (Vgs from 0 to vdd in 5 mV steps, Vsb of 0, 0.15, 0.3 and 0.45 V) at Vds of 0.01, 0.02, 0.05, 0.1, 0.3 V and vdd, at nine `delvto` shifts, -4 to +4 times the spread, each added to the corner's own `delvto`. The device at shift 0 gets the library's full fit, least squares or minimax as `doc/library.md` (Fit) sets out. Each other shift is refitted from its neighbour nearer 0 with only vto, is, theta, theta2 and kappa free, starting from the neighbour's vto moved by the step, and by the same method as the nominal, least squares or minimax, without the guard of the nominal fit. The nominal keeps least squares where that meets the limits and takes the minimax fit otherwise (`doc/library.md`, Fit). Both runs go through the job slots, where each run's process fits its own sweep, and the command prints a line as each run ends.
 
 A device file (`DIR/devices/NAME.txt`, format `asaki-device 2`) records the checksum of the kit's model files, the version of the fit (the library's, with the procedures and numbers of the spread and the shifted fits), the spread run's instances and seed, and a checksum of its own lines. A file whose record differs from the running tool's is fitted again with a note, and one whose lines do not match their checksum fails.
 
 The kit carries a corner's threshold skew in the instance's own `delvto` (-49 mV for the n-channel devices at sf), so an explicit `delvto` replaces it unless the shift is added to it. The drain voltages of 0.01 and 0.02 V are not on the library's grid. Without them the pull-up's model at Vds under 50 mV was up to 40 % high at 85 C, and the hold SNM at tt, 85 C 6 mV high, because the square touches the curve where the pull-up holds the output just under vdd.
 
-The fitted models at the nine shifts are kept, and a device drawn with a shift between them takes the fitted vector (with is, phi, vdibl and sharp in logarithm) interpolated on a straight line, and beyond the ends extended along the last segment. This carries the kit's response to `delvto` as it is, which is not a plain threshold shift: the cell's pull-up, 0.42/6.0, moves by 0.914 of `delvto` near threshold but by 0.77 of it at Vgs 0.6 V (design review R17). With vto, is and theta alone free the refits of the pull-down reached 15 % at -4 sigma; with five terms free, 9 %. A refit that starts from its neighbour as it is stalls in deep subthreshold, where the curves of two neighbouring shifts are a factor of two apart: the usage cell's n-channel devices at fs, -40 C, 0.57 V reached 171 % at +85 mV, and from the moved start every shift lies within 6.1 %. A shifted fit that took least squares where its nominal took the minimax fit, or the reverse, made the fitted vector jump along the shifts, and the paired read SNM of `check-shipped` went from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %.
+The fitted models at the nine shifts are kept, and a device drawn with a shift between them takes the fitted vector (with is, phi, vdibl and sharp in logarithm) interpolated on a straight line, and beyond the ends extended along the last segment. This carries the kit's response to `delvto` as it is, which is not a plain threshold shift: the cell's pull-up, 0.42/6.0, moves by 0.914 of `delvto` near threshold but by 0.77 of it at Vgs 0.6 V (design review R17). With vto, is and theta alone free the refits of the pull-down reached 15 % at -4 sigma; with five terms free, 9 %. A refit that starts from its neighbour as it is stalls in deep subthreshold, where the curves of two neighbouring shifts are a factor of two apart: the usage cell's n-channel devices at fs, -40 C, 0.57 V reached 171 % at +85 mV, and from the moved start every shift lies within 6.1 %. Minimax fits of every device, with each shift choosing its method on its own, made the fitted vector jump along the shifts, and the paired read SNM of `check-shipped` went from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %.
 
 The result is written to `DIR/devices/NAME.txt`, to a temporary name first, where NAME is the device, size, corner, temperature and supply as in a library's name. Later calls read it back, and the command says when it fits new ones. A file that lacks a key, whose models and shifts do not match, whose drain voltages are not the command's, or whose device, size, corner, temperature or supply is not the one its name promises fails when read.
 
@@ -41,7 +41,7 @@ The result is written to `DIR/devices/NAME.txt`, to a temporary name first, wher
 | `shift_errors` | the largest error of the fit at each shift |
 | `delvto`, `models` | the nine shifts from `base` and their fitted models |
 
-Every device of a call is judged by the library's limits: the nominal fit and each shift within 10 % where the current exceeds 1 % of the on current, and the nominal off current within 20 %. A device outside them is named in a note under the table and in the result's `warnings`, and the call goes on, because the cell's figures are held against the benches instead (below). The shipped cell's pull-up at tt has an off current 55 % high, because it lies below the fit's 10 pA floor, and every call at tt says so.
+Every device of a call is judged by the library's limits: the nominal fit and each shift within 10 % where the current exceeds 1 % of the on current, and the nominal off current within 20 %. A device outside them is named in a note under the table and in the result's `warnings`, and the call goes on, because the cell's figures are held against the benches instead (below). The nominal fit is also named once, not again as the shift of 0 mV. Under least squares the shipped cell's pull-up at tt had an off current 55 % high, below the fit's 10 pA floor, and every call at tt said so. Its off point now enters the minimax passes, which bring it within the limit.
 
 ## Draws
 
