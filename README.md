@@ -18,8 +18,9 @@ Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to tw
 | `make` from a clean tree | 52 s (4.6 CPU minutes) | all | e0c9bce |
 | `make test` | 13.3 min (24.9 CPU minutes) | one, and all for the library builds of `tests/lib.test`, the device fits and benches of `tests/cell.test` and the ngspice samples of `tests/check.test` | e0c9bce |
 | `make sweep` | 3 min | all | e72b971 |
-| `make libs` | 2.8 min; it fails on the p-channel library (`doc/library.md`) | all | the tree just before 0aa9507 |
+| `make libs` | 1.9 min; both libraries meet their limits (`doc/library.md`) | all | an uncommitted tree before cff2885 whose library fit is that of d9d1a92 |
 | `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1` | 19.4 min (27.9 CPU minutes) | two | e0c9bce |
+| `.ci/run` on a clean clone with an empty HOME | 14.9 min (34.7 CPU minutes) | all | d9d1a92 |
 | `make bench` | 2.9 min for the library builds, 1.3 min for `cell eval` and the ngspice loop, then 10.3 min (13.9 CPU minutes) for `.ci/run` | all, then two | the tree of f073157 |
 | `tclsh benches/speed/check.tcl`, the `check` part of `make bench` | 1.8 min, of which 60.0 s for `check -mc 40` (`doc/model.md`) | all | the tree just before e0c9bce |
 
