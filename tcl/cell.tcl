@@ -95,7 +95,7 @@ proc asaki::cell::normalised {library} {
 # of n and p; a missing library is built first with a seed derived from SEED. USED
 # names a variable that gets the libraries taken, each as kind, file, seed, samples
 # and checksum, and NOTES one that gets a line for each library that is not the one
-# this command would build
+# this command would build; without NOTES the lines go to stderr
 proc asaki::cell::normals {dir n p seed jobs command {used ""} {notes ""}} {
     variable library_samples
     if {$used ne ""} {
@@ -148,8 +148,10 @@ proc asaki::cell::normals {dir n p seed jobs command {used ""} {notes ""}} {
         }
         dict set normal $kind [normalised [dict get $libraries $kind]]
     }
-    foreach line $said {
-        puts stderr "$command: $line"
+    if {$notes eq ""} {
+        foreach line $said {
+            puts stderr "$command: $line"
+        }
     }
     return $normal
 }
@@ -257,14 +259,10 @@ proc asaki::cell::shift_chain {folder type vdd shifts nominal} {
             set start [lindex $models $from]
             dict set start vto [expr {[dict get $start vto] + $sign * ([lindex $shifts $index] - [lindex $shifts $from])}]
             if {[catch {
+                # a least-squares chain gives every point no weight, so that no pass runs
                 lassign [asaki::lib::on_off $points $vdd] on
-                set fitted [asaki::model::refit $start $points [asaki::lib::floor_of $on] $moving \
-                    [asaki::lib::weights $points $vdd]]
-                if {$method} {
-                    dict remove $fitted plain
-                } else {
-                    dict merge [dict remove $fitted plain] [dict get $fitted plain]
-                }
+                set weights [expr {$method ? [asaki::lib::weights $points $vdd] : [lrepeat [expr {[llength $points] / 4}] 0]}]
+                dict remove [asaki::model::refit $start $points [asaki::lib::floor_of $on] $moving $weights] plain
             } model]} {
                 error "the fit at delvto [lindex $shifts $index] in $folder failed: $model"
             }

@@ -283,14 +283,12 @@ proc asaki::lib::threshold {model w l vdd} {
     return [asaki::model::threshold $model 0.05 $current 0 $vdd]
 }
 
-# fit of one run and its judgement
 # the fit of a sweep by POLICY. With minimax, the minimax fit where its judged points
 # stay within the limit or no further off than least squares left them, else least
 # squares. With needed, least squares where it meets the limits and else as minimax, for
 # the fits that the cell solver draws on: there its smaller errors elsewhere serve the
 # cell better than the even ripple of a minimax fit, which moved the paired read SNM of
-# the shipped cell from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %. With
-# plain, least squares
+# the shipped cell from a difference sigma of 3.2 % of the ngspice sigma to 7.5 %
 proc asaki::lib::fit {points temp vdd {policy minimax}} {
     variable limits
     lassign [on_off $points $vdd] on

@@ -541,9 +541,8 @@ test cell-libraries-named {the table and the record name the libraries taken, an
     set record [asaki::cell::record [file join $tests::cell::folder libraries_named]]
     list [lmap entry [dict get $record libraries] {lrange $entry 0 0}] [lmap entry [dict get $record libraries] {lrange $entry 2 3}] \
         [llength [lsearch -all -glob [dict get $result warnings] "the library *holds 200 samples of seed 1?, where cell eval would build 200 of seed 2?"]]
-} -output {*library   */libraries_named/lib/nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv, seed 11, 200 samples*} \
-  -errorOutput {*holds 200 samples of seed 12, where cell eval would build 200 of seed 22*} \
-  -match glob -result {{n p} {{11 200} {12 200}} 2}
+} -output {*library   */libraries_named/lib/nfet_01v8_lvt_w0.42_l0.15_tt_27C_0.6V.csv, seed 11, 200 samples*note: the library *holds 200 samples of seed 12, where cell eval would build 200 of seed 22*} \
+  -errorOutput * -match glob -result {{n p} {{11 200} {12 200}} 2}
 
 test cell-libraries-same {a library of the command's own seed and count gives no note} -body {
     set result [tests::cell::shipped libraries_same -corners tt -mc 4 -seed 1]
