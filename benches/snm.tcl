@@ -137,11 +137,14 @@ proc snm::runs {gaps} {
 # the butterfly's crossings and the square of each stored state's lobe, in volts.
 # the gap is positive in the lobe with q low and negative in the lobe with q high, so a
 # crossing from a negative to a positive gap is a stable point, and so is an end of the
-# range beyond which the curves must still meet. the state with q low is the stable point
-# with q - qb at most -vdd/2, its lobe the stretch that follows; the state with q high is
-# the mirror. a state that is not there is given as minus the closest approach of the
-# curves on its side, or minus the widest gap there when they have no such approach
-proc snm::butterfly {a b vdd} {
+# range beyond which the curves must still meet. the states are taken by the order of
+# the stable points: the first is the state with q low and its lobe the stretch that
+# follows, the last the state with q high and its lobe the stretch before, and a middle
+# one of five crossings is passed over. a state sags but is held for as long as its point
+# stays on its own side of the diagonal. a state that is not there is given as minus the
+# closest approach of the curves on its side, or minus the widest gap there when they
+# have no such approach
+proc snm::butterfly {a b} {
     set gaps [gaps $a $b]
     set runs [runs $gaps]
     set root [expr {sqrt(2.0)}]
@@ -165,23 +168,22 @@ proc snm::butterfly {a b vdd} {
     }
     set crossings [expr {$count - 1 + ([lindex $runs 0] > 0) + ([lindex $runs end-2] < 0)}]
 
-    set edge [expr {$vdd / (2 * $root)}]
     set low {}
-    foreach point $stable {
-        if {[lindex $point 0] <= -$edge} {
-            set low $point
-            break
-        }
+    if {[lindex $stable 0 0] < 0} {
+        set low [lindex $stable 0]
     }
     set high {}
-    foreach point [lreverse $stable] {
-        if {[lindex $point 0] >= $edge} {
-            set high $point
-            break
-        }
+    if {[lindex $stable end 0] > 0} {
+        set high [lindex $stable end]
     }
 
     # lobe of each state found
+    if {[lindex $low 2] eq "" && $low ne ""} {
+        error "snm: the state with q low lies at the end of the range"
+    }
+    if {[lindex $high 1] eq "" && $high ne ""} {
+        error "snm: the state with q high lies at the start of the range"
+    }
     if {$low ne ""} {
         set run [lindex $low 2]
         set side_low [expr {[extreme $gaps $runs $run max] / $root}]
@@ -241,15 +243,15 @@ proc snm::approach {gaps} {
 }
 
 # the squares of the lobe with q low and the lobe with q high, in volts
-proc snm::lobes {a b vdd} {
-    set result [butterfly $a $b $vdd]
+proc snm::lobes {a b} {
+    set result [butterfly $a $b]
     list [dict get $result low] [dict get $result high]
 }
 
 proc snm::read_pair {folder vdd} {
     set a [read_curve [file join $folder curve_qb.txt] $vdd]
     set b [read_curve [file join $folder curve_q.txt] $vdd]
-    butterfly $a $b $vdd
+    butterfly $a $b
 }
 
 proc snm::margin {folder vdd} {

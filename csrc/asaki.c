@@ -376,27 +376,25 @@ static Tcl_Obj *lobes_dict(Tcl_Interp *interp, const struct lobes *lobes)
     return result;
 }
 
-/* butterfly A B VDD, with A as {q qb ...} and B as {qb q ...} */
+/* butterfly A B, with A as {q qb ...} and B as {qb q ...} */
 static int butterfly_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
-    double *a, *b, vdd;
+    double *a, *b;
     int a_count, b_count;
     struct lobes lobes;
 
     (void)data;
-    if (objc != 4) {
-        Tcl_WrongNumArgs(interp, 1, objv, "a b vdd");
+    if (objc != 3) {
+        Tcl_WrongNumArgs(interp, 1, objv, "a b");
         return TCL_ERROR;
     }
-    if (Tcl_GetDoubleFromObj(interp, objv[3], &vdd) != TCL_OK)
-        return TCL_ERROR;
     if (get_curve(interp, objv[1], &a, &a_count) != TCL_OK)
         return TCL_ERROR;
     if (get_curve(interp, objv[2], &b, &b_count) != TCL_OK) {
         Tcl_Free((char *)a);
         return TCL_ERROR;
     }
-    int status = cell_butterfly(a, a_count, b, b_count, vdd / (2.0 * sqrt(2.0)), &lobes);
+    int status = cell_butterfly(a, a_count, b, b_count, &lobes);
     Tcl_Free((char *)a);
     Tcl_Free((char *)b);
     if (status != BUTTERFLY_OK) {

@@ -181,11 +181,13 @@ static double approach(const struct pair *gaps, int count, int direction, double
    {qb q ...} with qb forced. The gap between the turned curves is positive in the
    lobe with q low, so a crossing from a negative to a positive gap is a stable
    point, and so is an end of the range beyond which the curves must still meet.
-   The state with q low is the first stable point with u at most -EDGE, the state
-   with q high the last with u at least EDGE; a state that is not there is given as
-   minus the closest approach on its side. */
+   The states are taken by the order of the stable points: the first is the state
+   with q low, the last the state with q high, and a middle one of five crossings
+   is passed over. A state that sags is held while its point stays on its own side
+   of the diagonal; a state that is not there is given as minus the closest
+   approach on its side. */
 int cell_butterfly(const double *a, int a_count, const double *b, int b_count,
-                   double edge, struct lobes *result)
+                   struct lobes *result)
 {
     int status = BUTTERFLY_NO_MEMORY;
     struct pair *ua = rotate(a, a_count, 0);
@@ -246,13 +248,8 @@ int cell_butterfly(const double *a, int a_count, const double *b, int b_count,
         stable[stable_count++] = (struct stable){gaps[count - 1].u, run_count - 1, -1};
     result->crossings = run_count - 1 + (runs[0].sign > 0) + (runs[run_count - 1].sign < 0);
 
-    const struct stable *state_low = NULL, *state_high = NULL;
-    for (int k = 0; k < stable_count && !state_low; k++)
-        if (stable[k].u <= -edge)
-            state_low = &stable[k];
-    for (int k = stable_count - 1; k >= 0 && !state_high; k--)
-        if (stable[k].u >= edge)
-            state_high = &stable[k];
+    const struct stable *state_low = stable[0].u < 0.0 ? &stable[0] : NULL;
+    const struct stable *state_high = stable[stable_count - 1].u > 0.0 ? &stable[stable_count - 1] : NULL;
 
     status = BUTTERFLY_NO_SIDE;
     if (state_low) {
@@ -401,7 +398,7 @@ int cell_margins(const struct cell *cell, struct margins *margins)
         cell_curve(cell, 0, wl, vdd, output);
         for (int k = 0; k < n; k++)
             b[2 * k + 1] = output[k];
-        status = cell_butterfly(a, n, b, n, vdd / (2.0 * ROOT2), lobes);
+        status = cell_butterfly(a, n, b, n, lobes);
         if (status != BUTTERFLY_OK)
             goto done;
     }
@@ -410,15 +407,15 @@ int cell_margins(const struct cell *cell, struct margins *margins)
 
     /* write butterflies: the written half with its bit line at 0 V against the
        other half as in a read; the margin is the closest approach in the lost lobe.
-       Any stable point on the old state's side of q = qb keeps the old state, so the
-       edge is 0 and such a cell gets the square of that lobe as a negative margin */
+       A stable point on the old state's side of q = qb keeps the old state, and
+       such a cell gets the square of that lobe as a negative margin */
     for (int side = 0; side <= 1; side++) {
         struct lobes lobes;
         cell_curve(cell, side, vdd, 0.0, output);
         for (int k = 0; k < n; k++)
             pulled[2 * k + 1] = output[k];
-        status = side ? cell_butterfly(pulled, n, b, n, 0.0, &lobes)
-                      : cell_butterfly(a, n, pulled, n, 0.0, &lobes);
+        status = side ? cell_butterfly(pulled, n, b, n, &lobes)
+                      : cell_butterfly(a, n, pulled, n, &lobes);
         if (status != BUTTERFLY_OK)
             goto done;
         margins->wsnm_side[side] = side ? -lobes.low : -lobes.high;
@@ -443,13 +440,15 @@ int cell_margins(const struct cell *cell, struct margins *margins)
         margins->leakage = fmax(margins->leakage, leakage);
     }
 
-    /* read current from the bit line on the side that holds 0; none where the
-       state is lost in the read */
+    /* read current from the bit line on the side that holds 0. Settling from the
+       stored levels ends on the outer stable point, the one that the butterfly
+       takes as the state, so the state is lost in the read, and gives no current,
+       exactly where that point lies across the diagonal */
     for (int side = 0; side <= 1; side++) {
         double q = side ? vdd : 0.0, qb = side ? 0.0 : vdd;
         settle(cell, vdd, &q, &qb);
         double low = side ? qb : q, high = side ? q : qb;
-        margins->read_side[side] = high - low > 0.5 * vdd
+        margins->read_side[side] = high > low
             ? ekv_current(&cell->device[PG0 + side], vdd, vdd, low) : 0.0;
     }
     margins->read_current = fmin(margins->read_side[0], margins->read_side[1]);

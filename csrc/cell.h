@@ -35,7 +35,7 @@ double cell_node(const struct cell *cell, int side, double input, double wl, dou
                  double low, double high, double tolerance);
 void cell_curve(const struct cell *cell, int side, double wl, double bl, double *output);
 int cell_butterfly(const double *a, int a_count, const double *b, int b_count,
-                   double edge, struct lobes *result);
+                   struct lobes *result);
 double cell_trip(const struct cell *cell, int side, int *written);
 int cell_margins(const struct cell *cell, struct margins *margins);
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, the repairs of the cell solver's margins and table, R46 to R48, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,18 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - moderate
      - The kit's top folder is normalised like its files. The version hashes the procedures without their comment lines and takes ``csrc/asaki.c``. An old device file is fitted again with a note, and an old library says to build it again. SIGHUP is trapped with SIGINT and SIGTERM and exits 129. A slot writes its ngspice status apart. Every shift of a device takes its nominal's method without the guard. A fallback of the whole device to least squares was tried first and put the usage cell's pull-up at ss 19.3 % off at its nominal, against 7.4 % for its minimax fit.
      - ``lib-kit-checksum-path``, ``lib-read-old-format``, ``cell-device-old-format``, ``work-interrupt-hup``, ``cell-shifts-one-method``
+     - yes
+   * - R46
+     - A stored state was taken as lost when its stable crossing lay within vdd/(2 sqrt 2) of the diagonal, so a cell whose level sags but holds was counted as monostable. The usage cell at fs, 27 C, 0.6 V with one sample's delvto holds Q at 0.600 V and QB at 0.322 V with a lobe of 7.65 mV, and both ``benches/snm.tcl`` and the solver gave -0.07 mV. Over 200 direct samples of that cell at fs, 13 were counted as failures this way.
+     - serious
+     - The states are the first and the last stable crossing along the diagonal, each held while it stays on its own side of Q = QB, in ``benches/snm.tcl`` and ``csrc/cell.c`` alike. The solver's butterfly command and the Tcl routine no longer take the supply.
+     - ``cell-hold-sagging-bench`` (the hold bench with that sample's delvto: 53.95 and 7.65 mV), ``snm-sagging-high``, ``snm-sagging-low``, ``snm-sagging-diagonal``, ``cell-square-sagging-high``, ``cell-square-sagging-low``, ``cell-square-routine``
+     - yes
+   * - R48
+     - The table's statistics were taken over the wrong cells. A cell that lost its state in the read had no read time and was left out of ``read_time_tt`` and ``read_time_ss``. The write trip's statistics took a 0 for every side that a bit line at 0 V cannot flip, so the usage cell at tt, with 197 of 200 cells unwritable, printed a mean of 0.12 mV and a mean minus three sigma of -3.4 mV. The solver's walk returned a trip of 0 with the side counted as written where it found no finite holding bit line.
+     - serious
+     - A figure's statistics are taken over the cells that have it, and the cells without it are counted and fail every row on that figure. ``write_trip_range_mc`` is missed when any cell is unwritable. A failed walk marks its side with a written flag of -1, which ``cell eval`` and ``check`` count apart and never take as a trip. The table prints each row's limit, how it is judged, its worst value and corner, its margin, the cells that fail it, met or missed, and the corners whose device fits carry a note.
+     - ``cell-read-lost``, ``cell-trip-written-only``, ``cell-trip-uncomputed``, ``cell-trip-range-mc-unwritable``, ``cell-statistic-missing-edge``, ``cell-statistics-all-missing``, ``cell-verdict-*``
      - yes
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.

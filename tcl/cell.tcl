@@ -559,18 +559,25 @@ proc asaki::cell::fitted {dir n p pd pg pu corners temp vdd jobs command} {
         }
     }
     set found [devices $dir $needs $jobs $command]
-    set result [dict create devices {} spreads {} bases {} warnings {}]
+    set result [dict create devices {} spreads {} bases {} warnings {} corner_warnings {}]
     foreach corner $corners {
         set list {}
+        set notes {}
         foreach role $roles kind {n n p} {
             lassign [set $role] w l
             set device [dict get $found [device_name [set $kind] $w $l $corner $temp $vdd]]
             lappend list [dict create delvto [dict get $device delvto] models [dict get $device models]]
             dict set result spreads $corner $role [dict get $device spread]
             dict set result bases $corner $role [dict get $device base]
-            dict lappend result warnings {*}[fit_warnings $device]
+            foreach warning [fit_warnings $device] {
+                if {$warning ni $notes} {
+                    lappend notes $warning
+                }
+            }
         }
         dict set result devices $corner $list
+        dict set result corner_warnings $corner $notes
+        dict lappend result warnings {*}$notes
     }
     return $result
 }
@@ -629,10 +636,13 @@ proc asaki::cell::solve {dir corners devices vdd drawn jobs command} {
     return $results
 }
 
-# statistics of one figure at one corner against its row, if one applies there
-proc asaki::cell::statistics {values row} {
+# statistics of one figure at one corner against its row, if one applies there. MISSING
+# cells have no value of the figure (a read that loses the state, a write that cannot
+# flip the cell) and count as failing the row; with fewer than 2 values beside them the
+# statistics are left empty
+proc asaki::cell::statistics {values row {missing 0}} {
     set count [llength $values]
-    if {$count < 2} {
+    if {$count < 2 && !($missing > 0 && $count + $missing >= 2)} {
         error "statistics need at least 2 values, not $count"
     }
     foreach value $values {
@@ -640,47 +650,66 @@ proc asaki::cell::statistics {values row} {
             error "statistics of '$value'"
         }
     }
-    set mean [math::statistics::mean $values]
-    set sigma [math::statistics::stdev $values]
-    set result [dict create count $count mean $mean sigma $sigma \
-        ratio [expr {$sigma > 0 ? $mean / $sigma : ""}] \
-        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values] \
-        low [expr {$mean - 3 * $sigma}] high [expr {$mean + 3 * $sigma}] \
-        row "" limit "" sense "" fraction ""]
+    set result [dict create count $count missing $missing mean "" sigma "" ratio "" \
+        least "" greatest "" low "" high "" row "" limit "" sense "" fraction "" worst "" failing ""]
+    if {$count >= 2} {
+        set mean [math::statistics::mean $values]
+        set sigma [math::statistics::stdev $values]
+        dict set result mean $mean
+        dict set result sigma $sigma
+        dict set result ratio [expr {$sigma > 0 ? $mean / $sigma : ""}]
+        dict set result least [tcl::mathfunc::min {*}$values]
+        dict set result greatest [tcl::mathfunc::max {*}$values]
+        dict set result low [expr {$mean - 3 * $sigma}]
+        dict set result high [expr {$mean + 3 * $sigma}]
+    }
     if {[llength $row]} {
         set limit [dict get $row limit]
+        set sense [dict get $row sense]
         set met 0
         foreach value $values {
-            if {[dict get $row sense] eq "min" ? $value >= $limit : $value <= $limit} {
+            if {$sense eq "min" ? $value >= $limit : $value <= $limit} {
                 incr met
             }
         }
         dict set result row [dict get $row row]
         dict set result limit $limit
-        dict set result sense [dict get $row sense]
-        dict set result fraction [expr {double($met) / $count}]
+        dict set result sense $sense
+        dict set result fraction [expr {double($met) / ($count + $missing)}]
+        dict set result failing [expr {$count + $missing - $met}]
+        if {$count} {
+            dict set result worst [expr {$sense eq "min" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+        }
     }
     return $result
 }
 
-# a row on a statistic: sigma/mean or mean minus three sigma against its limit
+# a row on a statistic: sigma/mean or mean minus three sigma against its limit, over the
+# cells that have the figure. a cell without it fails the row whatever the statistic
 proc asaki::cell::judge {stats row} {
-    switch -- [dict get $row statistic] {
-        sigma/mean {
-            set mean [dict get $stats mean]
-            set value [expr {$mean > 0 ? [dict get $stats sigma] / $mean : "inf"}]
-        }
-        3sigma {
-            set value [dict get $stats low]
-        }
-        default {
-            error "no statistic [dict get $row statistic]"
+    set missing [expr {[dict exists $stats missing] ? [dict get $stats missing] : 0}]
+    set count [expr {[dict exists $stats count] ? [dict get $stats count] : ""}]
+    if {[dict get $stats mean] eq ""} {
+        set value ""
+    } else {
+        switch -- [dict get $row statistic] {
+            sigma/mean {
+                set mean [dict get $stats mean]
+                set value [expr {$mean > 0 ? [dict get $stats sigma] / $mean : "inf"}]
+            }
+            3sigma {
+                set value [dict get $stats low]
+            }
+            default {
+                error "no statistic [dict get $row statistic]"
+            }
         }
     }
     set limit [dict get $row limit]
-    set met [expr {$value ne "inf" && ([dict get $row sense] eq "min" ? $value >= $limit : $value <= $limit)}]
+    set met [expr {$value ne "" && $value ne "inf" && !($missing > 0)
+        && ([dict get $row sense] eq "min" ? $value >= $limit : $value <= $limit)}]
     dict create row [dict get $row row] statistic [dict get $row statistic] value $value \
-        limit $limit sense [dict get $row sense] met $met
+        limit $limit sense [dict get $row sense] met $met count $count missing $missing
 }
 
 proc asaki::cell::bitline {} {
@@ -691,38 +720,69 @@ proc asaki::cell::bitline {} {
     expr {1e-15 * [dict get $figures bitline_ff]}
 }
 
-# each corner's statistics; a cell whose read state is lost has no read time and is counted
+# each corner's statistics. a cell that loses its state in the read has no read time, and
+# one that a bit line at 0 V cannot write on either side has no write trip; both are
+# counted apart and fail every row on that figure
 proc asaki::cell::summarise {corners results temp vdd cell_bitline} {
     variable column_cells
     variable column_load
     variable swing
+    variable rows
     variable statistic_rows
     set names [asaki::model::figures]
     set column [expr {$column_cells * $cell_bitline + $column_load}]
     set summary [dict create]
     foreach corner $corners cells $results {
-        set values [dict create read_time {}]
+        set values [dict create read_time {} trip {}]
+        set lost 0
+        set unwritable 0
+        set uncomputed 0
         foreach cell $cells {
+            set figures [dict create]
             foreach name $names value $cell {
-                dict lappend values $name $value
+                dict set figures $name $value
+                if {$name ne "trip"} {
+                    dict lappend values $name $value
+                }
             }
-            set current [lindex $cell [lsearch -exact $names read_current]]
+            set current [dict get $figures read_current]
             if {$current > 0} {
                 dict lappend values read_time [expr {$column * $swing * $vdd / $current}]
+            } else {
+                incr lost
+            }
+            set q [dict get $figures written_q]
+            set qb [dict get $figures written_qb]
+            if {$q < 0 || $qb < 0} {
+                incr uncomputed
+            } elseif {$q == 0 || $qb == 0} {
+                incr unwritable
+            } else {
+                dict lappend values trip [dict get $figures trip]
             }
         }
+        set missing [dict create read_time $lost trip [expr {$unwritable + $uncomputed}]]
+
         set entry [dict create]
         foreach figure {hold read trip wsnm leakage read_current read_time} {
-            if {$figure eq "read_time" && [llength [dict get $values read_time]] < 2} {
-                dict set entry $figure {}
-                continue
-            }
-            dict set entry $figure [statistics [dict get $values $figure] [row $figure $corner $temp $vdd]]
+            set absent [expr {[dict exists $missing $figure] ? [dict get $missing $figure] : 0}]
+            dict set entry $figure [statistics [dict get $values $figure] [row $figure $corner $temp $vdd] $absent]
         }
-        dict set entry read_lost [expr {[llength $cells] - [llength [dict get $values read_time]]}]
+        set judged {}
+        foreach row $rows {
+            if {[applies $row $corner $temp $vdd]} {
+                set figure [dict get $row figure]
+                set absent [expr {[dict exists $missing $figure] ? [dict get $missing $figure] : 0}]
+                set stats [statistics [dict get $values $figure] $row $absent]
+                lappend judged [dict create row [dict get $row row] figure $figure limit [dict get $row limit] \
+                    sense [dict get $row sense] worst [dict get $stats worst] failing [dict get $stats failing] \
+                    count [dict get $stats count] missing $absent]
+            }
+        }
+        dict set entry rows $judged
         set judged {}
         foreach row $statistic_rows {
-            if {[applies $row $corner $temp $vdd] && [dict size [dict get $entry [dict get $row figure]]]} {
+            if {[applies $row $corner $temp $vdd]} {
                 lappend judged [judge [dict get $entry [dict get $row figure]] $row]
             }
         }
@@ -734,16 +794,103 @@ proc asaki::cell::summarise {corners results temp vdd cell_bitline} {
             }
         }
         dict set entry read_middle $crossings
-        set stuck 0
-        foreach q [dict get $values written_q] qb [dict get $values written_qb] {
-            if {!$q || !$qb} {
-                incr stuck
-            }
-        }
-        dict set entry unwritable $stuck
+        dict set entry read_lost $lost
+        dict set entry unwritable $unwritable
+        dict set entry uncomputed $uncomputed
         dict set summary $corner $entry
     }
     return $summary
+}
+
+# every row over the corners of a summary: a row on each cell by its worst cell and the
+# cells that fail it, a row on a statistic by its figure, each with its margin in the
+# row's unit, positive where met. NOTES holds each corner's fit notes
+proc asaki::cell::verdicts {summary {notes {}}} {
+    variable rows
+    variable statistic_rows
+    set verdicts {}
+    foreach row [concat $rows $statistic_rows] {
+        set name [dict get $row row]
+        set found {}
+        dict for {corner entry} $summary {
+            foreach judged [concat [dict get $entry rows] [dict get $entry statistics]] {
+                if {[dict get $judged row] eq $name} {
+                    lappend found $corner $judged
+                }
+            }
+        }
+        if {![llength $found]} {
+            continue
+        }
+        set sense [dict get $row sense]
+        set limit [dict get $row limit]
+        set failing 0
+        set cells 0
+        set missing 0
+        set met 1
+        set flagged {}
+        set values {}
+        foreach {corner judged} $found {
+            if {[dict exists $notes $corner] && [llength [dict get $notes $corner]]} {
+                lappend flagged $corner
+            }
+            incr missing [dict get $judged missing]
+            incr cells [expr {[dict get $judged count] + [dict get $judged missing]}]
+            if {[dict exists $row statistic]} {
+                lappend values $corner [dict get $judged value]
+                set met [expr {$met && [dict get $judged met]}]
+            } else {
+                lappend values $corner [dict get $judged worst]
+                incr failing [dict get $judged failing]
+            }
+        }
+
+        # a corner without the figure, or with a sigma/mean of no mean, is the worst
+        set worst ""
+        set where ""
+        foreach {corner value} $values {
+            if {$value eq "" || $value eq "inf"} {
+                set worst $value
+                set where $corner
+                set met 0
+                break
+            }
+            if {$where eq "" || ($sense eq "min" ? $value < $worst : $value > $worst)} {
+                set worst $value
+                set where $corner
+            }
+        }
+        if {![dict exists $row statistic]} {
+            set met [expr {$failing == 0}]
+            set judged "every cell"
+        } else {
+            set judged [expr {[dict get $row statistic] eq "3sigma" ? "mean - 3 sigma" : [dict get $row statistic]}]
+        }
+        set margin [expr {$worst eq "" || $worst eq "inf" ? "" : ($sense eq "min" ? $worst - $limit : $limit - $worst)}]
+        lappend verdicts [dict create row $name figure [dict get $row figure] limit $limit sense $sense \
+            judged $judged worst $worst where $where margin $margin failing $failing missing $missing \
+            cells $cells met $met notes $flagged]
+    }
+    return $verdicts
+}
+
+# rows of the specification that no corner of a summary judges
+proc asaki::cell::unjudged {summary} {
+    variable rows
+    variable statistic_rows
+    set judged {}
+    dict for {corner entry} $summary {
+        foreach each [concat [dict get $entry rows] [dict get $entry statistics]] {
+            lappend judged [dict get $each row]
+        }
+    }
+    set left {}
+    foreach row [concat $rows $statistic_rows] {
+        if {[dict get $row row] ni $judged} {
+            lappend left [dict get $row row]
+        }
+    }
+    return $left
 }
 
 proc asaki::cell::print {result} {
@@ -761,41 +908,83 @@ proc asaki::cell::print {result} {
         lassign $entry kind file library_seed samples
         puts [format "library   %s, seed %s, %s samples" $file $library_seed $samples]
     }
-    puts [format "%-6s %-16s %9s %8s %7s %9s %9s %9s %-16s %6s" corner figure mean sigma mean/sd \
+
+    # each corner
+    puts [format "%-6s %-16s %6s %9s %8s %7s %9s %9s %9s %-16s %6s" corner figure cells mean sigma mean/sd \
         least greatest "3 sigma" row meets]
     dict for {corner entry} $corners {
         foreach figure {hold read trip wsnm leakage read_current read_time} {
             set stats [dict get $entry $figure]
             set label "[dict get $labels $figure] [dict get $units $figure]"
-            if {![dict size $stats]} {
-                puts [format "%-6s %-16s %9s" $corner $label "-"]
-                continue
-            }
             set scale [dict get $scales $figure]
+            set shown [lmap key [list mean sigma least greatest [dict get $worse $figure]] {
+                if {[dict get $stats $key] eq ""} {
+                    string cat -
+                } else {
+                    format %.4g [expr {$scale * [dict get $stats $key]}]
+                }
+            }]
             set ratio [dict get $stats ratio]
-            puts [format "%-6s %-16s %9.4g %8.3g %7s %9.4g %9.4g %9.4g %-16s %6s" $corner $label \
-                [expr {$scale * [dict get $stats mean]}] [expr {$scale * [dict get $stats sigma]}] \
-                [expr {$ratio eq "" ? "-" : [format %.2f $ratio]}] \
-                [expr {$scale * [dict get $stats least]}] [expr {$scale * [dict get $stats greatest]}] \
-                [expr {$scale * [dict get $stats [dict get $worse $figure]]}] \
+            puts [format "%-6s %-16s %6d %9s %8s %7s %9s %9s %9s %-16s %6s" $corner $label [dict get $stats count] \
+                {*}[lrange $shown 0 1] [expr {$ratio eq "" ? "-" : [format %.2f $ratio]}] {*}[lrange $shown 2 4] \
                 [expr {[dict get $stats row] eq "" ? "-" : [dict get $stats row]}] \
                 [expr {[dict get $stats fraction] eq "" ? "-" : [format "%.1f%%" [expr {100 * [dict get $stats fraction]}]]}]]
         }
-        foreach judged [dict get $entry statistics] {
-            dict with judged {
-                puts [format "%-6s %s: %s %s against %s %s, %s" $corner $row $statistic \
-                    [expr {$value eq "inf" ? "inf" : [format %.4g $value]}] [expr {$sense eq "min" ? "at least" : "at most"}] \
-                    $limit [expr {$met ? "met" : "missed"}]]
-            }
-        }
         foreach {key text} {read_middle "cells with a read butterfly of more than three crossings" \
-                unwritable "cells not written with a bit line at 0 V" read_lost "cells that lose their state in a read"} {
+                read_lost "cells that lose their state in a read, so have no read time" \
+                unwritable "cells not written with a bit line at 0 V, so have no write trip" \
+                uncomputed "cells whose write trip could not be computed"} {
             if {[dict get $entry $key]} {
                 puts [format "%-6s %d %s" $corner [dict get $entry $key] $text]
             }
         }
+        if {[dict exists $result corner_warnings $corner]} {
+            foreach warning [dict get $result corner_warnings $corner] {
+                puts [format "%-6s note: %s" $corner $warning]
+            }
+        }
     }
-    foreach warning [dict get $result warnings] {
+
+    # each row of the specification over the corners
+    set fit_notes [expr {[dict exists $result corner_warnings] ? [dict get $result corner_warnings] : {}}]
+    puts ""
+    puts [format "%-24s %-18s %-22s %9s %-6s %9s %-14s %-6s %s" row limit "judged on" worst where margin failing status "fit notes"]
+    foreach verdict [verdicts $corners $fit_notes] {
+        set judged [dict get $verdict judged]
+        set figure [dict get $verdict figure]
+        if {$judged eq "sigma/mean"} {
+            set scale 1
+            set unit ""
+        } else {
+            set scale [dict get $scales $figure]
+            set unit " [dict get $units $figure]"
+        }
+        set bound [format "%s %g%s" [expr {[dict get $verdict sense] eq "min" ? "at least" : "at most"}] \
+            [expr {$scale * [dict get $verdict limit]}] $unit]
+        set missing [dict get $verdict missing]
+        set cells [dict get $verdict cells]
+        set basis [expr {$judged eq "every cell" ? $judged : "$judged of [expr {$cells - $missing}]"}]
+        set shown [lmap key {worst margin} {
+            set value [dict get $verdict $key]
+            if {$value eq ""} {
+                string cat -
+            } elseif {$value eq "inf"} {
+                string cat inf
+            } else {
+                format %.4g [expr {$scale * $value}]
+            }
+        }]
+        set counted [expr {$judged eq "every cell" ? "[dict get $verdict failing] of $cells" : ($missing ? "$missing without" : "-")}]
+        set flagged [dict get $verdict notes]
+        puts [format "%-24s %-18s %-22s %9s %-6s %9s %-14s %-6s %s" [dict get $verdict row] $bound $basis \
+            [lindex $shown 0] [dict get $verdict where] [lindex $shown 1] $counted \
+            [expr {[dict get $verdict met] ? "met" : "missed"}] [expr {[llength $flagged] ? [join $flagged ,] : "-"}]]
+    }
+    set left [unjudged $corners]
+    if {[llength $left]} {
+        puts "not judged at these corners, temperature and supply: [join $left {, }]"
+    }
+    foreach warning [dict get $result notes] {
         puts "note: $warning"
     }
 }
@@ -920,7 +1109,8 @@ proc asaki::cell::eval {args} {
         vdd $vdd temp $temp corners $corners seed $seed mc $mc libraries $used]
     write_lines [record_path $dir] $record
     set result [dict create record $record corners $summary spreads $spreads \
-        bitline $cell_bitline record_file [record_path $dir] warnings [concat $notes $warnings]]
+        bitline $cell_bitline record_file [record_path $dir] warnings [concat $notes $warnings] \
+        notes $notes corner_warnings $corner_warnings verdicts [verdicts $summary $corner_warnings]]
     print $result
     return $result
 }

@@ -277,7 +277,7 @@ proc asaki::check::read_sample {folder code cell vdd} {
     set log [asaki::spice::read_log $folder]
     asaki::spice::check $folder $code $log
     set hold [snm::butterfly [snm::read_curve [file join $folder hold_qb.txt] $vdd] \
-        [snm::read_curve [file join $folder hold_q.txt] $vdd] $vdd]
+        [snm::read_curve [file join $folder hold_q.txt] $vdd]]
     set read [snm::read_pair $folder $vdd]
     dict create delvto [delvto $log $cell] \
         hold [expr {min([dict get $hold low], [dict get $hold high])}] \
@@ -638,14 +638,17 @@ proc asaki::check::main {arguments} {
         set trips {}
         set model_trips {}
         set unwritten 0
+        set uncomputed 0
         if {[llength $written]} {
             set figures [paired [dict get $write_fits devices $write_corner] [dict get $write_fits bases $write_corner] \
                 $write_vdd $written]
             foreach sample $written q [figure $figures written_q] qb [figure $figures written_qb] \
                     trip [figure $figures trip] {
-                if {$q && $qb} {
+                if {$q > 0 && $qb > 0} {
                     lappend trips [dict get $sample trip]
                     lappend model_trips $trip
+                } elseif {$q < 0 || $qb < 0} {
+                    incr uncomputed
                 } else {
                     incr unwritten
                 }
@@ -659,6 +662,7 @@ proc asaki::check::main {arguments} {
             dict get $found write $index
         }]
         dict set comparison unwritten $unwritten
+        dict set comparison uncomputed $uncomputed
         if {[catch {errors $trips $model_trips} errors]} {
             lappend notes "the write trip at $write_corner, $write_temp C, $write_vdd V: $errors"
             set errors {}
@@ -669,6 +673,9 @@ proc asaki::check::main {arguments} {
         }
         if {$unwritten} {
             lappend notes "$unwritten samples that ngspice writes are not written in the model"
+        }
+        if {$uncomputed} {
+            lappend notes "$uncomputed samples that ngspice writes have no write trip in the model: its walk failed"
         }
     }
 

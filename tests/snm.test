@@ -30,7 +30,7 @@ proc tests::snm::butterfly {name qb q {count 61}} {
 proc tests::snm::lobes {path} {
     variable vdd
     set sides [snm::lobes [snm::read_curve [file join $path curve_qb.txt] $vdd] \
-        [snm::read_curve [file join $path curve_q.txt] $vdd] $vdd]
+        [snm::read_curve [file join $path curve_q.txt] $vdd]]
     lmap side $sides {format %.1f [expr {1000 * $side}]}
 }
 
@@ -129,6 +129,43 @@ test snm-monostable-no-gain {lines of gain 0.5 that cross once give a negative m
     set side [snm::margin $tests::snm::no_gain 0.6]
     expr {$side < 0 ? "negative" : "margin [format %.2f [expr {1000 * $side}]] mV"}
 } -result negative
+
+# a sagging state. the first curve falls with slope -2 from (0.1, 0.6) to (0.2, 0.4) and
+# holds 0.4 V, so the state with q high sits at (0.6, 0.4), inside the old edge of
+# vdd / (2 sqrt 2) from the diagonal. the second curve holds q at 0.6 V up to qb = 0.45 V
+# and falls on q = 3.3 - 6 qb to 0 at 0.55 V. in the lobe with q high the square runs from
+# the first curve's knee (0.2, 0.4) to the second curve's slope, 0.2 + s = 3.3 - 6 (0.4 + s),
+# so s = 0.7 / 7 = 100 mV. in the lobe with q low it runs from the second curve's slope
+# (x, 0.55 - x / 6) to the first curve's knee (0.1, 0.6), x + s = 0.1 and
+# 0.55 - x / 6 + s = 0.6, so s = 0.4 / 7 = 57.1 mV. swapped, the lobes change places.
+set tests::snm::sag_high [tests::snm::butterfly sag_high \
+    {0 0.6 0.1 0.6 0.2 0.4 0.6 0.4} {0 0.6 0.45 0.6 0.55 0 0.6 0}]
+set tests::snm::sag_low [tests::snm::butterfly sag_low \
+    {0 0.6 0.45 0.6 0.55 0 0.6 0} {0 0.6 0.1 0.6 0.2 0.4 0.6 0.4}]
+
+test snm-sagging-high {a state with q high that sags to qb = 0.4 V keeps its lobe of 100 mV} -body {
+    list [tests::snm::lobes $tests::snm::sag_high] [tests::snm::margin $tests::snm::sag_high]
+} -result {{57.1 100.0} 57.1}
+
+test snm-sagging-low {the same pair swapped: the state with q low sags and keeps its lobe} -body {
+    list [tests::snm::lobes $tests::snm::sag_low] [tests::snm::margin $tests::snm::sag_low]
+} -result {{100.0 57.1} 57.1}
+
+# the sagging state at 1 mV on either side of the diagonal: the second curve holds q at
+# 0.401 or 0.399 V, and the state sits at q = 0.401 or 0.399 V with qb = 0.4 V
+proc tests::snm::diagonal {level swap} {
+    set first {0 0.6 0.1 0.6 0.2 0.4 0.6 0.4}
+    set second [list 0 $level 0.45 $level 0.55 0 0.6 0]
+    set pair [expr {$swap ? [list $second $first] : [list $first $second]}]
+    set path [butterfly diagonal_${level}_$swap {*}$pair]
+    set side [lindex [lobes $path] [expr {$swap ? 0 : 1}]]
+    expr {$side > 0 ? "held" : "lost"}
+}
+
+test snm-sagging-diagonal {a sagging state is held while it stays on its own side of the diagonal, in both orders} -body {
+    list [tests::snm::diagonal 0.401 0] [tests::snm::diagonal 0.399 0] \
+        [tests::snm::diagonal 0.401 1] [tests::snm::diagonal 0.399 1]
+} -result {held lost held lost}
 
 # missing and garbled input
 test snm-missing-folder {a folder without curves fails and names the file} -body {

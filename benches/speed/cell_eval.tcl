@@ -51,7 +51,7 @@ for {set index 0} {$index < $repeats} {incr index} {
     foreach x $grid y [asaki::model::curve $models 0.6 $points 0 0.6 0.6] {
         lappend b $x $y
     }
-    asaki::model::butterfly $a $b 0.6
+    asaki::model::butterfly $a $b
 }
 set butterfly [expr {([clock microseconds] - $begin) / 1e6 / $repeats}]
 

@@ -19,7 +19,7 @@ foreach corner {tt ss ff sf fs} {
             ".include [file join $root benches read.sp]"] \n]
         set a [snm::read_curve [file join $run curve_qb.txt] $vdd]
         set b [snm::read_curve [file join $run curve_q.txt] $vdd]
-        set result [snm::butterfly $a $b $vdd]
+        set result [snm::butterfly $a $b]
 
         # widest point of every stretch of one sign, outer wedges included
         set gaps [snm::gaps $a $b]

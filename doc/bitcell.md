@@ -92,7 +92,7 @@ The remainder is junction current of PG0, whose drain and source both sit at vdd
 
 ## Read butterfly
 
-`benches/snm.tcl` turns both transfer curves by 45 degrees and follows the gap between them along the diagonal, Q - QB. A stored state is a stable crossing of the curves with Q - QB beyond vdd/2 on its side, and its margin is the largest square in the lobe next to it. The script prints the smaller of the two margins and the number of crossings. A state that has no such crossing is given as minus the closest approach of the curves on its side.
+`benches/snm.tcl` turns both transfer curves by 45 degrees and follows the gap between them along the diagonal, Q - QB. The stable crossings are taken in order along the diagonal. The first is the state with Q low and the last the state with Q high, and the middle one of a five-crossing butterfly is passed over. A state whose level sags is held as long as its crossing stays on its own side of Q = QB, and its margin is the largest square in the lobe next to it. The script prints the smaller of the two margins and the number of crossings. A state that has no such crossing is given as minus the closest approach of the curves on its side.
 
 At tt, ff and fs the read curves cross three times at 27 C, 0.6 V and at every range end. At sf at every point, and at ss at 27 C and at -40 C, they cross five times, because a third stable point sits in the middle. At sf, 27 C, 0.6 V it lies at Q = QB = 0.285 V, where each curve falls with a slope of about -0.78, so the loop gain is about 0.61. The inner lobes on either side of it are smaller than the outer ones at every point (`tclsh benches/studies/crossings.tcl`, schematic cell, ngspice 45, run again on 2026-12-25 after the hold and read benches took `gmin` of 1e-15 S):
 

@@ -59,7 +59,7 @@ The solver is `csrc/cell.c`, in the extension that holds the device model. Side 
 
 A transfer curve has 201 points from 0 to vdd. At each input the output node is found by bisection on the current into it, which falls as the node rises, to a bracket of 50 uV. The upper bound of one point holds for the next, because the output falls with the input, so only the lower bound is searched. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
 
-- Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
+- Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. The states are the first and the last stable crossing along the diagonal, each held while it stays on its own side of Q = QB, so a state whose level sags keeps its lobe. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
 - Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip gives 0 and is counted.
 - Write SNM: the write margin of *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 3. The written half with its bit line at 0 V against the other half as in a read; the margin is the closest approach of the curves in the lobe of the lost state, as a square, and the lower side is reported. Any stable point with the old state's node above the other keeps the old state, so such a cell gets the square of that lobe as a negative margin. It is printed beside the write trip and gates nothing.
 - Leakage: both stored states with the word line at 0 V and the bit lines at vdd, settled by turns on each half to 10 pV, and the current from the supply and both bit lines, the larger state reported, as `benches/leak.sp` takes it. An on device turns each microvolt of node error into picoamperes, so the settling is tight.
@@ -70,7 +70,9 @@ With more than one job the cells are split into as many slices as jobs, and each
 
 ## Results
 
-For each corner the table gives, for each figure, the mean, the sigma (n-1), mean over sigma, the least and greatest values, mean minus three sigma (plus, for leakage and read time), the row of the specification that applies at that corner, temperature and supply, and the fraction of cells that meets it. The rows are hold_snm (at least 100 mV), read_snm_tt (60 mV, tt) and read_snm (20 mV, the other corners), write_trip (100 mV), leakage_tt (200 pA, tt) and read_time_tt (50 ns, tt), all at 27 C and 0.6 V, write_trip_range (100 mV) at -40 C or 85 C with 0.57 V or 0.63 V, and the stretch rows read_snm_0v4, leakage_85c and read_time_ss where they apply. Two rows on a statistic are judged beside the table: read_snm_mu_over_sigma (sigma over mean at most 0.3333, tt) and write_trip_range_mc (mean minus three sigma at least 100 mV, fs, -40 C, 0.57 V). Test `cell-rows-spec` holds every row against `signoff/sram6t.limits.toml`. The table also counts cells whose read butterfly crosses more than three times, cells that a bit line at 0 V cannot write and cells that lose their state in a read.
+For each corner the table gives, for each figure, the number of cells that have it, the mean, the sigma (n-1), mean over sigma, the least and greatest values, mean minus three sigma (plus, for leakage and read time), the row of the specification that applies at that corner, temperature and supply, and the fraction of cells that meets it. A cell that loses its state in a read has no read time, and a cell that a bit line at 0 V cannot write on either side has no write trip. Such cells are left out of the figure's statistics, counted under the corner, and fail every row on that figure. A side whose walk found no holding bit line is counted apart in the same way. The device-fit notes of a corner are printed under its lines.
+
+Below the corners one line a row gives its limit, how it is judged, its worst value with the corner where it lies, the margin in the row's unit (positive where met), the cells that fail it, met or missed, and the corners of that row whose device fits carry a note. A row on each cell is judged on every cell: its worst is the least or greatest cell over the corners, and it is met only when no cell fails it. The rows are hold_snm (at least 100 mV), read_snm_tt (60 mV, tt) and read_snm (20 mV, every corner), write_trip (100 mV), leakage_tt (200 pA, tt) and read_time_tt (50 ns, tt), all at 27 C and 0.6 V, write_trip_range (100 mV) at -40 C or 85 C with 0.57 V or 0.63 V, and the stretch rows read_snm_0v4, leakage_85c and read_time_ss where they apply. Two rows are judged on a statistic over the cells that have the figure: read_snm_mu_over_sigma (sigma over mean at most 0.3333, tt) and write_trip_range_mc (mean minus three sigma at least 100 mV, fs, -40 C, 0.57 V). Either is missed when any cell lacks the figure, so write_trip_range_mc is missed when one cell is unwritable. The specification judges its plain rows at nominal devices, so every cell of a Monte Carlo draw is a stricter test than signoff's. Rows that apply at no corner, temperature and supply of the call are named on one line. Test `cell-rows-spec` holds every row against `signoff/sram6t.limits.toml`. The table also counts cells whose read butterfly crosses more than three times.
 
 ## Against the benches
 
