@@ -39,7 +39,7 @@ The tool is the Tcl package `asaki` under `tcl/`. From the project root, after `
     % asaki cell eval -vdd 0.6 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners {tt ss ff sf fs} -mc 1000
     % asaki check -against ngspice -mc 40 -seed 5
 
-or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). A command refuses a `-jobs` of more than twice the core count. `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its table and the cell record name the libraries taken with their seed and sample count, and a note says where a library is not the one that the command would build. A library or device fit made with other kit model files or another version of the fit is refused or fitted again, and one whose lines were changed fails (`doc/library.md`, Library file). The first `cell eval` of a size fits each of its devices at each corner in ngspice, two runs a device, so the usage line's first run makes 30 runs (about a minute on three cores) and prints a line as each spread run and each fit ends. Its method, the solver against the benches and its speed are in `doc/model.md`. `check` acts on the current cell, the one that `cell eval` wrote last to `DIR/cell.txt`: it runs ngspice Monte Carlo samples of that cell at tt, solves the model at each sample's own threshold shifts, and prints the paired and unpaired mean and sigma errors of read SNM against the specification's rows, with hold SNM and the write trip at fs, -40 C, 0.57 V beside them (`doc/model.md`, Check against ngspice). `-netlist FILE` simulates a netlist of the cell, the extracted one for example, after checking its sizes against the record. Signoff's `model` bench runs it on the extracted cell with the committed libraries.
+or from the shell, `bin/asaki lib build ...`. A command returns a dict, prints a short table and reports its progress on stderr. From the shell a failure prints one line and exits 1. Every command that runs simulations takes `-dir` (work folder, default `build/asaki`) and `-jobs` (ngspice or solver processes at once, default the core count). A command refuses a `-jobs` of more than twice the core count. `asaki lib show FILE` reads a library back. The library, its model and fit, and the figures of the committed libraries are in `doc/library.md`. `cell eval` takes its libraries from `DIR/lib/` and builds one that is missing; copy `tests/fixtures/lib/*.csv` there to use the committed ones. Its table gives each figure's statistics at each corner, then a line for each row of the specification with its limit, how it is judged, its worst value and margin, and met or missed (`doc/model.md`, Results). The table and the cell record name the libraries taken with their seed and sample count, and a note says where a library is not the one that the command would build. A library or device fit made with other kit model files or another version of the fit is refused or fitted again, and one whose lines were changed fails (`doc/library.md`, Library file). The first `cell eval` of a size fits each of its devices at each corner in ngspice, two runs a device, so the usage line's first run makes 30 runs (about a minute on three cores) and prints a line as each spread run and each fit ends. Its method, the solver against the benches and its speed are in `doc/model.md`. `check` acts on the current cell, the one that `cell eval` wrote last to `DIR/cell.txt`: it runs ngspice Monte Carlo samples of that cell at tt, solves the model at each sample's own threshold shifts, and prints the paired and unpaired mean and sigma errors of read SNM against the specification's rows, with hold SNM and the write trip at fs, -40 C, 0.57 V beside them (`doc/model.md`, Check against ngspice). `-netlist FILE` simulates a netlist of the cell, the extracted one for example, after checking its sizes against the record. Signoff's `model` bench runs it on the extracted cell with the committed libraries.
 
 A command holds a lock on its work folder (`DIR/lock`, which names its process) from the end of its input checks until it returns, so a second command on the same folder fails at once and names the process that holds it. A lock left by a process that has ended is taken over with a note on stderr. While it holds the lock, a command traps SIGINT and SIGTERM: it ends its ngspice and worker processes, each of which runs in its own process group, starts no further run, removes its lock and exits with 130 or 143 after one line on stderr. `asaki::spice::run`, the blocking run used by the benches and tests, is not covered. Its ngspice shares the caller's process group, so it ends on a terminal's Ctrl-C but runs on after a signal sent to the caller alone.
 

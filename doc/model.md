@@ -41,7 +41,7 @@ The result is written to `DIR/devices/NAME.txt`, to a temporary name first, wher
 | `shift_errors` | the largest error of the fit at each shift |
 | `delvto`, `models` | the nine shifts from `base` and their fitted models |
 
-Every device of a call is judged by the library's limits: the nominal fit and each shift within 10 % where the current exceeds 1 % of the on current, and the nominal off current within 20 %. A device outside them is named in a note under the table and in the result's `warnings`, and the call goes on, because the cell's figures are held against the benches instead (below). The nominal fit is also named once, not again as the shift of 0 mV. Under least squares the shipped cell's pull-up at tt had an off current 55 % high, below the fit's 10 pA floor, and every call at tt said so. Its off point now enters the minimax passes, which bring it within the limit.
+Every device of a call is judged by the library's limits: the nominal fit and each shift within 10 % where the current exceeds 1 % of the on current, and the nominal off current within 20 %. A device outside them is named in a note under the table and in the result's `warnings`, and the call goes on, because the cell's figures are held against the benches instead (below). The nominal fit is also named once, not again as the shift of 0 mV. Each note is printed under the corner whose figures it affects, and the row table names the corners of each row that carry one. Under least squares the shipped cell's pull-up at tt had an off current 55 % high, below the fit's 10 pA floor, and every call at tt said so (41 % at f3c8afa). Its off point now enters the minimax passes, which bring it within the limit. `cell eval -pd 0.84/0.35 -pg 1.68/0.8 -pu 0.42/6 -mc 1000` at all five corners (run on 2026-12-26 at 8d605de with the committed libraries) prints no note at tt, ss or ff. At sf the pull-up's off current is 59 % low, and at sf and fs its fit at a shift of +26.8 mV is 10.3 % and 10.1 % off.
 
 ## Draws
 
