@@ -343,7 +343,7 @@ double cell_trip(const struct cell *cell, int side, int *written)
                 least = fmin(least, g1 + (g - g1) * d1 / (d1 - d));
             else if (isfinite(g))
                 least = fmin(least, g);
-            return isfinite(least) ? least : 0.0;
+            break;
         }
         if (isfinite(g) && isfinite(g1) && isfinite(before) && g > g1 && g1 <= before) {
             double curvature = before - 2.0 * g1 + g;
@@ -356,7 +356,14 @@ double cell_trip(const struct cell *cell, int side, int *written)
         g1 = g;
         d1 = d;
     }
-    return isfinite(least) ? least : 0.0;
+
+    /* no bit line holds the node on the walk, as where the stored state is lost in
+       a read. That is a failure to compute and not a trip of 0 */
+    if (!isfinite(least)) {
+        *written = -1;
+        return 0.0;
+    }
+    return least;
 }
 
 /* a stored state under WL with both bit lines at vdd, by turns on each half from

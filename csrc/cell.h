@@ -24,7 +24,8 @@ struct margins {
     struct lobes hold_lobes, read_lobes;
     double trip_side[2], wsnm_side[2];
     double read_side[2];
-    int written[2];                    /* 0 where the bit line at 0 V cannot flip that side */
+    int written[2];                    /* 1 written, 0 where a bit line at 0 V cannot flip that side,
+                                          -1 where the walk finds no holding bit line (no trip, trip_side 0) */
 };
 
 enum { BUTTERFLY_OK, BUTTERFLY_NO_MEMORY, BUTTERFLY_NO_OVERLAP, BUTTERFLY_ON_EACH_OTHER, BUTTERFLY_NO_SIDE };

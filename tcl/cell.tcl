@@ -736,7 +736,7 @@ proc asaki::cell::summarise {corners results temp vdd cell_bitline} {
         dict set entry read_middle $crossings
         set stuck 0
         foreach q [dict get $values written_q] qb [dict get $values written_qb] {
-            if {!$q || !$qb} {
+            if {$q <= 0 || $qb <= 0} {
                 incr stuck
             }
         }

@@ -643,7 +643,7 @@ proc asaki::check::main {arguments} {
                 $write_vdd $written]
             foreach sample $written q [figure $figures written_q] qb [figure $figures written_qb] \
                     trip [figure $figures trip] {
-                if {$q && $qb} {
+                if {$q > 0 && $qb > 0} {
                     lappend trips [dict get $sample trip]
                     lappend model_trips $trip
                 } else {

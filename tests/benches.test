@@ -38,7 +38,7 @@ proc tests::benches::write_against_transient {section temp vdd} {
             [format ".param level=%.4f" [expr {$trip + $offset}]] [include tests/cases/write_hold.sp] .end]]
         set held($side) [asaki::spice::value $log held]
     }
-    puts [format "write trip at %s %s C %s V: DC %.2f mV, q - qb after 5 us at trip + 5 mV %.3f V, at trip - 5 mV %.3f V" \
+    puts [format "write trip at %s %s C %s V: bench %.2f mV, q - qb after 5 us at trip + 5 mV %.3f V, at trip - 5 mV %.3f V" \
         $section $temp $vdd [expr {1000 * $trip}] $held(above) $held(below)]
     list [expr {$held(above) > 0.3 ? "held" : "flipped"}] [expr {$held(below) < -0.3 ? "flipped" : "held"}]
 }
@@ -105,17 +105,81 @@ test bench-read-sf-crossings {at sf the read curves cross five times and the fig
 } -result {1 {crossings = 5}}
 
 # write trip against a transient
-test bench-write-transient-tt {at tt the bit line 5 mV above the DC write trip holds and 5 mV below writes} -body {
+test bench-write-transient-tt {at tt the bit line 5 mV above the bench's write trip holds and 5 mV below writes} -body {
     tests::benches::write_against_transient tt 27 0.6
 } -result {held flipped}
 
-test bench-write-transient-fs {at fs the bit line 5 mV above the DC write trip holds and 5 mV below writes} -body {
+test bench-write-transient-fs {at fs the bit line 5 mV above the bench's write trip holds and 5 mV below writes} -body {
     tests::benches::write_against_transient fs 27 0.6
 } -result {held flipped}
 
-test bench-write-transient-fs-cold {at fs, -40 C and 0.57 V, the corner that sets the cell, the transient agrees with the DC trip} -body {
+test bench-write-transient-fs-cold {at fs, -40 C and 0.57 V, the corner that sets the cell, a bit line held 5 mV from the bench's write trip agrees with it} -body {
     tests::benches::write_against_transient fs -40 0.57
 } -result {held flipped}
+
+# the write of one sf cell that falls onto the read butterfly's middle state, against
+# the static locus: q forced, and at each q the bit line at which the source carries no current
+proc tests::benches::least_holding {path vdd} {
+    set blocks {}
+    set block {}
+    set last_bl -1
+    foreach line [split [string trim [contents $path]] \n] {
+        lassign $line bl current - qb - q
+        if {$bl < $last_bl} {
+            lappend blocks $block
+            set block {}
+        }
+        lappend block $bl $current $qb $q
+        set last_bl $bl
+    }
+    lappend blocks $block
+
+    # holding bit line of each q, rising; none where no bit line from 0 to vdd holds it
+    set locus {}
+    foreach block $blocks {
+        set holding {}
+        foreach {bl0 i0 - -} [lrange $block 0 end-4] {bl1 i1 qb q} [lrange $block 4 end] {
+            if {($i0 > 0) != ($i1 > 0)} {
+                set holding [expr {$bl0 + ($bl1 - $bl0) * $i0 / ($i0 - $i1)}]
+                break
+            }
+        }
+        lappend locus $q $qb $holding
+    }
+
+    # the least holding bit line above the point where q meets qb, and the first fold
+    set least Inf
+    set fold Inf
+    foreach {q0 qb0 g0} [lrange $locus 0 end-3] {q1 qb1 g1} [lrange $locus 3 end] {
+        if {$g1 ne ""} {
+            if {$q1 > $qb1} {
+                set least [expr {min($least, $g1)}]
+            }
+            if {$q1 > $vdd / 2} {
+                set fold [expr {min($fold, $g1)}]
+            }
+        }
+        if {$q0 <= $qb0 && $q1 > $qb1 && $g0 ne "" && $g1 ne ""} {
+            set crossing [expr {($qb0 - $q0) / (($q1 - $qb1) + ($qb0 - $q0))}]
+            set least [expr {min($least, $g0 + ($g1 - $g0) * $crossing)}]
+        }
+    }
+    list $least $fold
+}
+
+test bench-write-middle-state {at sf a cell that falls from the first fold onto the middle state is written where the static locus meets q = qb, within 1 mV, not at the fold} -body {
+    set delvto [tests::include tests/cases/write_middle_state.sp]
+    set log [tests::benches::run write_middle [tests::benches::deck "write trip near the middle state" sf \
+        [tests::cell] $delvto [tests::include benches/write.sp]]]
+    set pd0 [asaki::spice::value $log {@m\.xdut\.xpd0\.\S+\[delvto\]}]
+    set bench [expr {[asaki::spice::value $log write_trip_bl_mv] / 1000.0}]
+    tests::benches::run write_locus [tests::benches::deck "holding bit line of each forced q" sf \
+        [tests::cell] $delvto [tests::include tests/cases/write_locus.sp] .end]
+    lassign [tests::benches::least_holding [file join $tests::benches::folder write_locus locus.txt] 0.6] least fold
+    puts [format "write near the middle state at sf: bench %.2f mV, static locus %.2f mV, first fold %.2f mV, delvto of PD0 %.4f V" \
+        [expr {1000 * $bench}] [expr {1000 * $least}] [expr {1000 * $fold}] $pd0]
+    list [expr {$pd0 == -0.0591535}] [expr {abs($bench - $least) <= 0.001}] [expr {$fold - $least > 0.010}]
+} -output * -match glob -result {1 1 1}
 
 # write bench start
 # with the word line high QB sits at the read level, some tens of mV

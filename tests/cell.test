@@ -751,6 +751,33 @@ test cell-trip-swept {at sf with shifts of 1.5 sigma, the write trip of each sid
     list [expr {$worst <= 0.0015}] [expr {$middle > 0}]
 } -output * -match glob -result {1 1}
 
+# the sf cell of tests/cases/write_middle_state.sp: its bl side falls from the first fold
+# onto the middle state with q above qb and is written only where q meets qb
+test cell-trip-middle-state {at sf a side that falls onto the middle state has the write trip of the project's bench, within 2 mV} -body {
+    set delvto [tests::contents tests/cases/write_middle_state.sp]
+    set values [lmap {- value} [regexp -all -inline -line {^alter \S+ = (\S+)$} $delvto] {set value}]
+    set bases [lmap fit [tests::cell::fitted sf] {dict get $fit base}]
+    set shifts [lmap value $values role {0 0 1 1 2 2} {expr {$value - [lindex $bases $role]}}]
+    set model [dict get [tests::cell::solved sf $shifts] trip_q]
+    set log [asaki::spice::run [file join $tests::cell::folder write_middle] [tests::deck_at "write trip near the middle state" \
+        sf 27 0.6 [tests::cell] [tests::include tests/cases/write_middle_state.sp] [tests::include benches/write.sp]]]
+    set bench [expr {[asaki::spice::value $log write_trip_bl_mv] / 1000.0}]
+    puts [format "write near the middle state at sf, bl side: solver %.2f mV, bench %.2f mV" [expr {1000 * $model}] [expr {1000 * $bench}]]
+    list [llength $values] [expr {abs($model - $bench) <= 0.002}]
+} -output * -match glob -result {6 1}
+
+# the q-high state lost in a read: pd1 weak and pg1 strong
+test cell-trip-not-computed {a side whose stored state is lost in a read has no holding bit line and gives written -1, not a trip of 0} -body {
+    set devices [lmap fit [tests::cell::fitted sf] {dict create delvto [dict get $fit delvto] models [dict get $fit models]}]
+    set models [lmap role {0 0 1 1 2 2} shift {0 0.1 0 -0.1 0 0} {asaki::model::shifted [lindex $devices $role] $shift}]
+    set figures [dict create]
+    foreach name [asaki::model::figures] value [asaki::model::margins $models 0.6 $asaki::cell::points] {
+        dict set figures $name $value
+    }
+    list [expr {[dict get $figures read_high] < 0}] [expr {int([dict get $figures written_q])}] \
+        [dict get $figures trip_q] [expr {int([dict get $figures written_qb])}] [expr {[dict get $figures trip_qb] > 0.1}]
+} -result {1 -1 0.0 1 1}
+
 test cell-write-margin-sense {over pass gates weakened step by step the write SNM is positive exactly where the write trip says the cell is written} -body {
     set devices [lmap fit [tests::cell::fitted fs] {dict create delvto [dict get $fit delvto] models [dict get $fit models]}]
     set names [asaki::model::figures]

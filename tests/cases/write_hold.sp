@@ -1,5 +1,5 @@
 * asaki_sram6t storing 1 on Q with its bit line held at a fixed level
-* the test sets the parameter level on one side of the DC write trip, one run a level
+* the test sets the parameter level on one side of the bench's write trip, one run a level
 
 xdut wl bl blb vdd vss asaki_sram6t
 vvdd vdd 0 {vdd}

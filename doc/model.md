@@ -60,7 +60,7 @@ The solver is `csrc/cell.c`, in the extension that holds the device model. Side 
 A transfer curve has 201 points from 0 to vdd. At each input the output node is found by bisection on the current into it, which falls as the node rises, to a bracket of 50 uV. The upper bound of one point holds for the next, because the output falls with the input, so only the lower bound is searched. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
 
 - Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
-- Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip gives 0 and is counted.
+- Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip gives 0 and is counted. A side for which the walk finds no bit line that holds the node at all, as where its stored state is lost in a read, is a failure to compute: its `written_q` or `written_qb` is -1 and its trip of 0 is no figure (`cell-trip-not-computed`).
 - Write SNM: the write margin of *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 3. The written half with its bit line at 0 V against the other half as in a read; the margin is the closest approach of the curves in the lobe of the lost state, as a square, and the lower side is reported. Any stable point with the old state's node above the other keeps the old state, so such a cell gets the square of that lobe as a negative margin. It is printed beside the write trip and gates nothing.
 - Leakage: both stored states with the word line at 0 V and the bit lines at vdd, settled by turns on each half to 10 pV, and the current from the supply and both bit lines, the larger state reported, as `benches/leak.sp` takes it. An on device turns each microvolt of node error into picoamperes, so the settling is tight.
 - Read current: each state settled with the word line and both bit lines at vdd, and the pass-gate current on the side that stores 0; the weaker state is reported. A state lost in the read gives 0, and such a cell is left out of the read time and counted.
@@ -79,11 +79,11 @@ The nominal shipped cell (PD 0.84/0.35, PG 1.68/0.80, PU 0.42/6.0), solver again
 | corner | hold SNM (mV) | read SNM (mV) | write trip (mV) | leakage (pA) | read current (uA) |
 |---|---|---|---|---|---|
 | tt | 256.1 / 255.6 | 108.5 / 107.4 | 224.3 / 224.8 | 1.500 / 1.560 (-3.9 %) | 1.220 / 1.252 (-2.5 %) |
-| ss | 241.0 / 241.6 | 91.9 / 91.5 | 247.0 / 247.8 | 0.527 / 0.588 (-10.4 %) | 0.700 / 0.713 (-1.8 %) |
-| ff | 257.8 / 257.6 | 119.8 / 119.1 | 214.1 / 214.8 | 7.98 / 7.77 (+2.7 %) | 2.066 / 2.031 (+1.7 %) |
-| sf | 177.9 / 178.0 | 61.4 / 61.8 | 315.5 / 315.5 | 3.714 / 3.756 (-1.1 %) | 2.347 / 2.311 (+1.6 %) |
-| fs | 223.4 / 223.1 | 150.5 / 149.9 | 158.3 / 158.3 | 26.02 / 24.97 (+4.2 %) | 0.554 / 0.563 (-1.5 %) |
-| fs, -40 C, 0.57 V | 208.2 / 207.9 | 152.8 / 152.8 | 111.2 / 111.8 | 0.432 / 0.192 (+125 %) | 0.0787 / 0.0772 (+2.0 %) |
+| ss | 241.0 / 241.6 | 91.9 / 91.5 | 247.4 / 247.6 | 0.527 / 0.588 (-10.4 %) | 0.700 / 0.713 (-1.8 %) |
+| ff | 257.8 / 257.6 | 119.8 / 119.1 | 215.1 / 214.9 | 7.98 / 7.77 (+2.7 %) | 2.066 / 2.031 (+1.7 %) |
+| sf | 177.9 / 178.0 | 61.4 / 61.8 | 314.9 / 315.6 | 3.714 / 3.756 (-1.1 %) | 2.347 / 2.311 (+1.6 %) |
+| fs | 223.4 / 223.1 | 150.5 / 149.9 | 158.4 / 158.4 | 26.02 / 24.97 (+4.2 %) | 0.554 / 0.563 (-1.5 %) |
+| fs, -40 C, 0.57 V | 208.2 / 207.9 | 152.8 / 152.8 | 111.5 / 111.5 | 0.432 / 0.192 (+125 %) | 0.0787 / 0.0772 (+2.0 %) |
 | ss, -40 C, 0.57 V | 227.1 / 226.5 | 87.1 / 86.0 | | 0.0015 / 0.0545 (-97 %) | |
 | tt, 85 C, 0.6 V | 246.7 / 246.1 | 102.1 / 100.6 | | 40.0 / 40.6 (-1.4 %) | |
 
@@ -94,6 +94,12 @@ The hold and read benches set `gmin` to 1e-15 S. With ngspice's default of 1e-12
 One mismatch sample of the read bench under `tt_mm` with `.option seed=5` drew delvto of +11.2, -15.9, -0.3, -4.3, -4.2 and -18.6 mV for PD0, PD1, PG0, PG1, PU0 and PU1. The bench gives a read SNM of 93.43 mV and the solver, with those six shifts from the corner's own `delvto`, 93.56 mV, against 107.70 mV for the nominal cell (`cell-mismatch-sample`).
 
 At sf with shifts of 1.5 sigma, the write trip of each side of eight cells lies within 0.9 mV of a slow bit-line sweep on the solver's own curves, and 3 of the 16 sides fall onto the middle state first (`cell-trip-swept`). Over pass gates weakened in steps of 50 mV the write SNM is positive exactly where the write trip finds the cell written (`cell-write-margin-sense`).
+
+A slow transient confirms that such a side is written where Q meets QB and not at the first fold. The case is a cell at sf, 27 C, 0.6 V with the instance `delvto` of `tests/cases/write_middle_state.sp` (PD0 -59.2, PD1 -63.7, PG0 -45.9, PG1 -26.7, PU0 -168.6 and PU1 -181.6 mV, the corner's own included), whose read butterfly crosses five times. A transient ramp of BL from vdd to 0, from Q at vdd, with time steps of at most 0.05 us (ramp of 1 ms), 0.2 us (10 ms) and 1 us (100 ms), takes the BL side off the first fold at 315.3, 317.9 and 318.1 mV onto a stable state with Q at 288 mV and QB at 264 mV. Q then falls smoothly and meets QB at 296.9, 297.0 and 297.0 mV. Ramps of 1 s and 10 s with gear integration give 297.0 mV as well. The static locus, with Q forced by a source and the bit line found at which the source carries no current, has its first fold at 318.2 mV and meets Q = QB at 297.0 mV. The solver gives 296.5 mV. Its own locus lies 1.0 mV under the kit's at the fold and 0.2 mV under it near Q = QB, which is the device fits' error, so the solver needed no change.
+
+The write bench's DC sweep gave 318.0 mV for this side, because at the fold ngspice's Newton iteration jumped past the middle state to the written state. The bench now ramps each bit line over 100 ms in a transient with gear integration and gives 297.0 mV (`bench-write-middle-state`, within 1 mV of the static locus, and `cell-trip-middle-state`, within 2 mV of the solver, both of which fail with the DC sweep). On the nominal cell at tt, ss, sf and fs, -40 C, 0.57 V it lies within 0.15 mV of a ramp of 1 s and within 0.3 mV of the DC sweep, whose steps were 0.5 mV. Gear integration is needed, because the trapezoidal rule with steps of 100 us rang across Q = QB as the cell fell off the fold and gave 318.3 mV. Of the other sf samples that differed from the solver in the same way, none was run again.
+
+The ramps, the static locus in 1 mV steps of Q and the solver's locus of this case are ngspice 45 and `asaki::model` runs of 2026-12-26 on the tree of commit 5249110 with the changed bench. The write trip column of the table above was taken on the same day and tree from `tclsh tests/all.tcl 'cell-*' 'bench-*'`: the solver of `tests::cell::solved` against the bench logs of that run. The other columns are from the run of issue 14 below.
 
 Spread of `delvto` and of the on current at Vgs = Vds = 0.6 V, tt, 27 C, the device fit's 1000 instances (seed 7) against 150 instances of seed 8. The solver's on current is the device at each instance's own `delvto` (`cell-spread-*`, `cell-on-spread-*`):
 
