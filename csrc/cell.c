@@ -42,25 +42,59 @@ double cell_node(const struct cell *cell, int side, double input, double wl, dou
     return 0.5 * (low + high);
 }
 
+/* moves the bracket onto GUESS. Each try tests both ends of a span just under
+   TOLERANCE around its aim, and a try that misses aims the next by a Newton step
+   with SLOPE, the change of the current with the node between the two latest tests.
+   The slope carries over from the point before, because a miss often leaves a
+   single test. */
+static void narrow(const struct cell *cell, int side, double input, double wl, double bl,
+                   double guess, double *slope, double *low, double *high, double tolerance)
+{
+    double half = 0.45 * tolerance;
+    double x = fmin(fmax(guess, *low), *high);
+    double latest = NAN, current = NAN, before = NAN, previous = NAN;
+
+    for (int tries = 0; tries < 6 && *high - *low > tolerance; tries++) {
+        for (int end = 0; end < 2; end++) {
+            double q = end ? x - half : x + half;
+            if (q <= *low || q >= *high)
+                continue;
+            double f = net(cell, side, q, input, wl, bl);
+            if (f > 0.0)
+                *low = q;
+            else
+                *high = q;
+            before = latest;
+            previous = current;
+            latest = q;
+            current = f;
+        }
+
+        if (isfinite(before) && current != previous)
+            *slope = (current - previous) / (latest - before);
+        x = 0.5 * (*low + *high);
+        if (isfinite(latest) && *slope < 0.0) {
+            double step = latest - current / *slope;
+            if (step > *low && step < *high)
+                x = step;
+        }
+    }
+}
+
 /* output of one half against its input on the grid. The output falls as the input
-   rises, so the last upper bound holds for the next point and the lower bound is
-   searched downwards from it. */
+   rises, so the last upper bound holds for the next point and 0 V is a lower bound
+   of every point. Each point starts from the line through the two before it. */
 void cell_curve(const struct cell *cell, int side, double wl, double bl, double *output)
 {
     double vdd = cell->vdd;
     double high = vdd;
+    double slope = NAN;
 
     for (int k = 0; k < cell->points; k++) {
         double input = vdd * k / (cell->points - 1);
-        double step = 4e-3;
-        double low = high - step;
-        while (low > 0.0 && net(cell, side, low, input, wl, bl) < 0.0) {
-            high = low;
-            step *= 4.0;
-            low = high - step;
-        }
-        if (low < 0.0)
-            low = 0.0;
+        double low = 0.0;
+        double guess = k > 1 ? 2.0 * output[k - 1] - output[k - 2] : k ? output[0] : vdd;
+        narrow(cell, side, input, wl, bl, guess, &slope, &low, &high, NODE_TOLERANCE);
         bisect(cell, side, input, wl, bl, &low, &high, NODE_TOLERANCE);
         output[k] = 0.5 * (low + high);
     }

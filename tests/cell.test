@@ -751,6 +751,57 @@ test cell-trip-swept {at sf with shifts of 1.5 sigma, the write trip of each sid
     list [expr {$worst <= 0.0015}] [expr {$middle > 0}]
 } -output * -match glob -result {1 1}
 
+# each node of one curve by bisection to 1 nV in Tcl, on the device currents alone
+proc tests::cell::fine_curve {models vdd points side wl bl} {
+    lassign [lmap role {0 2 4} {lindex $models [expr {$role + $side}]}] pd pg pu
+    set inputs [lmap index [lsearch -all [lrepeat $points x] x] {expr {$vdd * $index / ($points - 1)}}]
+    set lows [lrepeat $points 0.0]
+    set highs [lrepeat $points $vdd]
+    for {set step 0} {$step < 30} {incr step} {
+        set middles [lmap low $lows high $highs {expr {0.5 * ($low + $high)}}]
+        set up {}
+        set gate {}
+        set down {}
+        foreach input $inputs q $middles {
+            lappend up [expr {$vdd - $input}] [expr {$vdd - $q}] 0 0
+            lappend gate $wl $bl $q 0
+            lappend down $input $q 0 0
+        }
+        set nets [lmap a [asaki::model::currents $pu $up] b [asaki::model::currents $pg $gate] \
+            c [asaki::model::currents $pd $down] {expr {$a + $b - $c}}]
+        set lows [lmap low $lows middle $middles net $nets {expr {$net > 0 ? $middle : $low}}]
+        set highs [lmap high $highs middle $middles net $nets {expr {$net > 0 ? $high : $middle}}]
+    }
+    lmap low $lows high $highs {expr {0.5 * ($low + $high)}}
+}
+
+test cell-curve-fine {hold, read and write curves on grids of 21, 201 and 601 points, nominal and drawn at tt and sf, each node within 25 uV, half the node tolerance, of a bisection to 1 nV, the steep drop of the read curve at tt included} -body {
+    set worst 0
+    set where {}
+    foreach corner {tt sf} {
+        set devices [lmap fit [tests::cell::fitted $corner] {dict create delvto [dict get $fit delvto] models [dict get $fit models]}]
+        foreach draws {{0 0 0 0 0 0} {0.02 -0.015 -0.01 0.025 0.03 -0.02}} {
+            set models [lmap role {0 0 1 1 2 2} draw $draws {asaki::model::shifted [lindex $devices $role] $draw}]
+            foreach points {21 201 601} {
+                foreach {kind wl bl} {hold 0 0.6 read 0.6 0.6 write 0.6 0} {
+                    foreach side {0 1} {
+                        set solver [asaki::model::curve $models 0.6 $points $side $wl $bl]
+                        set fine [tests::cell::fine_curve $models 0.6 $points $side $wl $bl]
+                        foreach one $solver other $fine {
+                            if {abs($one - $other) > $worst} {
+                                set worst [expr {abs($one - $other)}]
+                                set where "$corner $kind side $side, $points points, draws $draws"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    puts [format "worst node %.2f uV from the fine bisection, %s" [expr {1e6 * $worst}] $where]
+    expr {$worst <= 25e-6 + 1e-9}
+} -output * -match glob -result 1
+
 test cell-write-margin-sense {over pass gates weakened step by step the write SNM is positive exactly where the write trip says the cell is written} -body {
     set devices [lmap fit [tests::cell::fitted fs] {dict create delvto [dict get $fit delvto] models [dict get $fit models]}]
     set names [asaki::model::figures]

@@ -28,32 +28,44 @@ foreach count [dict keys $budgets] {
     puts [format "cell eval of %d cells at %d corners, -jobs %d: %.2f s, %.2f s of CPU" $cells [llength $corners] $count $wall [expr {$user + $system}]]
 }
 
-# one read butterfly of the solver alone, at tt
-set fits [dict create]
-foreach role {pd pg pu} device {nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt} size {{0.84 0.35} {1.68 0.8} {0.42 6}} {
-    set fit [asaki::cell::read_device [asaki::cell::device_path $work [asaki::cell::device_name $device {*}$size tt 27 0.6]]]
-    dict set fits $role [lindex [dict get $fit models] [lsearch -exact [dict get $fit delvto] 0]]
+# CPU seconds of this thread so far, read as the ngspice loop reads its own
+proc thread_seconds {} {
+    expr {[lindex [fileutil::cat /proc/self/schedstat] 0] / 1e9}
 }
-set models [lmap role {pd pd pg pg pu pu} {dict get $fits $role}]
-set points $asaki::cell::points
-set grid {}
-for {set index 0} {$index < $points} {incr index} {
-    lappend grid [expr {0.6 * $index / ($points - 1)}]
-}
-set repeats 200
-set begin [clock microseconds]
-for {set index 0} {$index < $repeats} {incr index} {
-    set a {}
-    set b {}
-    foreach x $grid y [asaki::model::curve $models 0.6 $points 1 0.6 0.6] {
-        lappend a $x $y
+
+# one read butterfly of the solver alone, list handling included. The loop runs inside a
+# procedure, because at the top level each variable is looked up by name, which cost
+# about 0.3 ms a butterfly
+proc read_butterfly {models points repeats} {
+    set grid {}
+    for {set index 0} {$index < $points} {incr index} {
+        lappend grid [expr {0.6 * $index / ($points - 1)}]
     }
-    foreach x $grid y [asaki::model::curve $models 0.6 $points 0 0.6 0.6] {
-        lappend b $x $y
+    set begin [thread_seconds]
+    for {set index 0} {$index < $repeats} {incr index} {
+        set a {}
+        set b {}
+        foreach x $grid y [asaki::model::curve $models 0.6 $points 1 0.6 0.6] {
+            lappend a $x $y
+        }
+        foreach x $grid y [asaki::model::curve $models 0.6 $points 0 0.6 0.6] {
+            lappend b $x $y
+        }
+        asaki::model::butterfly $a $b 0.6
     }
-    asaki::model::butterfly $a $b 0.6
+    expr {([thread_seconds] - $begin) / $repeats}
 }
-set butterfly [expr {([clock microseconds] - $begin) / 1e6 / $repeats}]
+
+set butterflies [dict create]
+foreach corner $corners {
+    set fits [dict create]
+    foreach role {pd pg pu} device {nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt} size {{0.84 0.35} {1.68 0.8} {0.42 6}} {
+        set fit [asaki::cell::read_device [asaki::cell::device_path $work [asaki::cell::device_name $device {*}$size $corner 27 0.6]]]
+        dict set fits $role [lindex [dict get $fit models] [lsearch -exact [dict get $fit delvto] 0]]
+    }
+    dict set butterflies $corner [read_butterfly [lmap role {pd pd pg pg pu pu} {dict get $fits $role}] $asaki::cell::points 1000]
+}
+set butterfly [dict get $butterflies tt]
 
 # the direct side in the same run
 set loop [file join $folder ngspice_loop]
@@ -70,10 +82,16 @@ set model_per_sample [expr {[dict get $results 1 cpu] / ($cells * [llength $corn
 puts [format "%-46s %12s %12s %8s" "CPU per" "solver, s" "ngspice, s" ratio]
 puts [format "%-46s %12.6f %12.4f %8.0f" "cell-sample: hold, read and write at one corner" \
     $model_per_sample $per_sample [expr {$per_sample / $model_per_sample}]]
-puts [format "%-46s %12.6f %12.4f %8.0f" "read butterfly" $butterfly $per_butterfly [expr {$per_butterfly / $butterfly}]]
+puts [format "%-46s %12.6f %12.4f %8.0f" "read butterfly at tt" $butterfly $per_butterfly [expr {$per_butterfly / $butterfly}]]
 puts "the solver also gives the write SNM, leakage and read current of each cell-sample; the ngspice loop does not"
+puts "solver's read butterfly, ms: [join [lmap corner $corners {format "%s %.3f" $corner [expr {1e3 * [dict get $butterflies $corner]}]}] {, }]"
 
 set status 0
+set ratio [expr {$per_butterfly / $butterfly}]
+puts [format "read butterfly: the solver %.0f times as fast as the ngspice loop, against at least 100, %s" $ratio [expr {$ratio >= 100 ? "met" : "missed"}]]
+if {$ratio < 100} {
+    set status 1
+}
 dict for {count budget} $budgets {
     set wall [dict get $results $count wall]
     puts [format "-jobs %d: %.2f s against %.0f s, %s" $count $wall $budget [expr {$wall <= $budget ? "within" : "over"}]]

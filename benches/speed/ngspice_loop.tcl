@@ -101,7 +101,10 @@ proc ngspice_loop::deck {options devices seeds} {
         "rtie_qb_low 0 qb_low 1e-3" "rlink_qb_low qb_low xdut.qb 1e15" \
         "rtie_q_low 0 q_low 1e-3" "rlink_q_low q_low xdut.q 1e15" \
         "rtie_qb_high vdd qb_high 1e-3" "rlink_qb_high qb_high xdut.qb 1e15" \
-        ".nodeset v(q_high)={vdd} v(qb_low)=0 v(q_low)=0 v(qb_high)={vdd}" ""]
+        ".nodeset v(q_high)={vdd} v(qb_low)=0 v(q_low)=0 v(qb_high)={vdd}" "" \
+        "* each dc point starts from the point before it, which converges with the default" \
+        "* reltol up to 90 uV off the benches' curves; 1e-5 keeps them within 4 uV" \
+        ".option reltol=1e-5" ""]
 
     # a reading appends the CPU time of every ngspice thread; the first one ends the load
     lappend lines .control $reading "repeat $calibration" "  $reading" end "" "foreach seed $seeds"
@@ -290,6 +293,19 @@ proc ngspice_loop::curves {folder seeds vdd} {
     }
 }
 
+# ngspice in its Spectre mode. The HSPICE mode of the other runs solves every dc point
+# as a new operating point from the junction start, four to five Newton iterations a
+# point against one or two. The Spectre mode drops the kit's unused bins as the HSPICE
+# mode does, so that a seed draws the delvto of the benches.
+proc ngspice_loop::run {folder text} {
+    asaki::spice::prepare $folder $text
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=spe\nset ng_nomodcheck"
+    close $channel
+    set code [string trim [exec {*}[asaki::spice::command $folder]]]
+    asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+}
+
 # a run folder is emptied only when it holds an earlier run of this script
 proc ngspice_loop::folder {dir} {
     set folder [file join $dir run]
@@ -323,7 +339,7 @@ proc ngspice_loop::main {arguments} {
     puts $channel {[ "$name" = ngspice ] && awk '{ time += $1 } END { printf "%.0f %d\n", time, NR }' /proc/$PPID/task/*/schedstat >> cpu.txt}
     close $channel
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M"]
-    asaki::spice::run $folder [deck $options $devices $seeds]
+    run $folder [deck $options $devices $seeds]
 
     set times [readings $folder [expr {$calibration + 1 + 4 * $samples}]]
     draws $folder $devices $seeds

@@ -57,7 +57,7 @@ Drawing from a library of 200 samples bounds the tails: the committed n-channel 
 
 The solver is `csrc/cell.c`, in the extension that holds the device model. Side 0 drives Q from BL (PD0, PG0, PU0, with QB on their gates), side 1 drives QB from BLB. The pull-up is mirrored about its bulk at vdd, and every device takes its voltages from its bulk.
 
-A transfer curve has 201 points from 0 to vdd. At each input the output node is found by bisection on the current into it, which falls as the node rises, to a bracket of 50 uV. The upper bound of one point holds for the next, because the output falls with the input, so only the lower bound is searched. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
+A transfer curve has 201 points from 0 to vdd. At each input the output node is found on the current into it, which falls as the node rises, to a bracket of 50 uV, and the middle of the bracket is taken, so that a node lies within 25 uV of the exact one (`cell-curve-fine`). The upper bound of one point holds for the next, because the output falls with the input, and 0 V is a lower bound of every point. Each point first tests the ends of a 45 uV span around the line through the two points before it. A span that misses the node is moved by a Newton step on the slope of the current between the two latest tests, a slope kept from the point before, and after six tries bisection closes the bracket. On the shipped cell at tt a read curve takes 2.6 evaluations of the current a point, where searching each point down from the last upper bound and bisecting from 4 mV took 8.3. On the nominal cell and 40 cells drawn with a sigma of 30 mV on each delvto, at each of the eight conditions of `tests/cell.test`, the two searches give hold and read SNM within 30 uV of each other. The write SNM moved by up to 0.72 mV, because a closest approach is more sensitive to node error than a square. With either search it lies up to 0.97 mV from the figure on curves solved to 1 nV. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
 
 - Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
 - Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip gives 0 and is counted.
