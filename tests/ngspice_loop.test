@@ -51,7 +51,8 @@ proc tests::ngspice_loop::levels {path} {
 }
 
 # the first sample's butterflies and write trips of a run against the benches on the same
-# draw, which .option seed gives them: 1 for each curve and trip that agrees
+# draw, which .option seed gives them in the benches' HSPICE mode as in the loop's Spectre
+# mode: 1 for each curve and trip that agrees
 proc tests::ngspice_loop::against_benches {name} {
     variable folder
     set loop [file join $folder $name run]

@@ -72,5 +72,5 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 | `libs` | builds the two device libraries of `doc/library.md` with every core and copies them to `tests/fixtures/lib/`; outside CI |
 | `test` | the tcltest suites |
 | `signoff` | the whole sign-off run |
-| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, `asaki cell eval` of 1000 cells at five corners on one and eight jobs beside the ngspice loop, into `build/bench/cell_eval.txt`, `asaki check` of 40 samples, into `build/bench/check.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time`; it fails when one of them fails or is over its budget, after running the rest |
+| `bench` | times `asaki lib build` of 200 samples against its parse bound, into `build/bench/lib_build.txt`, `asaki cell eval` of 1000 cells at five corners on one and eight jobs beside the ngspice loop, with the solver's read butterfly against at least 100 times the loop's speed, into `build/bench/cell_eval.txt`, `asaki check` of 40 samples, into `build/bench/check.txt`, and a whole `.ci/run` on two cores, into `build/bench/ci.time`; it fails when one of them fails or is over its budget, after running the rest |
 | `clean` | removes `build/` |

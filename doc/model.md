@@ -158,12 +158,28 @@ Time per cell-sample in the signoff run, with eight ngspice processes at once be
 | `cell eval -mc 1000`, five corners, `-jobs 1` | 16.3 s (budget 60 s) |
 | `cell eval -mc 1000`, five corners, `-jobs 8` | 3.2 s (budget 10 s) |
 
+The CPU figures below come from the same script on the tree of commit c598987, run on 2026-12-26 on two cores of the 8-core machine, which other work shared, as `taskset -c 6,7 tclsh benches/speed/cell_eval.tcl -jobs 2` with its `-jobs 8` row taken out. Its `cell eval -mc 1000` on one job took 14.1 s.
+
 | CPU per | solver | ngspice loop | ratio |
 |---|---|---|---|
-| cell-sample: hold, read and write at one corner | 3.3 ms | 0.573 s | 176 |
-| read butterfly | 0.97 ms | 0.137 s | 141 |
+| cell-sample: hold, read and write at one corner | 2.8 ms | 0.163 s | 58 |
+| read butterfly at tt | 0.36 ms | 0.057 s | 159 |
 
-The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
+The budget of at least 100 times per butterfly is met. The script prints the ratio in a row of its own and fails below 100. The solver's read butterfly took 0.33 to 0.36 ms at the five corners.
+
+The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included, inside a procedure and on the thread's CPU time from `/proc/self/schedstat`, the source the ngspice loop reads. Before commit c598987 the timing loop ran at the script's top level, where every variable is looked up by name, and on wall time. In this run that gave 1.53 ms for the curve search of 5249110, which takes 0.89 to 0.95 ms at the five corners in the procedure. The search of 5249110 took 3,330 evaluations of the current for a read butterfly at tt, and the present one (under Solver) takes 1,040.
+
+The ngspice loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current. The loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (3.7 to 4.0 s once). It runs ngspice in its Spectre compatibility mode (`ngbehavior=spe`) with reltol 1e-5, where the other benches use the HSPICE mode (`ngbehavior=hsa`). In the HSPICE mode ngspice solves every point of a dc sweep as a new operating point from the junction start, 5.2 Newton iterations a point of this deck (10.4 for each input step of a butterfly's two sweeps). Without that mode each point starts from the one before and takes 1.1 iterations, or 1.5 with reltol 1e-5. In the HSPICE mode the loop of 5249110 took 0.154 to 0.173 s per read butterfly with its draw, and the present loop takes 0.055 to 0.058 s.
+
+| ngspice setting | effect on this deck |
+|---|---|
+| HSPICE mode | a new operating point at every dc point, three times the CPU of the loop |
+| Spectre mode | the kit's unused bins dropped as in the HSPICE mode, so a seed draws the benches' delvto |
+| no mode | other delvto than the benches' from the second device on, and about twice the CPU for a draw |
+| default reltol, continued points | curves up to 90 uV from the benches' |
+| reltol 1e-5, continued points | curves within 4 uV of the benches' (`ngspice-loop-benches`) |
+| gmin 1e-15 against 1e-12 | no change in the iterations |
+| the nodes that start the write sweeps | 0.5 more iterations a point, in the HSPICE mode only |
 
 `make bench` also runs `benches/speed/check.tcl`: `cell eval` of the shipped cell at tt, a first `check` of 2 samples that fits the devices at fs, -40 C, 0.57 V, then `check -mc 40 -seed 5` on 8 jobs with every device fitted. Run alone twice on 2026-12-25 on the 8-core machine, on uncommitted trees that became commit e0c9bce (`build/bench/check.txt`):
 
