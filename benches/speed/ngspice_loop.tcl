@@ -91,7 +91,9 @@ proc ngspice_loop::deck {options devices seeds} {
     set lines [list "* asaki_sram6t hold, read and write sweeps of $samples mismatch samples in one process" \
         [asaki::spice::header ${corner}_mm $temp $vdd] ".include $cell" "" \
         "xdut wl bl blb vdd vss asaki_sram6t" \
-        "vvdd vdd 0 {vdd}" "vvss vss 0 0" "vwl wl 0 0" "vbl bl 0 {vdd}" "vblb blb 0 {vdd}" "" \
+        "vvdd vdd 0 {vdd}" "vvss vss 0 0" "vwl wl 0 0" "" \
+        "* the write ramps of write.sp; a dc analysis takes each source's level at 0 s" \
+        "vbl bl 0 pwl(0 {vdd} 100m 0)" "vblb blb 0 pwl(0 {vdd} 100m {vdd})" ".option method=gear" "" \
         "* forcing paths of the butterflies, opened to 1e15 ohm for the write sweeps" \
         "vfq fq 0 0" "rfq fq xdut.q 1e-3" "vfqb fqb 0 0" "rfqb fqb xdut.qb 1e15" "" \
         "* start states of the write sweeps. A nodeset on q and qb, as in write.sp, would stay for" \
@@ -101,7 +103,9 @@ proc ngspice_loop::deck {options devices seeds} {
         "rtie_qb_low 0 qb_low 1e-3" "rlink_qb_low qb_low xdut.qb 1e15" \
         "rtie_q_low 0 q_low 1e-3" "rlink_q_low q_low xdut.q 1e15" \
         "rtie_qb_high vdd qb_high 1e-3" "rlink_qb_high qb_high xdut.qb 1e15" \
-        ".nodeset v(q_high)={vdd} v(qb_low)=0 v(q_low)=0 v(qb_high)={vdd}" ""]
+        ".nodeset v(q_high)={vdd} v(qb_low)=0 v(q_low)=0 v(qb_high)={vdd}" "" \
+        "* each dc point starts from the point before it, which converges with the default" \
+        "* reltol up to 90 uV off the benches' curves; 1e-5 keeps them within 4 uV" ""]
 
     # a reading appends the CPU time of every ngspice thread; the first one ends the load
     lappend lines .control $reading "repeat $calibration" "  $reading" end "" "foreach seed $seeds"
@@ -117,7 +121,7 @@ proc ngspice_loop::deck {options devices seeds} {
   %reading%
 
   * hold butterfly, with the small gmin of butterfly.inc
-  option gmin=1e-15
+  option gmin=1e-15 reltol=1e-5
   dc vfq 0 $&top 1m
   wrdata hold_qb_{$seed}.txt v(xdut.qb)
   alter rfq resistance = 1e15
@@ -138,19 +142,20 @@ proc ngspice_loop::deck {options devices seeds} {
   wrdata read_q_{$seed}.txt v(xdut.q)
   %reading%
 
-  * write, bl side with q storing 1, with the default gmin of write.sp
-  option gmin=1e-12
+  * write, bl side with q storing 1, with the default gmin and reltol of write.sp,
+  * because the ramp's time steps follow reltol
+  option gmin=1e-12 reltol=1e-3
   alter rfqb resistance = 1e15
   alter rtie_q_high resistance = 1e15
   alter rtie_qb_low resistance = 1e15
   alter rlink_q_high resistance = 1e-3
   alter rlink_qb_low resistance = 1e-3
   echo "sample $seed" >> figures.txt
-  dc vbl $&top 0 -0.5m
+  tran 10u 100m 0 10u
   let write_start_q_mv = 1000 * v(xdut.q)[0]
   let write_start_qb_mv = 1000 * v(xdut.qb)[0]
   if write_start_q_mv > half and write_start_qb_mv < half
-    meas dc trip_bl when v(xdut.q)=v(xdut.qb)
+    meas tran trip_bl find v(bl) when v(xdut.q)=v(xdut.qb)
     let write_trip_bl_mv = 1000 * trip_bl
     print write_trip_bl_mv >> figures.txt
   else
@@ -166,12 +171,13 @@ proc ngspice_loop::deck {options devices seeds} {
   alter rtie_qb_high resistance = 1e15
   alter rlink_q_low resistance = 1e-3
   alter rlink_qb_high resistance = 1e-3
-  alter vbl dc = $&top
-  dc vblb $&top 0 -0.5m
+  alter @vbl[pwl] = [ 0 $&top 100m $&top ]
+  alter @vblb[pwl] = [ 0 $&top 100m 0 ]
+  tran 10u 100m 0 10u
   let write_start_blb_q_mv = 1000 * v(xdut.q)[0]
   let write_start_blb_qb_mv = 1000 * v(xdut.qb)[0]
   if write_start_blb_qb_mv > half and write_start_blb_q_mv < half
-    meas dc trip_blb when v(xdut.q)=v(xdut.qb)
+    meas tran trip_blb find v(blb) when v(xdut.q)=v(xdut.qb)
     let write_trip_blb_mv = 1000 * trip_blb
     print write_trip_blb_mv >> figures.txt
   else
@@ -290,6 +296,19 @@ proc ngspice_loop::curves {folder seeds vdd} {
     }
 }
 
+# ngspice in its Spectre mode. The HSPICE mode of the other runs solves every dc point
+# as a new operating point from the junction start, four to five Newton iterations a
+# point against one or two. The Spectre mode drops the kit's unused bins as the HSPICE
+# mode does, so that a seed draws the delvto of the benches.
+proc ngspice_loop::run {folder text} {
+    asaki::spice::prepare $folder $text
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=spe\nset ng_nomodcheck"
+    close $channel
+    set code [string trim [exec {*}[asaki::spice::command $folder]]]
+    asaki::spice::check $folder $code [asaki::spice::read_log $folder]
+}
+
 # a run folder is emptied only when it holds an earlier run of this script
 proc ngspice_loop::folder {dir} {
     set folder [file join $dir run]
@@ -323,7 +342,7 @@ proc ngspice_loop::main {arguments} {
     puts $channel {[ "$name" = ngspice ] && awk '{ time += $1 } END { printf "%.0f %d\n", time, NR }' /proc/$PPID/task/*/schedstat >> cpu.txt}
     close $channel
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M"]
-    asaki::spice::run $folder [deck $options $devices $seeds]
+    run $folder [deck $options $devices $seeds]
 
     set times [readings $folder [expr {$calibration + 1 + 4 * $samples}]]
     draws $folder $devices $seeds

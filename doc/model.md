@@ -57,7 +57,7 @@ Drawing from a library of 200 samples bounds the tails: the committed n-channel 
 
 The solver is `csrc/cell.c`, in the extension that holds the device model. Side 0 drives Q from BL (PD0, PG0, PU0, with QB on their gates), side 1 drives QB from BLB. The pull-up is mirrored about its bulk at vdd, and every device takes its voltages from its bulk.
 
-A transfer curve has 201 points from 0 to vdd. At each input the output node is found by bisection on the current into it, which falls as the node rises, to a bracket of 50 uV. The upper bound of one point holds for the next, because the output falls with the input, so only the lower bound is searched. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
+A transfer curve has 201 points from 0 to vdd. At each input the output node is found on the current into it, which falls as the node rises, to a bracket of 50 uV, and the middle of the bracket is taken, so that a node lies within 25 uV of the exact one (`cell-curve-fine`). The upper bound of one point holds for the next, because the output falls with the input, and 0 V is a lower bound of every point. Each point first tests the ends of a 45 uV span around the line through the two points before it. A span that misses the node is moved by a Newton step on the slope of the current between the two latest tests, a slope kept from the point before, and after six tries bisection closes the bracket. On the shipped cell at tt a read curve takes 2.6 evaluations of the current a point, where searching each point down from the last upper bound and bisecting from 4 mV took 8.3. On the nominal cell and 40 cells drawn with a sigma of 30 mV on each delvto, at each of the eight conditions of `tests/cell.test`, the two searches give hold and read SNM within 30 uV of each other. The write SNM moved by up to 0.72 mV, because a closest approach is more sensitive to node error than a square. With either search it lies up to 0.97 mV from the figure on curves solved to 1 nV. On the shipped cell 201 points give the read SNM within 0.03 mV of 1201 points.
 
 - Hold SNM: the butterfly of both halves with the word line at 0 V and both bit lines at vdd. Read SNM: the same with the word line at vdd. The squares are found as in `benches/snm.tcl`, in coordinates turned by 45 degrees: the margin of each stored state is the largest gap in the lobe next to that state over the square root of 2, and the smaller is reported. The states are the first and the last stable crossing along the diagonal, each held while it stays on its own side of Q = QB, so a state whose level sags keeps its lobe. A butterfly with more than three crossings is counted; at sf and ss the read butterfly of the shipped cell has a stable middle point (`doc/bitcell.md`). The C routine gives the same lobes as the Tcl routine to 1e-12 V on the straight-line pairs of `tests/snm.test` and on the five-crossing ngspice read butterfly at sf (`cell-square-routine`, `cell-square-bench-curves`).
 - Write trip: for each side storing 1, the node is walked down from vdd in steps of one grid point. At each step the other half is solved with its bit line at vdd to 1 uV, and the bit line that holds the node there is found by bisection to 1 uV. A bit line swept down slowly carries the node past every fold above the lowest holding level, so the trip voltage is the least holding bit line between the held node and the point where the node meets the other node, where the bench's measure takes it. A least value inside the walk is a fold and is refined by a parabola through its neighbours. At sf a cell can fall from the first fold onto the read butterfly's middle state with Q still above QB, and taking the first fold put such a side up to 39 mV high. The cell's figure is the lower side. A side that a bit line at 0 V cannot flip has no trip and is counted. A side for which the walk finds no bit line that holds the node at all, as where its stored state is lost in a read, is a failure to compute: its `written_q` or `written_qb` is -1 and its trip of 0 is no figure (`cell-trip-not-computed`).
@@ -166,12 +166,28 @@ Time per cell-sample in the signoff run, with eight ngspice processes at once be
 | `cell eval -mc 1000`, five corners, `-jobs 1` | 16.3 s (budget 60 s) |
 | `cell eval -mc 1000`, five corners, `-jobs 8` | 3.2 s (budget 10 s) |
 
+The CPU figures below come from the same script on the tree of commit c598987, run on 2026-12-26 on two cores of the 8-core machine, which other work shared, as `taskset -c 6,7 tclsh benches/speed/cell_eval.tcl -jobs 2` with its `-jobs 8` row taken out. Its `cell eval -mc 1000` on one job took 14.1 s.
+
 | CPU per | solver | ngspice loop | ratio |
 |---|---|---|---|
-| cell-sample: hold, read and write at one corner | 3.3 ms | 0.573 s | 176 |
-| read butterfly | 0.97 ms | 0.137 s | 141 |
+| cell-sample: hold, read and write at one corner | 2.8 ms | 0.163 s | 58 |
+| read butterfly at tt | 0.36 ms | 0.057 s | 159 |
 
-The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included. The ngspice loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (2.9 s once). A read butterfly in that loop cost 0.139 s here, where the design notes had 41 ms. The loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current.
+The budget of at least 100 times per butterfly is met. The script prints the ratio in a row of its own and fails below 100. The solver's read butterfly took 0.33 to 0.36 ms at the five corners.
+
+The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included, inside a procedure and on the thread's CPU time from `/proc/self/schedstat`, the source the ngspice loop reads. Before commit c598987 the timing loop ran at the script's top level, where every variable is looked up by name, and on wall time. In this run that gave 1.53 ms for the curve search of 5249110, which takes 0.89 to 0.95 ms at the five corners in the procedure. The search of 5249110 took 3,330 evaluations of the current for a read butterfly at tt, and the present one (under Solver) takes 1,040.
+
+The ngspice loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current. The loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (3.7 to 4.0 s once). It runs ngspice in its Spectre compatibility mode (`ngbehavior=spe`) with reltol 1e-5, where the other benches use the HSPICE mode (`ngbehavior=hsa`). In the HSPICE mode ngspice solves every point of a dc sweep as a new operating point from the junction start, 5.2 Newton iterations a point of this deck (10.4 for each input step of a butterfly's two sweeps). Without that mode each point starts from the one before and takes 1.1 iterations, or 1.5 with reltol 1e-5. In the HSPICE mode the loop of 5249110 took 0.154 to 0.173 s per read butterfly with its draw, and the present loop takes 0.055 to 0.058 s.
+
+| ngspice setting | effect on this deck |
+|---|---|
+| HSPICE mode | a new operating point at every dc point, three times the CPU of the loop |
+| Spectre mode | the kit's unused bins dropped as in the HSPICE mode, so a seed draws the benches' delvto |
+| no mode | other delvto than the benches' from the second device on, and about twice the CPU for a draw |
+| default reltol, continued points | curves up to 90 uV from the benches' |
+| reltol 1e-5, continued points | curves within 4 uV of the benches' (`ngspice-loop-benches`) |
+| gmin 1e-15 against 1e-12 | no change in the iterations |
+| the nodes that start the write sweeps | 0.5 more iterations a point, in the HSPICE mode only |
 
 `make bench` also runs `benches/speed/check.tcl`: `cell eval` of the shipped cell at tt, a first `check` of 2 samples that fits the devices at fs, -40 C, 0.57 V, then `check -mc 40 -seed 5` on 8 jobs with every device fitted. Run alone twice on 2026-12-25 on the 8-core machine, on uncommitted trees that became commit e0c9bce (`build/bench/check.txt`):
 
