@@ -166,18 +166,18 @@ Time per cell-sample in the signoff run, with eight ngspice processes at once be
 | `cell eval -mc 1000`, five corners, `-jobs 1` | 16.3 s (budget 60 s) |
 | `cell eval -mc 1000`, five corners, `-jobs 8` | 3.2 s (budget 10 s) |
 
-The CPU figures below come from the same script on the tree of commit c598987, run on 2026-12-26 on two cores of the 8-core machine, which other work shared, as `taskset -c 6,7 tclsh benches/speed/cell_eval.tcl -jobs 2` with its `-jobs 8` row taken out. Its `cell eval -mc 1000` on one job took 14.1 s.
+The CPU figures below come from the same script on the tree of commit c2f8145, run on 2026-12-26 on the 8-core machine, which other work shared, as `tclsh benches/speed/cell_eval.tcl`. In that run `cell eval -mc 1000` took 14.9 s on one job and 3.5 s on eight. The loop's write trips are transient ramps of 100 ms, as in `benches/write.sp`, which cost most of its time per cell-sample.
 
 | CPU per | solver | ngspice loop | ratio |
 |---|---|---|---|
-| cell-sample: hold, read and write at one corner | 2.8 ms | 0.163 s | 58 |
-| read butterfly at tt | 0.36 ms | 0.057 s | 159 |
+| cell-sample: hold, read and write at one corner | 3.0 ms | 0.717 s | 241 |
+| read butterfly at tt | 0.355 ms | 0.069 s | 194 |
 
-The budget of at least 100 times per butterfly is met. The script prints the ratio in a row of its own and fails below 100. The solver's read butterfly took 0.33 to 0.36 ms at the five corners.
+The budget of at least 100 times per butterfly is met. The script prints the ratio in a row of its own and fails below 100. The solver's read butterfly took 0.35 to 0.49 ms at the five corners. On two shared cores at c598987, before the loop's write ramps, the same script gave 0.36 ms against 0.057 s, 159 times.
 
 The solver's read butterfly is timed through the Tcl commands `asaki::model::curve` and `asaki::model::butterfly`, list handling included, inside a procedure and on the thread's CPU time from `/proc/self/schedstat`, the source the ngspice loop reads. Before commit c598987 the timing loop ran at the script's top level, where every variable is looked up by name, and on wall time. In this run that gave 1.53 ms for the curve search of 5249110, which takes 0.89 to 0.95 ms at the five corners in the procedure. The search of 5249110 took 3,330 evaluations of the current for a read butterfly at tt, and the present one (under Solver) takes 1,040.
 
-The ngspice loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current. The loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (3.7 to 4.0 s once). It runs ngspice in its Spectre compatibility mode (`ngbehavior=spe`) with reltol 1e-5, where the other benches use the HSPICE mode (`ngbehavior=hsa`). In the HSPICE mode ngspice solves every point of a dc sweep as a new operating point from the junction start, 5.2 Newton iterations a point of this deck (10.4 for each input step of a butterfly's two sweeps). Without that mode each point starts from the one before and takes 1.1 iterations, or 1.5 with reltol 1e-5. In the HSPICE mode the loop of 5249110 took 0.154 to 0.173 s per read butterfly with its draw, and the present loop takes 0.055 to 0.058 s.
+The ngspice loop gives the hold and read curves and both write trips of each sample but not their squares, and the solver also gives the write SNM, leakage and read current. The loop's figures are its own CPU time, taken from /proc inside the process, without the load of the deck (3.7 to 4.0 s once). It runs ngspice in its Spectre compatibility mode (`ngbehavior=spe`) with reltol 1e-5 for the butterflies and the default 1e-3 for the write ramps, whose time steps follow reltol, where the other benches use the HSPICE mode (`ngbehavior=hsa`). Its write trips lie within 7 uV of the bench's, a ramp moving 60 uV a time step (`ngspice-loop-benches`, within 10 uV). In the HSPICE mode ngspice solves every point of a dc sweep as a new operating point from the junction start, 5.2 Newton iterations a point of this deck (10.4 for each input step of a butterfly's two sweeps). Without that mode each point starts from the one before and takes 1.1 iterations, or 1.5 with reltol 1e-5. In the HSPICE mode the loop of 5249110 took 0.154 to 0.173 s per read butterfly with its draw, and the loop of c598987 took 0.055 to 0.058 s.
 
 | ngspice setting | effect on this deck |
 |---|---|
