@@ -6,11 +6,11 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vwl wl 0 {vdd}
 .param high=1
-vbl bl 0 pwl(0 {vdd} 100m {(1 - high) * vdd})
-vblb blb 0 pwl(0 {vdd} 100m {high * vdd})
+vbl bl 0 pwl(0 {vdd} 1 {(1 - high) * vdd})
+vblb blb 0 pwl(0 {vdd} 1 {high * vdd})
 .nodeset v(xdut.q)={high * vdd} v(xdut.qb)={(1 - high) * vdd}
 
-* the bit line falls over 100 ms so that the cell follows its stable state; a dc sweep
+* the bit line falls over 1 s so that the cell follows its stable state; a dc sweep
 * can jump past a stable middle state at a fold and give the fold as the trip
 * gear, because the trapezoidal rule rings across q = qb as the cell falls off a fold
 .option method=gear
@@ -20,7 +20,7 @@ let top = @vvdd[dc]
 let half = 500 * top
 
 * bl side, q storing 1
-tran 10u 100m 0 10u
+tran 100u 1 0 100u
 let write_start_q_mv = 1000 * v(xdut.q)[0]
 let write_start_qb_mv = 1000 * v(xdut.qb)[0]
 print write_start_q_mv write_start_qb_mv
@@ -36,7 +36,7 @@ end
 * blb side, qb storing 1; a reset keeps the mismatch draw when a seed is set
 alterparam high=0
 reset
-tran 10u 100m 0 10u
+tran 100u 1 0 100u
 let write_start_blb_q_mv = 1000 * v(xdut.q)[0]
 let write_start_blb_qb_mv = 1000 * v(xdut.qb)[0]
 print write_start_blb_q_mv write_start_blb_qb_mv

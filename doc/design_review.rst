@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, the repairs of the cell solver's margins and table, R46 to R48, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, the repairs of the cell solver's margins and table and a reviewer's read of them, R46 to R49, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -286,20 +286,26 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R46
      - A stored state was taken as lost when its stable crossing lay within vdd/(2 sqrt 2) of the diagonal, so a cell whose level sags but holds was counted as monostable. The usage cell at fs, 27 C, 0.6 V with one sample's delvto holds Q at 0.600 V and QB at 0.322 V with a lobe of 7.65 mV, and both ``benches/snm.tcl`` and the solver gave -0.07 mV. Over 200 direct samples of that cell at fs, 13 were counted as failures this way.
      - serious
-     - The states are the first and the last stable crossing along the diagonal, each held while it stays on its own side of Q = QB, in ``benches/snm.tcl`` and ``csrc/cell.c`` alike. The solver's butterfly command and the Tcl routine no longer take the supply.
-     - ``cell-hold-sagging-bench`` (the hold bench with that sample's delvto: 53.95 and 7.65 mV), ``snm-sagging-high``, ``snm-sagging-low``, ``snm-sagging-diagonal``, ``cell-square-sagging-high``, ``cell-square-sagging-low``, ``cell-square-routine``
+     - The states are the first and the last stable crossing along the diagonal, each held while it stays on its own side of Q = QB, in ``benches/snm.tcl`` and ``csrc/cell.c`` alike. The solver's butterfly command and the Tcl routine no longer take the supply. The read current takes the same rule, so a sagging state has a read current and a read time. On the usage cell at fs, 200 cells of seed 1 in the solver, cells with a negative hold SNM went from 17 to 0.
+     - ``cell-hold-sagging-bench`` (the hold bench with that sample's delvto: 53.95 and 7.65 mV), ``cell-solver-sagging``, ``snm-sagging-high``, ``snm-sagging-low``, ``snm-sagging-diagonal``, ``cell-square-sagging-high``, ``cell-square-sagging-low``, ``cell-square-routine``. The reviewer's read found that a middle point which survives the outer state with Q high is taken as that state, with a lobe of 51.7 mV on a straight-line pair: ``snm-middle-point-not-a-state``, a listed miss
      - yes
    * - R47
      - The write bench's DC sweep of the bit line jumped past a stable middle state at a fold. The shipped cell at sf, 27 C, 0.6 V with one sample's delvto falls from its first fold, at 318.2 mV, onto the read butterfly's middle state with Q still above QB, and Q meets QB at 297.0 mV on a slow transient ramp and on the static locus, where the sweep gave 318.0 mV and the solver 296.5 mV. About 5 of 200 samples at sf differed this way.
      - moderate
-     - The bench ramps each bit line from vdd to 0 over 100 ms in a transient with gear integration and takes the bit line where Q meets QB. The trapezoidal rule rang across Q = QB at 100 us steps and gave 318.3 mV. On the extracted cell ``write_trip`` moved from 158.31 to 158.44 mV, ``write_trip_range`` from 111.78 to 111.47 mV and ``write_trip_range_mc`` from 94.18 to 94.32 mV (``signoff sim signoff/sram6t.toml write``). The solver was right and is unchanged.
-     - ``bench-write-middle-state``, ``cell-trip-middle-state``, ``cell-trip-swept``
+     - The bench ramps each bit line from vdd to 0 over 1 s in a transient with gear integration and takes the bit line where Q meets QB. The trapezoidal rule rang across Q = QB at 100 us steps and gave 318.3 mV. A ramp of 100 ms lagged the cell by 0.6 mV at ss, -40 C, 0.57 V, which the reviewer's read found. On the extracted cell ``write_trip`` moved from 158.31 to 158.44 mV, ``write_trip_range`` from 111.78 to 111.47 mV and ``write_trip_range_mc`` from 94.18 to 94.32 mV (``signoff sim signoff/sram6t.toml write``). The solver was right and is unchanged.
+     - ``bench-write-middle-state``, ``bench-write-ramp-slow-enough``, ``cell-trip-middle-state``, ``cell-trip-swept``
      - yes
    * - R48
      - The table's statistics were taken over the wrong cells. A cell that lost its state in the read had no read time and was left out of ``read_time_tt`` and ``read_time_ss``. The write trip's statistics took a 0 for every side that a bit line at 0 V cannot flip, so the usage cell at tt, with 197 of 200 cells unwritable, printed a mean of 0.12 mV and a mean minus three sigma of -3.4 mV. The solver's walk returned a trip of 0 with the side counted as written where it found no finite holding bit line.
      - serious
      - A figure's statistics are taken over the cells that have it, and the cells without it are counted and fail every row on that figure. ``write_trip_range_mc`` is missed when any cell is unwritable. A failed walk, as where the stored state is lost in a read, marks its side with a written flag of -1, which ``cell eval`` and ``check`` count apart and never take as a trip. The table prints each row's limit, how it is judged, its worst value and corner, its margin, the cells that fail it, met or missed, and the corners whose device fits carry a note.
      - ``cell-read-lost``, ``cell-trip-written-only``, ``cell-trip-uncomputed``, ``cell-trip-not-computed``, ``cell-trip-range-mc-unwritable``, ``cell-statistic-missing-edge``, ``cell-statistics-all-missing``, ``cell-verdict-*``
+     - yes
+   * - R49
+     - ``work-interrupt-term`` failed once in a CI run of 0acd965 on a loaded machine: one process of the build outlived SIGTERM and a run log appeared after the signal. A signal handled between a run's ``open`` and its entry in the list of runs under way leaves that run out of the ones that ``stop`` ends. Not reproduced in six runs, three of them beside eight busy loops.
+     - moderate
+     - ``stop`` also ends every open command pipeline of the process, whether or not it is yet in the list. The fix follows from reading the code; the failure was not reproduced before or after it.
+     - ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
      - yes
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.

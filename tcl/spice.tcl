@@ -232,7 +232,19 @@ proc asaki::spice::finished {state channel folder} {
 proc asaki::spice::stop {} {
     variable running
     variable stopped 1
+
+    # a signal handled between a run's open and its entry in running would leave the
+    # run out, so every open command pipeline counts
     set groups [dict keys $running]
+    foreach channel [chan names] {
+        if {![catch {pid $channel} processes]} {
+            foreach process $processes {
+                if {$process ni $groups} {
+                    lappend groups $process
+                }
+            }
+        }
+    }
     signal TERM $groups
     for {set wait 0} {$wait < 40 && [llength [members $groups]]} {incr wait} {
         after 50

@@ -117,6 +117,20 @@ test bench-write-transient-fs-cold {at fs, -40 C and 0.57 V, the corner that set
     tests::benches::write_against_transient fs -40 0.57
 } -result {held flipped}
 
+# the ramp against one ten times slower at ss, -40 C, 0.57 V, where the cell is slowest
+# to follow its bit line: a ramp of 100 ms lagged there by 0.6 mV
+test bench-write-ramp-slow-enough {at ss, -40 C and 0.57 V the bench's ramp of 1 s gives the write trip of a ramp of 10 s within 0.3 mV} -body {
+    set bench [tests::contents benches/write.sp]
+    set slower [string map {"pwl(0 {vdd} 1 " "pwl(0 {vdd} 10 " "tran 100u 1 0 100u" "tran 1m 10 0 1m"} $bench]
+    set trips {}
+    foreach name {ramp ramp_slower} text [list $bench $slower] {
+        set log [tests::benches::run write_$name [tests::deck_at "write trip at ss, -40 C, 0.57 V" ss -40 0.57 [tests::cell] $text]]
+        lappend trips [asaki::spice::value $log write_trip_mv]
+    }
+    puts [format "write trip at ss, -40 C, 0.57 V: ramp of 1 s %.3f mV, of 10 s %.3f mV" {*}$trips]
+    list [expr {$slower ne $bench}] [expr {abs([lindex $trips 0] - [lindex $trips 1]) <= 0.3}]
+} -output * -match glob -result {1 1}
+
 # the write of one sf cell that falls onto the read butterfly's middle state, against
 # the static locus: q forced, and at each q the bit line at which the source carries no current
 proc tests::benches::least_holding {path vdd} {

@@ -167,6 +167,17 @@ test snm-sagging-diagonal {a sagging state is held while it stays on its own sid
         [tests::snm::diagonal 0.401 1] [tests::snm::diagonal 0.399 1]
 } -result {held lost held lost}
 
+# the five-crossing pair with the second curve's q held at 0.45 V for low qb, which takes
+# away the outer state with q high, and its middle stretch lifted by 5 mV, so the middle
+# stable point lies just on the side of q high
+set tests::snm::middle_left [tests::snm::butterfly middle_left \
+    {0 0.6 0.1 0.6 0.2 0.35 0.4 0.25 0.5 0 0.6 0} {0 0.45 0.1 0.45 0.2 0.355 0.4 0.255 0.5 0 0.6 0}]
+
+test snm-middle-point-not-a-state {a middle stable point left on the side of q high when the outer state is gone is no stored state} -body {
+    set side [lindex [tests::snm::lobes $tests::snm::middle_left] 1]
+    expr {$side < 0 ? "lost" : "held with $side mV"}
+} -result lost
+
 # missing and garbled input
 test snm-missing-folder {a folder without curves fails and names the file} -body {
     snm::margin $tests::snm::empty 0.6

@@ -93,7 +93,7 @@ proc ngspice_loop::deck {options devices seeds} {
         "xdut wl bl blb vdd vss asaki_sram6t" \
         "vvdd vdd 0 {vdd}" "vvss vss 0 0" "vwl wl 0 0" "" \
         "* the write ramps of write.sp; a dc analysis takes each source's level at 0 s" \
-        "vbl bl 0 pwl(0 {vdd} 100m 0)" "vblb blb 0 pwl(0 {vdd} 100m {vdd})" ".option method=gear" "" \
+        "vbl bl 0 pwl(0 {vdd} 1 0)" "vblb blb 0 pwl(0 {vdd} 1 {vdd})" ".option method=gear" "" \
         "* forcing paths of the butterflies, opened to 1e15 ohm for the write sweeps" \
         "vfq fq 0 0" "rfq fq xdut.q 1e-3" "vfqb fqb 0 0" "rfqb fqb xdut.qb 1e15" "" \
         "* start states of the write sweeps. A nodeset on q and qb, as in write.sp, would stay for" \
@@ -151,7 +151,7 @@ proc ngspice_loop::deck {options devices seeds} {
   alter rlink_q_high resistance = 1e-3
   alter rlink_qb_low resistance = 1e-3
   echo "sample $seed" >> figures.txt
-  tran 10u 100m 0 10u
+  tran 100u 1 0 100u
   let write_start_q_mv = 1000 * v(xdut.q)[0]
   let write_start_qb_mv = 1000 * v(xdut.qb)[0]
   if write_start_q_mv > half and write_start_qb_mv < half
@@ -171,9 +171,9 @@ proc ngspice_loop::deck {options devices seeds} {
   alter rtie_qb_high resistance = 1e15
   alter rlink_q_low resistance = 1e-3
   alter rlink_qb_high resistance = 1e-3
-  alter @vbl[pwl] = [ 0 $&top 100m $&top ]
-  alter @vblb[pwl] = [ 0 $&top 100m 0 ]
-  tran 10u 100m 0 10u
+  alter @vbl[pwl] = [ 0 $&top 1 $&top ]
+  alter @vblb[pwl] = [ 0 $&top 1 0 ]
+  tran 100u 1 0 100u
   let write_start_blb_q_mv = 1000 * v(xdut.q)[0]
   let write_start_blb_qb_mv = 1000 * v(xdut.qb)[0]
   if write_start_blb_qb_mv > half and write_start_blb_q_mv < half

@@ -138,7 +138,7 @@ The mean and sigma of `write_trip_range_mc` were computed from the 30 sample log
 
 The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage of the extracted cell is 3 % lower than the schematic's at 27 C and 6 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
 
-The write bench ramps BL from vdd to 0 over 100 ms in a transient with Q storing 1, then BLB with QB storing 1, and reports the lower of the two bit-line voltages where Q meets QB as `write_trip_mv`. It used a DC sweep before, which can jump past the read butterfly's middle state at a fold and take the fold as the trip (`doc/model.md`, Against the benches). The drawn cell is mirrored, so both sides agree without mismatch, but under mismatch either side can be the weaker one, and in the run above the BLB side was lower in 15 of the 30 samples. Each ramp prints Q and QB at its first point and gives no trip when the cell did not start in its state, Q or QB above vdd/2 and the other below. The second ramp starts from its own operating point after an `alterparam` and a `reset`, which keep the mismatch draw when the seed option is set, as signoff sets it (test `bench-write-mismatch-draw`). A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
+The write bench ramps BL from vdd to 0 over 1 s in a transient with Q storing 1, then BLB with QB storing 1, and reports the lower of the two bit-line voltages where Q meets QB as `write_trip_mv`. It used a DC sweep before, which can jump past the read butterfly's middle state at a fold and take the fold as the trip (`doc/model.md`, Against the benches). The drawn cell is mirrored, so both sides agree without mismatch, but under mismatch either side can be the weaker one, and in the DC-sweep run at f073157 the BLB side was lower in 15 of the 30 samples. Each ramp prints Q and QB at its first point and gives no trip when the cell did not start in its state, Q or QB above vdd/2 and the other below. The second ramp starts from its own operating point after an `alterparam` and a `reset`, which keep the mismatch draw when the seed option is set, as signoff sets it (test `bench-write-mismatch-draw`). A bench that wrote both sides in one DC sweep was tried and dropped, because the sweep fell onto the metastable solution once the word line closed.
 
 ## Write completion
 

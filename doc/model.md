@@ -72,7 +72,7 @@ With more than one job the cells are split into as many slices as jobs, and each
 
 For each corner the table gives, for each figure, the number of cells that have it, the mean, the sigma (n-1), mean over sigma, the least and greatest values, mean minus three sigma (plus, for leakage and read time), the row of the specification that applies at that corner, temperature and supply, and the fraction of cells that meets it. A cell that loses its state in a read has no read time, and a cell that a bit line at 0 V cannot write on either side has no write trip. Such cells are left out of the figure's statistics, counted under the corner, and fail every row on that figure. A side whose walk found no holding bit line is counted apart in the same way. The device-fit notes of a corner are printed under its lines.
 
-Below the corners one line a row gives its limit, how it is judged, its worst value with the corner where it lies, the margin in the row's unit (positive where met), the cells that fail it, met or missed, and the corners of that row whose device fits carry a note. A row on each cell is judged on every cell: its worst is the least or greatest cell over the corners, and it is met only when no cell fails it. The rows are hold_snm (at least 100 mV), read_snm_tt (60 mV, tt) and read_snm (20 mV, every corner), write_trip (100 mV), leakage_tt (200 pA, tt) and read_time_tt (50 ns, tt), all at 27 C and 0.6 V, write_trip_range (100 mV) at -40 C or 85 C with 0.57 V or 0.63 V, and the stretch rows read_snm_0v4, leakage_85c and read_time_ss where they apply. Two rows are judged on a statistic over the cells that have the figure: read_snm_mu_over_sigma (sigma over mean at most 0.3333, tt) and write_trip_range_mc (mean minus three sigma at least 100 mV, fs, -40 C, 0.57 V). Either is missed when any cell lacks the figure, so write_trip_range_mc is missed when one cell is unwritable. The specification judges its plain rows at nominal devices, so every cell of a Monte Carlo draw is a stricter test than signoff's. Rows that apply at no corner, temperature and supply of the call are named on one line. Test `cell-rows-spec` holds every row against `signoff/sram6t.limits.toml`. The table also counts cells whose read butterfly crosses more than three times.
+Below the corners one line a row gives its limit, how it is judged, its worst value with the corner where it lies, the margin of that value in the row's unit (positive where the value meets the limit), the cells that fail it, met or missed, and the corners of that row whose device fits carry a note. A row on each cell is judged on every cell: its worst is the least or greatest cell over the corners, and it is met only when no cell fails it. The rows are hold_snm (at least 100 mV), read_snm_tt (60 mV, tt) and read_snm (20 mV, every corner), write_trip (100 mV), leakage_tt (200 pA, tt) and read_time_tt (50 ns, tt), all at 27 C and 0.6 V, write_trip_range (100 mV) at -40 C or 85 C with 0.57 V or 0.63 V, and the stretch rows read_snm_0v4, leakage_85c and read_time_ss where they apply. Two rows are judged on a statistic over the cells that have the figure: read_snm_mu_over_sigma (sigma over mean at most 0.3333, tt) and write_trip_range_mc (mean minus three sigma at least 100 mV, fs, -40 C, 0.57 V). Either is missed when any cell lacks the figure, so write_trip_range_mc is missed when one cell is unwritable, even where its margin over the written cells is positive. The specification judges its plain rows at nominal devices, so every cell of a Monte Carlo draw is a stricter test than signoff's. Rows that apply at no corner, temperature and supply of the call are named on one line. Test `cell-rows-spec` holds every row against `signoff/sram6t.limits.toml`. The table also counts cells whose read butterfly crosses more than three times.
 
 ## Against the benches
 
@@ -99,7 +99,7 @@ At sf with shifts of 1.5 sigma, the write trip of each side of eight cells lies 
 
 A slow transient confirms that such a side is written where Q meets QB and not at the first fold. The case is a cell at sf, 27 C, 0.6 V with the instance `delvto` of `tests/cases/write_middle_state.sp` (PD0 -59.2, PD1 -63.7, PG0 -45.9, PG1 -26.7, PU0 -168.6 and PU1 -181.6 mV, the corner's own included), whose read butterfly crosses five times. A transient ramp of BL from vdd to 0, from Q at vdd, with time steps of at most 0.05 us (ramp of 1 ms), 0.2 us (10 ms) and 1 us (100 ms), takes the BL side off the first fold at 315.3, 317.9 and 318.1 mV onto a stable state with Q at 288 mV and QB at 264 mV. Q then falls smoothly and meets QB at 296.9, 297.0 and 297.0 mV. Ramps of 1 s and 10 s with gear integration give 297.0 mV as well. The static locus, with Q forced by a source and the bit line found at which the source carries no current, has its first fold at 318.2 mV and meets Q = QB at 297.0 mV. The solver gives 296.5 mV. Its own locus lies 1.0 mV under the kit's at the fold and 0.2 mV under it near Q = QB, which is the device fits' error, so the solver needed no change.
 
-The write bench's DC sweep gave 318.0 mV for this side, because at the fold ngspice's Newton iteration jumped past the middle state to the written state. The bench now ramps each bit line over 100 ms in a transient with gear integration and gives 297.0 mV (`bench-write-middle-state`, within 1 mV of the static locus, and `cell-trip-middle-state`, within 2 mV of the solver, both of which fail with the DC sweep). On the nominal cell at tt, ss, sf and fs, -40 C, 0.57 V it lies within 0.15 mV of a ramp of 1 s and within 0.3 mV of the DC sweep, whose steps were 0.5 mV. Gear integration is needed, because the trapezoidal rule with steps of 100 us rang across Q = QB as the cell fell off the fold and gave 318.3 mV. Of the other sf samples that differed from the solver in the same way, none was run again.
+The write bench's DC sweep gave 318.0 mV for this side, because at the fold ngspice's Newton iteration jumped past the middle state to the written state. The bench now ramps each bit line over 1 s in a transient with gear integration and time steps of at most 100 us, and gives 297.0 mV (`bench-write-middle-state`, within 1 mV of the static locus, and `cell-trip-middle-state`, within 2 mV of the solver, both of which fail with the DC sweep). A ramp of 100 ms was tried first. On the nominal cell at tt, sf and fs, -40 C, 0.57 V it lay within 0.15 mV of a ramp of 1 s, but at ss, -40 C, 0.57 V, where the cell follows its bit line slowest, it lagged by 0.6 mV (226.24 against 226.85 mV, and 0.9 mV on one mismatch sample). The ramp of 1 s costs the same number of time steps and lies within 0.13 mV of a ramp of 10 s there (`bench-write-ramp-slow-enough`). Gear integration is needed, because the trapezoidal rule with steps of 100 us rang across Q = QB as the cell fell off the fold and gave 318.3 mV. Of the other sf samples that differed from the solver in the same way, none was run again.
 
 The ramps, the static locus in 1 mV steps of Q and the solver's locus of this case are ngspice 45 and `asaki::model` runs of 2026-12-26 on the tree of commit 5249110 with the changed bench. The write trip column of the table above was taken on the same day and tree from `tclsh tests/all.tcl 'cell-*' 'bench-*'`: the solver of `tests::cell::solved` against the bench logs of that run. The other columns are from the run of issue 14 below.
 
@@ -166,7 +166,7 @@ Time per cell-sample in the signoff run, with eight ngspice processes at once be
 | `cell eval -mc 1000`, five corners, `-jobs 1` | 16.3 s (budget 60 s) |
 | `cell eval -mc 1000`, five corners, `-jobs 8` | 3.2 s (budget 10 s) |
 
-The CPU figures below come from the same script on the tree of commit c2f8145, run on 2026-12-26 on the 8-core machine, which other work shared, as `tclsh benches/speed/cell_eval.tcl`. In that run `cell eval -mc 1000` took 14.9 s on one job and 3.5 s on eight. The loop's write trips are transient ramps of 100 ms, as in `benches/write.sp`, which cost most of its time per cell-sample.
+The CPU figures below come from the same script on the tree of commit c2f8145, run on 2026-12-26 on the 8-core machine, which other work shared, as `tclsh benches/speed/cell_eval.tcl`. In that run `cell eval -mc 1000` took 14.9 s on one job and 3.5 s on eight. The loop's write trips were transient ramps of 100 ms in that run. They are ramps of 1 s, as in `benches/write.sp`, from the next commit, with the same number of time steps.
 
 | CPU per | solver | ngspice loop | ratio |
 |---|---|---|---|
