@@ -302,7 +302,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - ``cell-read-lost``, ``cell-trip-written-only``, ``cell-trip-uncomputed``, ``cell-trip-not-computed``, ``cell-trip-range-mc-unwritable``, ``cell-statistic-missing-edge``, ``cell-statistics-all-missing``, ``cell-verdict-*``
      - yes
    * - R49
-     - ``work-interrupt-term`` failed once in a CI run of 0acd965 on a loaded machine: one process of the build outlived SIGTERM and a run log appeared after the signal. A signal handled between a run's ``open`` and its entry in the list of runs under way leaves that run out of the ones that ``stop`` ends. Not reproduced in six runs, three of them beside eight busy loops.
+     - ``work-interrupt-term`` failed once in a CI run of 486a026 on a loaded machine: one process of the build outlived SIGTERM and a run log appeared after the signal. A signal handled between a run's ``open`` and its entry in the list of runs under way leaves that run out of the ones that ``stop`` ends. Not reproduced in six runs, three of them beside eight busy loops.
      - moderate
      - ``stop`` also ends every open command pipeline of the process, whether or not it is yet in the list. The fix follows from reading the code; the failure was not reproduced before or after it.
      - ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
