@@ -17,7 +17,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - The write trip voltage of the starting cell (PD 0.84/0.35, PG 1.26/0.50, PU 0.42/3.0) falls from 111 mV at fs, 27 C, 0.6 V to 67 mV at fs, -40 C, 0.57 V, and the crossings as first planned never ran fs.
      - serious
      - Locked row ``write_trip_range`` at every corner and both ends of temperature and supply. The cell was grown to PU 0.42/6.0 and PG 1.68/0.80, which give 112 mV there on the schematic (``doc/bitcell.md``).
-     - ``write_trip_range`` on the extracted cell in ``signoff run signoff/sram6t.toml``, 111.8 mV at fs, -40 C, 0.57 V
+     - ``write_trip_range`` on the extracted cell in ``signoff run signoff/sram6t.toml``, 111.5 mV at fs, -40 C, 0.57 V (``.ci/run`` of d2b8701)
      - yes
    * - R2
      - Dummies tied by a single rule short WL[7:0] to VSS and BL/BLB to VDD, because mirrored neighbours share word-line poly and bit-line contacts.
@@ -107,7 +107,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - Under mismatch the write trip at fs, -40 C, 0.57 V has a mean of 112.6 mV and a sigma of 4.85 mV on the BL side over 60 samples (seeds 9201 to 9260, schematic cell, from the probe behind the repair issue and not run again here), so the 100 mV limit lies 2.5 sigma below the mean, and one sample of the 60 gives 99.4 mV on the BLB side. The nominal row ``write_trip_range`` passes at 111.8 mV and hides it.
      - serious
      - Locked row ``write_trip_range_mc``: mean minus three sigma of 30 samples at fs, -40 C, 0.57 V, at least 100 mV. The cell is not changed here. ``asaki size`` judges every row under mismatch and chooses the next cell.
-     - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 94.2 mV on the extracted cell, open in ``signoff/pending``. The write bench first wrote only the BL side and gave 96.3 mV. It now writes each side from its own stored state and reports the lower (``bench-write-sides-pu0``, ``bench-write-sides-pu1``), so a sample that is weaker on the BLB side counts.
+     - ``write_trip_range_mc`` in ``signoff run signoff/sram6t.toml``: 94.3 mV on the extracted cell (``.ci/run`` of d2b8701), open in ``signoff/pending``. The write bench first wrote only the BL side and gave 96.3 mV. It now writes each side from its own stored state and reports the lower (``bench-write-sides-pu0``, ``bench-write-sides-pu1``), so a sample that is weaker on the BLB side counts.
      - yes, the row misses
    * - R17
      - In this kit ``delvto`` does not move a device's threshold by its own value. An explicit delvto of -50 and +50 mV on the nominal device moves the gate voltage at 10 nA x W/L and Vds 50 mV by 0.971 of delvto for nfet_01v8_lvt 0.42/0.15 and by -0.912 of it for pfet_01v8_lvt 0.42/0.35, in ngspice itself; every other instance parameter of a sample equals the nominal's. So the rule that a sample's fitted threshold moves by its own delvto fails for 54 of the 158 accepted p-channel library samples, by up to 7.2 mV, and a cell drawn with delvto as its threshold shift would overstate the p-channel spread by about 9 %.
@@ -292,7 +292,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R47
      - The write bench's DC sweep of the bit line jumped past a stable middle state at a fold. The shipped cell at sf, 27 C, 0.6 V with one sample's delvto falls from its first fold, at 318.2 mV, onto the read butterfly's middle state with Q still above QB, and Q meets QB at 297.0 mV on a slow transient ramp and on the static locus, where the sweep gave 318.0 mV and the solver 296.5 mV. About 5 of 200 samples at sf differed this way.
      - moderate
-     - The bench ramps each bit line from vdd to 0 over 1 s in a transient with gear integration and takes the bit line where Q meets QB. The trapezoidal rule rang across Q = QB at 100 us steps and gave 318.3 mV. A ramp of 100 ms lagged the cell by 0.6 mV at ss, -40 C, 0.57 V, which the reviewer's read found. On the extracted cell ``write_trip`` moved from 158.31 to 158.44 mV, ``write_trip_range`` from 111.78 to 111.47 mV and ``write_trip_range_mc`` from 94.18 to 94.32 mV (``signoff sim signoff/sram6t.toml write``). The solver was right and is unchanged.
+     - The bench ramps each bit line from vdd to 0 over 1 s in a transient with gear integration and takes the bit line where Q meets QB. The trapezoidal rule rang across Q = QB at 100 us steps and gave 318.3 mV. A ramp of 100 ms lagged the cell by 0.6 mV at ss, -40 C, 0.57 V, which the reviewer's read found. On the extracted cell ``write_trip`` moved from 158.31 to 158.47 mV, ``write_trip_range`` from 111.78 to 111.51 mV and ``write_trip_range_mc`` from 94.18 to 94.32 mV (``.ci/run`` of f073157 against ``.ci/run`` of d2b8701). The solver was right and is unchanged.
      - ``bench-write-middle-state``, ``bench-write-ramp-slow-enough``, ``cell-trip-middle-state``, ``cell-trip-swept``
      - yes
    * - R48

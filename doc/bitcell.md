@@ -119,7 +119,7 @@ At the sizes above the cell is 6.86 um wide and 6.93 um high, 47.5 um2. The n-di
 
 ## Sign-off figures
 
-From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit f073157 (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance, with the hold and read benches at a gmin of 1e-15 S. Every figure is the worst over the corners that the row names. Against the run at e72b971, with ngspice's default gmin, the hold SNM moved from 177.9 to 178.0 mV, the read SNM at sf from 61.7 to 61.8 mV and the stretch row at 0.4 V from 67.3 to 67.5 mV; the other figures are unchanged.
+From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit f073157 (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance, with the hold and read benches at a gmin of 1e-15 S. The three write rows come from `.ci/run` on a clean clone of d2b8701 (2026-12-26), where the write bench ramps its bit lines over 1 s. The DC sweep of the run at f073157 gave 158.3, 111.8 and 94.2 mV (mean 108.7 mV, sigma 4.83 mV, least 97.3 mV). Every figure is the worst over the corners that the row names. Against the run at e72b971, with ngspice's default gmin, the hold SNM moved from 177.9 to 178.0 mV, the read SNM at sf from 61.7 to 61.8 mV and the stretch row at 0.4 V from 67.3 to 67.5 mV; the other figures are unchanged.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -127,9 +127,9 @@ From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit f
 | read_snm_tt | at least 60 mV | 107.4 mV | tt |
 | read_snm | at least 20 mV | 61.8 mV | sf |
 | read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (30 samples) | tt |
-| write_trip | at least 100 mV | 158.3 mV | fs |
-| write_trip_range | at least 100 mV | 111.8 mV | fs, -40 C, 0.57 V |
-| write_trip_range_mc | at least 100 mV | 94.2 mV, missed (mean 108.7 mV, sigma 4.83 mV, least 97.3 mV, 30 samples) | fs, -40 C, 0.57 V |
+| write_trip | at least 100 mV | 158.5 mV | fs |
+| write_trip_range | at least 100 mV | 111.5 mV | fs, -40 C, 0.57 V |
+| write_trip_range_mc | at least 100 mV | 94.3 mV, missed (mean 108.7 mV, sigma 4.79 mV, least 97.0 mV, 30 samples) | fs, -40 C, 0.57 V |
 | leakage_tt | at most 200 pA | 1.5 pA | tt |
 | read_snm_0v4 (stretch) | at least 60 mV | 67.5 mV | tt, 0.4 V |
 | leakage_85c (stretch) | at most 200 pA | 42.8 pA | tt, 85 C |

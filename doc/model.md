@@ -150,7 +150,7 @@ The shipped cell, extracted, from the `model` bench of `signoff run signoff/sram
 
 The three rows are met: 0.387 mV against 5 mV, 0.087 % against 20 %, and paired differences with a sigma of 0.105 mV, 2.3 % of the ngspice sigma, against 25 %. The two sides have a correlation of 0.9997. The unpaired sigma error of -13.5 % is mostly the sampling error of 40 ngspice samples (about 11 % for a sigma), which is why the rows take the paired figures.
 
-With the repaired fit (issue 14), the same bench in `.ci/run` on a clean clone of d9d1a92 printed `rsnm_mean_error_mv` 1.067, `rsnm_sigma_error_pct` 0.773 and `rsnm_difference_sigma_pct` 2.310. The mean error grew from 0.387 mV because the pull-up now takes its minimax fit at tt, which spreads its error evenly over the judged points (under Against the benches). The three rows are still met.
+With the repaired fit (issue 14), the same bench in `.ci/run` on a clean clone of d9d1a92 printed `rsnm_mean_error_mv` 1.067, `rsnm_sigma_error_pct` 0.773 and `rsnm_difference_sigma_pct` 2.310. The mean error grew from 0.387 mV because the pull-up now takes its minimax fit at tt, which spreads its error evenly over the judged points (under Against the benches). The three rows are still met. With the curve search of item 5 of issue 15 and the write ramp, `.ci/run` on a clean clone of d2b8701 (2026-12-26) printed 1.072, 0.784 and 2.289.
 
 `benches/speed/check.tcl` (below) runs the command's default, write trip included, on the schematic cell. Its samples drew other `delvto` for each role, because the extracted netlist lists its devices in another order. It gave +0.374 mV and +0.5 % for read SNM paired, +0.620 mV and -0.2 % unpaired, +0.087 mV and -1.6 % for hold SNM, and -0.071 mV and +0.9 % for the write trip at fs, -40 C, 0.57 V (ngspice 108.68 / 4.021 mV, model 108.61 / 4.057 mV, 40 pairs).
 
