@@ -14,7 +14,7 @@ all: model schematic layout lef signoff
 TCL_CONFIG ?= $(firstword $(wildcard /usr/lib/x86_64-linux-gnu/tcl8.6/tclConfig.sh /usr/lib/tcl8.6/tclConfig.sh /usr/lib/tclConfig.sh))
 TCL_INCLUDE = $(shell . $(TCL_CONFIG) && echo $$TCL_INCLUDE_SPEC)
 TCL_STUB = $(shell . $(TCL_CONFIG) && echo $$TCL_STUB_LIB_SPEC)
-CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -DUSE_TCL_STUBS
+CFLAGS = -O2 -std=c99 -Wall -Wextra -fPIC -pthread -DUSE_TCL_STUBS
 MODEL_SOURCES = csrc/ekv.c csrc/fit.c csrc/cell.c csrc/signals.c csrc/asaki.c
 # the version of the model, its fit and their Tcl commands, which a library or device file records
 METHOD = $(shell cat csrc/ekv.h csrc/ekv.c csrc/fit.h csrc/fit.c csrc/asaki.c | sha256sum | cut -c1-16)
@@ -24,7 +24,7 @@ model: build/lib/asakimodel.so
 build/lib/asakimodel.so: $(MODEL_SOURCES) csrc/ekv.h csrc/fit.h csrc/cell.h csrc/signals.h
 	@test -n "$(TCL_CONFIG)" || { echo "no tclConfig.sh: install tcl-dev"; exit 1; }
 	mkdir -p build/lib
-	$(CC) $(CFLAGS) -DASAKI_METHOD='"$(METHOD)"' $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm
+	$(CC) $(CFLAGS) -DASAKI_METHOD='"$(METHOD)"' $(TCL_INCLUDE) -shared -o $@.tmp $(MODEL_SOURCES) $(TCL_STUB) -lm -pthread
 	mv $@.tmp $@
 
 schematic: build/cells/$(CELL).spice

@@ -1,4 +1,7 @@
 #define _POSIX_C_SOURCE 200809L
+#include <errno.h>
+#include <fcntl.h>
+#include <pthread.h>
 #include <signal.h>
 #include <string.h>
 #include <unistd.h>
@@ -12,9 +15,12 @@ static volatile sig_atomic_t received;
 static struct sigaction previous_interrupt, previous_terminate, previous_hangup;
 static int trapped;
 static pid_t owner;
+static int wake[2] = {-1, -1};
 
-/* only the flag and the mark here: the script runs later, where Tcl allows it. A
-   child forked for a pipeline and not yet exec'd dies as it would have untrapped */
+/* only the flag and a byte down the pipe here. Tcl_AsyncMark takes the notifier's
+   mutex, which the main thread may hold when the signal lands on it, so the mark is
+   made by the watcher thread below. A child forked for a pipeline and not yet exec'd
+   dies as it would have untrapped */
 static void caught(int number)
 {
     if (getpid() != owner) {
@@ -22,8 +28,26 @@ static void caught(int number)
         raise(number);
         return;
     }
+    int saved = errno;
     received = number;
-    Tcl_AsyncMark(handler);
+    char byte = 1;
+    ssize_t written = write(wake[1], &byte, 1);
+    (void)written;
+    errno = saved;
+}
+
+/* runs outside any signal handler, so it may wait for the notifier's mutex */
+static void *watch(void *data)
+{
+    (void)data;
+    for (;;) {
+        char byte;
+        ssize_t count = read(wake[0], &byte, 1);
+        if (count == 1)
+            Tcl_AsyncMark(handler);
+        else if (count < 0 && errno != EINTR)
+            return NULL;
+    }
 }
 
 static int deliver(ClientData data, Tcl_Interp *interp, int code)
@@ -77,8 +101,30 @@ static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *
         return TCL_OK;
     }
 
-    if (handler == NULL)
+    if (handler == NULL) {
+        pthread_t watcher;
+        sigset_t all, before;
+        if (pipe(wake) != 0) {
+            Tcl_SetObjResult(interp, Tcl_NewStringObj("cannot open the signal pipe", -1));
+            return TCL_ERROR;
+        }
+        fcntl(wake[0], F_SETFD, FD_CLOEXEC);
+        fcntl(wake[1], F_SETFD, FD_CLOEXEC);
         handler = Tcl_AsyncCreate(deliver, NULL);
+        /* the watcher takes none of the trapped signals itself */
+        sigemptyset(&all);
+        sigaddset(&all, SIGINT);
+        sigaddset(&all, SIGTERM);
+        sigaddset(&all, SIGHUP);
+        pthread_sigmask(SIG_BLOCK, &all, &before);
+        int failed = pthread_create(&watcher, NULL, watch, NULL);
+        pthread_sigmask(SIG_SETMASK, &before, NULL);
+        if (failed) {
+            Tcl_SetObjResult(interp, Tcl_NewStringObj("cannot start the signal watcher", -1));
+            return TCL_ERROR;
+        }
+        pthread_detach(watcher);
+    }
     Tcl_IncrRefCount(objv[1]);
     if (script != NULL)
         Tcl_DecrRefCount(script);

@@ -225,3 +225,42 @@ test work-interrupt-int {SIGINT to a build ends its ngspice runs, starts no run 
 test work-interrupt-hup {SIGHUP to a build ends its ngspice runs, which lead sessions of their own that a closed terminal misses, and exits 129 with one line} -body {
     tests::work::interrupted hup HUP
 } -result {1 0 1 1 129 {asaki: lib build stopped by SIGHUP, 2 runs ended} 0}
+
+# A tclsh with the trap set that keeps its event loop turning, so that the
+# notifier's mutex is held much of the time, as it is while a batch waits on
+# its runs. SIGTERM must end it every time; 400 polls of 25 ms each are allowed
+proc tests::work::busy_trap {} {
+    set channel [open |[list [info nameofexecutable] 2>@1] r+]
+    fconfigure $channel -buffering line
+    puts $channel [list lappend auto_path [file join $tests::root tcl]]
+    puts $channel "package require asaki"
+    puts $channel {asaki::signals::trap {apply {{name} {puts stopped; flush stdout; exit 143}}}}
+    puts $channel {proc tick {} {after 0 tick}; after 0 tick; puts ready; flush stdout; vwait forever}
+    gets $channel line
+    return $channel
+}
+
+test work-signal-notifier {SIGTERM that lands while the event loop holds the notifier's mutex ends the process every time, 40 of 40} -body {
+    set ended 0
+    for {set round 0} {$round < 40} {incr round} {
+        set channel [tests::work::busy_trap]
+        set process [pid $channel]
+        after [expr {$round % 7}]
+        exec kill -TERM $process
+        set gone 0
+        for {set poll 0} {$poll < 400 && !$gone} {incr poll} {
+            if {![file exists /proc/$process] || [lindex [split [fileutil::cat /proc/$process/stat]] 2] eq "Z"} {
+                set gone 1
+            } else {
+                after 25
+            }
+        }
+        if {$gone} {
+            incr ended
+        } else {
+            exec kill -KILL $process
+        }
+        catch {close $channel}
+    }
+    set ended
+} -result 40
