@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CELL = asaki_sram6t
 SIZES = layout/sizes.tcl
 
-.PHONY: all model schematic layout lef views bitline benches sweep libs test signoff bench clean
+.PHONY: all model schematic layout sets lef views bitline benches sweep libs test signoff bench clean
 
 all: model schematic layout lef signoff
 
@@ -34,12 +34,32 @@ build/cells/$(CELL).spice: layout/schematic.tcl $(SIZES)
 	tclsh layout/schematic.tcl $(SIZES) > $@.tmp
 	mv $@.tmp $@
 
-layout: build/layout/$(CELL).gds
+layout: build/layout/$(CELL).gds build/layout/$(CELL)_2x2.gds
 
 build/layout/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl layout/geometry.tcl $(SIZES)
 	mkdir -p build/layout build/lef
 	$(MAGIC) layout/$(CELL).tcl > build/layout/$(CELL).magic.log 2>&1 </dev/null || { tail -20 build/layout/$(CELL).magic.log; exit 1; }
 	test -s build/layout/$(CELL).gds && test -s build/lef/$(CELL).lef
+
+# the 2x2 array in its four orientations, with its schematic
+build/layout/$(CELL)_2x2.gds build/layout/$(CELL)_2x2.spice &: layout/array.tcl build/layout/$(CELL).gds
+	$(MAGIC) layout/array.tcl > build/layout/$(CELL)_2x2.magic.log 2>&1 </dev/null || { tail -20 build/layout/$(CELL)_2x2.magic.log; exit 1; }
+	test -s build/layout/$(CELL)_2x2.gds && test -s build/layout/$(CELL)_2x2.spice
+
+# the size sets of layout/sets/, each drawn as CELL_NAME with its 2x2 array and
+# schematic in build/sets/NAME/, which the signoff configuration lists
+SETS = $(basename $(notdir $(wildcard layout/sets/*.tcl)))
+sets: $(foreach set,$(SETS),build/sets/$(set)/$(CELL)_$(set)_2x2.gds)
+
+define set_rule
+build/sets/$(1)/$(CELL)_$(1)_2x2.gds: layout/sets/$(1).tcl layout/$(CELL).tcl layout/array.tcl layout/geometry.tcl layout/schematic.tcl
+	mkdir -p build/sets/$(1)
+	tclsh layout/schematic.tcl layout/sets/$(1).tcl $(CELL)_$(1) > build/sets/$(1)/$(CELL)_$(1).spice
+	ASAKI_SIZES=layout/sets/$(1).tcl ASAKI_CELL=$(CELL)_$(1) ASAKI_OUT=build/sets/$(1) $(MAGIC) layout/$(CELL).tcl > build/sets/$(1)/magic.log 2>&1 </dev/null || { tail -20 build/sets/$(1)/magic.log; exit 1; }
+	ASAKI_SIZES=layout/sets/$(1).tcl ASAKI_CELL=$(CELL)_$(1) ASAKI_OUT=build/sets/$(1) $(MAGIC) layout/array.tcl > build/sets/$(1)/array.log 2>&1 </dev/null || { tail -20 build/sets/$(1)/array.log; exit 1; }
+	test -s build/sets/$(1)/$(CELL)_$(1).gds && test -s build/sets/$(1)/$(CELL)_$(1)_2x2.gds
+endef
+$(foreach set,$(SETS),$(eval $(call set_rule,$(set))))
 
 lef: build/lef/$(CELL).lef
 
@@ -72,10 +92,10 @@ libs: model
 	cp build/libs/lib/*.csv tests/fixtures/lib/; \
 	exit $$status
 
-test: model schematic layout
+test: model schematic layout sets
 	tclsh tests/all.tcl
 
-signoff: schematic layout
+signoff: schematic layout sets
 	signoff run $(CONFIG)
 
 # lib build against its parse bound on every core, cell eval on one job and on every core

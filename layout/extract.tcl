@@ -1,36 +1,47 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# ASAKI_GDS names another layout, ASAKI_OUT one folder for all outputs
+# ASAKI_GDS names another layout, ASAKI_CELL its cell, ASAKI_SIZES the sizes
+# file whose devices it holds, and ASAKI_OUT one folder for all outputs
+set cell asaki_sram6t
+if {[info exists env(ASAKI_CELL)] && $env(ASAKI_CELL) ne ""} {
+    set cell $env(ASAKI_CELL)
+}
 if {[info exists env(ASAKI_GDS)]} {
     set gds [file join $root $env(ASAKI_GDS)]
 } else {
-    set gds [file join $root build layout asaki_sram6t.gds]
+    set gds [file join $root build layout $cell.gds]
 }
 if {[info exists env(ASAKI_OUT)]} {
     set out_dir [file join $root $env(ASAKI_OUT)]
 } else {
     set out_dir [file join $root build extract]
 }
-set netlist [file join $out_dir asaki_sram6t.spice]
+if {[info exists env(ASAKI_SIZES)]} {
+    source [file join $root $env(ASAKI_SIZES)]
+} else {
+    source [file join $root layout sizes.tcl]
+}
+set netlist [file join $out_dir $cell.spice]
 set ports {WL BL BLB VDD VSS}
+set nfet [string map {sky130_fd_pr__ ""} $sizes(nfet)]
+set pfet [string map {sky130_fd_pr__ ""} $sizes(pfet)]
 
 # terminals of each device as gate, the two diffusions in either order, bulk and model
-set devices {
-    {WL {BL Q} VSS nfet_01v8_lvt}
-    {WL {BLB QB} VSS nfet_01v8_lvt}
-    {QB {Q VSS} VSS nfet_01v8_lvt}
-    {Q {QB VSS} VSS nfet_01v8_lvt}
-    {QB {Q VDD} VDD pfet_01v8_lvt}
-    {Q {QB VDD} VDD pfet_01v8_lvt}
-}
+set devices [list \
+    [list WL {BL Q} VSS $nfet] \
+    [list WL {BLB QB} VSS $nfet] \
+    [list QB {Q VSS} VSS $nfet] \
+    [list Q {QB VSS} VSS $nfet] \
+    [list QB {Q VDD} VDD $pfet] \
+    [list Q {QB VDD} VDD $pfet]]
 
-proc check_netlist {path ports devices} {
+proc check_netlist {path cell ports devices} {
     set channel [open $path]
     set text [read $channel]
     close $channel
 
-    if {![regexp -line {^\.subckt\s+asaki_sram6t\s+(.*\S)\s*$} $text -> found]} {
-        error "no subcircuit asaki_sram6t in $path"
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*\\S)\\s*\$" $text -> found]} {
+        error "no subcircuit $cell in $path"
     }
     if {[regexp -all -inline {\S+} $found] ne $ports} {
         error "the subcircuit's ports are '$found', not '$ports'"
@@ -76,7 +87,7 @@ if {[catch {
     }
 
     gds read $gds
-    load asaki_sram6t
+    load $cell
     select top cell
 
     # the GDS carries the pin labels but not Magic's ports
@@ -106,7 +117,7 @@ if {[catch {
     ext2spice subcircuits top on
     set temporary $netlist.[pid].tmp
     ext2spice -p $out_dir -o $temporary
-    check_netlist $temporary $ports $devices
+    check_netlist $temporary $cell $ports $devices
     file rename -force $temporary $netlist
     puts "extract: wrote $netlist"
 } problem]} {

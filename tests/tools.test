@@ -186,27 +186,148 @@ source layout/geometry.tcl
 proc tests::tools::cell_size {changes} {
     source layout/sizes.tcl
     array set sizes $changes
-    list {*}[geometry::cell_size sizes] [format %.2f [geometry::cell_area sizes]]
+    list {*}[geometry::cell_size sizes] [format %.4f [geometry::cell_area sizes]]
 }
 
-test geometry-against-lef {the cell size from layout/geometry.tcl equals the SIZE that Magic wrote into the built LEF} -body {
-    set path build/lef/asaki_sram6t.lef
-    if {![file readable $path]} {
-        error "$path is missing, make layout builds it"
+# each drawn size set: its name, sizes file, and the folders of its GDS and .mag and of its LEF
+proc tests::tools::drawn_sets {} {
+    set found [list shipped layout/sizes.tcl build/layout build/lef asaki_sram6t]
+    foreach path [lsort [glob layout/sets/*.tcl]] {
+        set name [file rootname [file tail $path]]
+        lappend found $name $path build/sets/$name build/sets/$name asaki_sram6t_$name
     }
-    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [tests::contents $path] -> width height
-    lassign [tests::tools::cell_size {}] computed_width computed_height area
-    list [expr {abs($computed_width - $width) < 0.0005}] [expr {abs($computed_height - $height) < 0.0005}] $area
-} -result {1 1 47.54}
+    return $found
+}
 
-test geometry-short-pull-up {a pull-up too short for the floorplan's gate stubs fails and names its length} -body {
-    tests::tools::cell_size {pu_l 0.5}
-} -returnCodes error -match glob -result {pu_l 0.5 is too short*}
+proc tests::tools::sizes_of {path} {
+    source $path
+    array get sizes
+}
+
+# the x and y steps, in um, at which the built 2x2 array places its four instances,
+# and whether each is mirrored as its place asks
+proc tests::tools::array_steps {mag cell} {
+    if {![file readable $mag]} {
+        error "$mag is missing: make layout sets builds it"
+    }
+    set text [tests::contents $mag]
+    set steps {}
+    foreach {all name a b c d e f} [regexp -all -inline -line "^use $cell +(X\\d\\d)\\n\\S+ \\S+\\ntransform (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)" $text] {
+        dict set steps $name [list $a $e [expr {$c * 0.005}] [expr {$f * 0.005}]]
+    }
+    if {[lsort [dict keys $steps]] ne {X00 X01 X10 X11}} {
+        error "$mag does not place X00, X01, X10 and X11 of $cell: [dict keys $steps]"
+    }
+    lassign [dict get $steps X10] a e x_step
+    lassign [dict get $steps X01] a1 e1 - y_step
+    list [expr {$x_step / 2}] [expr {$y_step / 2}] [dict get $steps X00] [lrange [dict get $steps X10] 0 1] \
+        [lrange [dict get $steps X01] 0 1] [lrange [dict get $steps X11] 0 1]
+}
+
+test geometry-pitch-array {for each drawn size set, the pitch of layout/geometry.tcl is the step at which the built 2x2 array places the cell, mirrored about each edge} -body {
+    set result {}
+    foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
+        array set sizes [tests::tools::sizes_of $path]
+        lassign [geometry::pitch sizes] width height
+        lassign [tests::tools::array_steps $folder/${cell}_2x2.mag $cell] x_step y_step x00 x10 x01 x11
+        lappend result $name [expr {abs($x_step - $width) < 1e-9 && abs($y_step - $height) < 1e-9}] $x00 $x10 $x01 $x11
+    }
+    set result
+} -result {shipped 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} hvt 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} min 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} usage 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1}}
+
+test geometry-against-lef {for each drawn size set, the drawn box of layout/geometry.tcl is the SIZE and ORIGIN that Magic wrote into the built LEF} -body {
+    set result {}
+    foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
+        array set sizes [tests::tools::sizes_of $path]
+        set lef $lef_folder/$cell.lef
+        if {![file readable $lef]} {
+            error "$lef is missing: make layout sets builds it"
+        }
+        set text [tests::contents $lef]
+        if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $text -> width height] || ![regexp {ORIGIN\s+(\S+)\s+(\S+)} $text -> ox oy]} {
+            error "$lef has no SIZE or ORIGIN"
+        }
+        lassign [geometry::box sizes] x1 y1 x2 y2
+        lappend result $name [expr {abs($x2 - $x1 - $width) < 0.0005 && abs($y2 - $y1 - $height) < 0.0005
+            && abs($ox + $x1) < 0.0005 && abs($oy + $y1) < 0.0005}]
+    }
+    set result
+} -result {shipped 1 hvt 1 long 1 min 1 usage 1}
+
+test geometry-array-area {the 2x2 array of each drawn size set covers four pitches} -body {
+    set result {}
+    foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
+        array set sizes [tests::tools::sizes_of $path]
+        lassign [tests::tools::array_steps $folder/${cell}_2x2.mag $cell] x_step y_step
+        lappend result $name [expr {abs(4 * $x_step * $y_step - 4 * [geometry::cell_area sizes]) < 1e-9}]
+    }
+    set result
+} -result {shipped 1 hvt 1 long 1 min 1 usage 1}
+
+test geometry-pitches {the pitch of the shipped cell and of a cell of minimum devices, in um and um2} -body {
+    list [tests::tools::cell_size {}] \
+        [tests::tools::cell_size {pd_w 0.42 pd_l 0.15 pg_w 0.42 pg_l 0.15 pu_l 0.35}]
+} -result {{6.4 7.38 47.2320} {3.88 1.73 6.7124}}
+
+test geometry-limits {a size just outside each limit of the floorplan is refused with the limit, and one at each limit is drawn} -body {
+    set result {}
+    foreach {key low high} {pd_w 0.42 4.0 pd_l 0.15 6.0 pg_w 0.42 4.0 pg_l 0.15 6.0 pu_l 0.35 6.0} {
+        foreach value [list [expr {$low - 0.005}] $low $high [expr {$high + 0.005}]] {
+            if {[catch {tests::tools::cell_size [list $key $value]} problem]} {
+                lappend result $problem
+            } else {
+                lappend result ok
+            }
+        }
+    }
+    foreach value {0.415 0.425} {
+        catch {tests::tools::cell_size [list pu_w $value]} problem
+        lappend result $problem
+    }
+    join $result \n
+} -result {pd_w 0.415 um is outside the floorplan's limits of 0.42 to 4.0 um
+ok
+ok
+pd_w 4.005 um is outside the floorplan's limits of 0.42 to 4.0 um
+pd_l 0.145 um is outside the floorplan's limits of 0.15 to 6.0 um
+ok
+ok
+pd_l 6.005 um is outside the floorplan's limits of 0.15 to 6.0 um
+pg_w 0.415 um is outside the floorplan's limits of 0.42 to 4.0 um
+ok
+ok
+pg_w 4.005 um is outside the floorplan's limits of 0.42 to 4.0 um
+pg_l 0.145 um is outside the floorplan's limits of 0.15 to 6.0 um
+ok
+ok
+pg_l 6.005 um is outside the floorplan's limits of 0.15 to 6.0 um
+pu_l 0.345 um is outside the floorplan's limits of 0.35 to 6.0 um
+ok
+ok
+pu_l 6.005 um is outside the floorplan's limits of 0.35 to 6.0 um
+pu_w 0.415 um is outside the floorplan's limit: it draws pu_w 0.42 um only
+pu_w 0.425 um is outside the floorplan's limit: it draws pu_w 0.42 um only}
+
+test geometry-devices {a device the floorplan does not draw is refused and named, nfet_01v8 is drawn} -body {
+    set result {}
+    foreach {key value} {nfet nokit nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt} {
+        if {[catch {tests::tools::cell_size [list $key $value]} problem]} {
+            lappend result $problem
+        } else {
+            lappend result ok
+        }
+    }
+    join $result \n
+} -result {nfet nokit is not drawn by this floorplan: it draws sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__nfet_01v8
+ok
+pfet sky130_fd_pr__pfet_01v8 is not drawn by this floorplan: it draws sky130_fd_pr__pfet_01v8_lvt
+ok}
 
 test geometry-off-grid {a size off the 5 nm grid fails and names the size} -body {
     tests::tools::cell_size {pd_w 0.843}
 } -returnCodes error -result {0.843 um is off the 5 nm grid}
 
-test geometry-short-pull-down {a pull-down too short to separate the gate stubs fails and names its length} -body {
-    tests::tools::cell_size {pd_l 0.04}
-} -returnCodes error -result {pd_l 0.04 leaves no room between the gate stubs}
+test geometry-garbled {a size that is no number, or a missing one, is refused} -body {
+    list [catch {tests::tools::cell_size {pg_l 0.1x}} first] $first \
+        [catch {geometry::pitch nothing} second] $second
+} -result {1 {size '0.1x' is not a number} 1 {no sizes(nfet)}}
