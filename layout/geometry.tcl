@@ -263,12 +263,13 @@ proc geometry::shapes {sizesName} {
 
     # NL: p-tap on the bottom edge, VSS source, PD0, Q, PG0, bit-line contact on the top edge
     set nd_top [expr {$H + $hc + $diff_contact_end}]
-    # the tap is butted on both sides in the array; the stub beyond the edge,
-    # where the mirrored cell's source lies, keeps the implant of the lone cell
-    # the same as the array's
-    set stub [expr {$tap_half + $implant_width - $implant_diff}]
+    # The tap is butted on both sides in the array. The lone cell draws the
+    # mirrored cell's source beyond the edge as well, with its contact, so that
+    # its implants are the array's and no diffusion floats
+    set stub [expr {$y_src + $hc + $diff_contact_end}]
     add half psubstratepdiff $x_n0 -$tap_half [expr {$x_n0 + $pd_w}] $tap_half
     add half ndiffusion $x_n0 -$stub [expr {$x_n0 + $pd_w}] -$tap_half
+    cut half ndcontact $x_vss -$y_src $hc
     if {$pd_w > $pg_w} {
         set y_step [expr {$y_pd0 + $pd_l + $diff_gate_step}]
     } elseif {$pg_w > $pd_w} {
@@ -290,6 +291,7 @@ proc geometry::shapes {sizesName} {
     # PL: n-tap on the bottom edge, VDD source, PU0, drain at Q
     add half nsubstratendiff $x_p0 -$tap_half $x_p1 $tap_half
     add half pdiffusion $x_p0 -$stub $x_p1 -$tap_half
+    cut half pdcontact $x_pc -$y_src $hc
     add half pdiffusion $x_p0 $tap_half $x_p1 $y_pu0
     add half $pfet $x_p0 $y_pu0 $x_p1 [expr {$y_pu0 + $pu_l}]
     add half pdiffusion $x_p0 [expr {$y_pu0 + $pu_l}] $x_p1 $pl_top
@@ -327,8 +329,8 @@ proc geometry::shapes {sizesName} {
     # local interconnect: VSS, VDD, the bit line, the word-line contact and
     # Q from NL to the drain of PU0 and up to inverter 1's gate contact
     set lc $li_contact
-    add half locali [expr {$x_vss - $hc}] [expr {-$hc - $lc}] [expr {$x_vss + $hc}] [expr {$y_src + $hc + $lc}]
-    add half locali [expr {$x_pc - $hc}] [expr {-$hc - $lc}] [expr {$x_pc + $hc}] [expr {$y_src + $hc + $lc}]
+    add half locali [expr {$x_vss - $hc}] [expr {-$y_src - $hc - $lc}] [expr {$x_vss + $hc}] [expr {$y_src + $hc + $lc}]
+    add half locali [expr {$x_pc - $hc}] [expr {-$y_src - $hc - $lc}] [expr {$x_pc + $hc}] [expr {$y_src + $hc + $lc}]
     add half locali [expr {$x_bl - $hc}] [expr {$H - $hc - $lc}] [expr {$x_bl + $hc}] [expr {$H + $hc + $lc}]
     add half locali [expr {$x_w0 - $hc}] [expr {$y_w0 - $hc - $lc - 5}] [expr {$x_w0 + $hc}] [expr {$y_w0 + $hc + $lc}]
     add half locali [expr {$x_q - $hc}] [expr {min($y_d, $y_q) - $hc - $lc}] [expr {$x_q + $hc}] [expr {max($y_d, $y_q) + $hc + $lc}]
