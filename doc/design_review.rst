@@ -311,7 +311,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - ``.ci/run`` on a clean clone of f906cb5 hung in ``work-interrupt-term``: the build took SIGTERM and never exited. Its main thread sat in ``Tcl_WaitForEvent`` holding the notifier's mutex when the signal landed on it, and the handler's ``Tcl_AsyncMark`` waited on the same mutex, so the process deadlocked (stack of the hung process read with gdb). The failure of R49 was probably the same race.
      - serious
      - The handler only sets its flag and writes a byte down a pipe. A watcher thread, which blocks the three signals, reads the pipe and makes the mark outside any handler, where it may wait for the mutex. The module is built with ``-pthread``.
-     - ``work-signal-notifier`` (40 processes that turn their event loop while SIGTERM lands: the code before the fix, built apart, left some of the 40 running, and the fixed code ends all 40), ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
+     - ``work-signal-notifier`` (40 processes that turn their event loop while SIGTERM lands: the code before the fix, built apart, left 11 of the 40 running in one run, and the fixed code ends all 40), ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
      - yes
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.

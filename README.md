@@ -6,7 +6,7 @@ Asaki is a near-threshold SRAM cell library for the always-on memory of an impla
 
 The machine needs Magic, netgen, KLayout, ngspice 45, Tcl 8.6 with Debian's `tcllib` and `tcl-dev`, gcc, GNU make, `patch`, `rsync` and `/usr/bin/time`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, on PATH. `signoff` is a tool the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-    make        # builds the model extension, the schematic, layout and LEF, and runs signoff run signoff/sram6t.toml
+    make        # builds the model extension, the schematic, layout, LEF and size sets, and runs signoff run signoff/sram6t.toml
     make test   # builds the model extension and the views and runs the tcltest suites
 
 `make` and `make sweep` use every core: signoff spreads its simulations over the cores, and the sweep starts as many ngspice processes as `JOBS` (default `nproc`), each with one thread. The specification's figures land in `build/signoff/sram6t/spec/table.md`, the whole report in `build/signoff/sram6t/report.json`, and the sweep's tables in `build/sweep/*.txt`.
@@ -24,7 +24,7 @@ Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to tw
 | `make bench` | 2.9 min for the library builds, 1.3 min for `cell eval` and the ngspice loop, then 10.3 min (13.9 CPU minutes) for `.ci/run` | all, then two | the tree of f073157 |
 | `tclsh benches/speed/check.tcl`, the `check` part of `make bench` | 1.8 min, of which 60.0 s for `check -mc 40` (`doc/model.md`) | all | the tree just before e0c9bce |
 
-CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`, which installs the missing Debian packages (`tcl`, `tcllib`, `tcl-dev`, `gcc`, `make`, `patch`, `rsync`, `time`), runs `make test`, builds the views and the size sets, runs `signoff run` whole on every configuration in `signoff/` (today `signoff/sram6t.toml` alone) and prints `signoff/pending`.
 
 ## Sizing tool
 
@@ -47,9 +47,9 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 
 | folder | holds |
 |---|---|
-| `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script and its geometry |
+| `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script, the 2x2 array script, the floorplan's geometry, and the size sets in `sets/` that signoff judges beside the shipped cell |
 | `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the extracted cell, written by `make bitline` |
-| `lef/` | the LEF abstract written by Magic |
+| `lef/` | the LEF abstract written by Magic, whose SIZE is the drawn box: signoff's lef check refuses metal outside SIZE, and the cell draws the contacts it shares across its edges whole, so a LEF of the pitch would fail it (`doc/bitcell.md`, Layout) |
 | `benches/` | ngspice decks judged by signoff, the `model` bench's script, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
 | `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
 | `csrc/` | the compact device model, its fit and the cell solver, a Tcl extension built against the stubs library |
@@ -64,7 +64,8 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 |---|---|
 | `model` | builds the model extension `build/lib/asakimodel.so` |
 | `schematic` | writes `build/cells/asaki_sram6t.spice` from the sizes |
-| `layout`, `lef` | draws the cell in Magic and writes `build/layout/asaki_sram6t.gds` and `build/lef/asaki_sram6t.lef` |
+| `layout`, `lef` | draws the cell in Magic and writes `build/layout/asaki_sram6t.gds` and `build/lef/asaki_sram6t.lef`, then its 2x2 array `build/layout/asaki_sram6t_2x2.gds` with the array's schematic |
+| `sets` | draws each size set of `layout/sets/` and its 2x2 array into `build/sets/NAME/` |
 | `views` | copies the generated schematic and LEF over the committed ones |
 | `bitline` | extracts the layout and writes `cells/asaki_sram6t.bitline` from `benches/bitline.sp` at tt, 27 C, 0.6 V |
 | `benches` | runs signoff's specification rows only |

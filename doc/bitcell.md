@@ -113,28 +113,98 @@ The middle point captures a read that starts with the storage nodes close togeth
 
 ## Layout
 
-`layout/asaki_sram6t.tcl` paints the devices directly in Magic from the sizes, with the positions and the cell's box computed in `layout/geometry.tcl` (`geometry::cell_size` and `geometry::cell_area` need no Magic). Both pull-ups stand side by side in an n-well column in the middle with their channels vertical, so the pull-up length sets the cell's height. Each side has one n-diffusion strip that holds, from the bottom up, the VSS contact, the pull-down, the storage node, the pass gate and the bit-line contact. The cross-coupling runs on local interconnect through two poly stubs between the pull-ups. WL, VDD and VSS are metal1 rails across the full width, BL and BLB are metal2 lines over the full height, and Q and QB are labelled on local interconnect. The cell holds its own n-tap and p-taps.
+`layout/geometry.tcl` places the devices and returns the pitch, the x and y step of the cell in its array, without Magic. `layout/asaki_sram6t.tcl` paints the rectangles that `geometry::shapes` gives, and `layout/array.tcl` places four cells in a 2x2 array on that pitch and writes the array's schematic. `asaki size` calls `geometry::pitch` for every candidate, so a set of sizes that the layout script cannot draw is refused there, with the limit it breaks.
 
-At the sizes above the cell is 6.86 um wide and 6.93 um high, 47.5 um2. The n-diffusion columns are mostly empty above the pass gates, so the area is set by the 6 um pull-up and the n-well spacing rather than by the n-channel devices. A mirrored 3x3 array written by Magic was clean in Magic's full rules and the kit's KLayout deck. Across mirrored edges the generated n+ and p+ implants sit 0.02 to 0.11 um apart, which Magic's hierarchical GDS bridges, so a tile assembled outside Magic must be checked for nsd and psd spacing.
+| device | W (um) | L (um) | model |
+|---|---|---|---|
+| pull-down, pass gate | 0.42 to 4.0 | 0.15 to 6.0 | nfet_01v8_lvt or nfet_01v8 |
+| pull-up | 0.42 | 0.35 to 6.0 | pfet_01v8_lvt |
+
+Sizes go on the 5 nm grid. Each device is drawn as one diffusion strip, so no device needs two fingers up to 4.0 um. The planted fault `doubled_pass_gate` takes the pass gate to 3.36 um and draws at a pitch of 9.76 x 7.38 um.
+
+### Floorplan
+
+The cell is a thin cell for an array that mirrors it about every edge. Bit lines run along y, the word line along x. From left to right the cell holds the n-diffusion column NL, the p-diffusion columns PL and PR in an n-well down the middle, and NR. The right half is the left half turned by 180 degrees about the cell's centre. NL holds, from the bottom edge up, a p-tap, the VSS source, PD0, the storage node Q, PG0 and the bit-line contact on the top edge. PL holds an n-tap on the bottom edge, the VDD source, PU0 and its drain at Q, and above that the poly contact of PD1 and PU1's gate. Every channel length runs along the bit lines. PD0 and PU0 share a poly gate that runs down the gap between NL and PL and on, under PR, to its contact with QB. Q runs on local interconnect from NL to PL and up to that contact.
+
+Whatever sits on an edge is shared with the mirrored neighbour across it and is drawn whole in both cells: the bit-line contact, the taps and sources on the top and bottom edges, PG0's poly on the left edge, and the VSS metal2 on the left and right edges. The drawn box is therefore larger than the pitch. Each tap is butted to its source and, in the array, to the neighbour's source beyond it, so the lone cell carries a stub of the neighbour's diffusion past the tap to give its implants the same shape as the array's.
+
+| net | layer | runs |
+|---|---|---|
+| WL | poly, metal1 | PG0's poly to the left edge and PG1's to the right, joined by metal1 across the middle |
+| BL, BLB | metal2 | along y over NL and NR |
+| VDD | metal2, metal3 | metal2 along y in the middle, metal3 along x |
+| VSS | metal2, metal3 | metal2 along y on both edges, metal3 along x |
+
+The metal3 straps join VDD and VSS inside each cell, so the lone cell is connected without help from the substrate, and in an array they form a grid with the metal2.
+
+### Taps
+
+The taps are in the cell. Each cell holds half of two p-taps and half of two n-taps, all on its top and bottom edges. A tap cell between columns was not drawn, because it cannot reach this floorplan's n-well, which runs down the middle of each column. A cell of minimum devices without taps would take 3.72 x 1.37 um, 5.10 um2, by the same rules with its sources on the edges, no implant gap, and the VSS strap alone, VDD then being joined at the array's edge (computed, not drawn). The taps therefore cost 32 % of that pitch. A tap row every 16 rows, estimated at 1.0 um of height and not drawn, would cost about 0.23 um2 a bit, 5.3 um2 in all, and would be the smaller choice by area. It would put body ports on the cell and on every bench, view and netlist, and it is left open (design review R51).
+
+### Pitch
+
+`geometry::pitch` of each drawn size set, and the drawn box that the LEF gives (`make layout sets`):
+
+| set | PD | PG | PU | n-channel | pitch (um) | pitch area (um2) | drawn box (um) |
+|---|---|---|---|---|---|---|---|
+| `min` | 0.42/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 3.88 x 1.73 | 6.71 | 4.29 x 3.00 |
+| `usage` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 4.72 x 1.73 | 8.17 | 5.13 x 3.00 |
+| `hvt` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8 | 4.72 x 1.73 | 8.17 | 5.13 x 3.00 |
+| shipped | 0.84/0.35 | 1.68/0.80 | 0.42/6.0 | nfet_01v8_lvt | 6.40 x 7.38 | 47.23 | 6.81 x 8.65 |
+| `long` | 4.0/6.0 | 4.0/6.0 | 0.42/6.0 | nfet_01v8_lvt | 11.04 x 12.92 | 142.64 | 11.45 x 14.19 |
+
+The floorplan before this one took 11.5 um2 for a cell of minimum devices, 47.5 um2 for the shipped cell, and refused pull-ups under about 1 um. The shipped cell's pitch is 47.23 um2 here, because its 6 um pull-up sets the height in both floorplans. A cell of minimum devices takes 6.71 um2 against the target of 4.5 um2, which these rules do not reach. The rules that set each dimension of that cell, in nm:
+
+| x, from the left edge to the middle (half of 3880) | nm | rule |
+|---|---|---|
+| left edge to NL | 235 | PD0's end cap (0.13 um, poly.8) and half a poly space (0.21 um, poly.2) to the mirrored cell's PD0 |
+| NL | 420 | device width |
+| NL to PL | 630 | an implant's extension past diffusion twice (0.125 um) and the implant's least width (0.38 um, nsdm.2, psdm.2), because the p-tap and ndiff of NL face the pdiff and n-tap of PL across the gap. Next come the word-line contact (545: poly contact to ndiff 0.19 um, licon 0.17 um, poly enclosure 0.05 um twice, a poly space to PU1's contact) and the well (520: nwell to ndiff 0.34 um and around pdiff 0.18 um) |
+| PL | 420 | device width |
+| half the middle | 235 | the pull-ups' gates face each other with their end caps (0.13 um) and a poly space between |
+
+| y, the PL column from the bottom edge | nm | rule |
+|---|---|---|
+| half the n-tap | 200 | a tap butted on both sides is its own implant, at least 0.4 um across (diff/tap.5) |
+| to the source contact's centre | 145 | licon spacing (0.17 um, licon.2) from the tap's contact, and 0.06 um from the butted edge (licon.5b) |
+| to PU0's gate | 155 | a butted n-tap 0.3 um from a PMOS gate (poly.6) |
+| PU0 | 350 | device length |
+| drain contact and diffusion end | 285 | contact to gate 0.055 um, licon 0.17 um, diffusion past licon 0.06 um |
+| to PU1's gate contact | 235 | poly contact to pdiff (0.235 um) |
+| contact and pad | 250 | licon 0.17 um, poly enclosure 0.08 um |
+| to the top edge | 105 | half a poly space to the mirrored cell's pad |
+
+Rounded up to the 10 nm grid, the column gives 1730 nm. The supply straps need 1720 nm (two metal3 lines of 0.41 um and three metal3 spaces of 0.3 um), and NL 1295 nm. The taps take 360 nm of the height and the implant gap 160 nm of the width. The kit's own SRAM cell reaches 1.9 um2 under SRAM rules that waive several of these.
+
+### Views and checks
+
+WL, BL, BLB, VDD and VSS are ports labelled on metal in the top cell; Q and QB are labelled on local interconnect for probes. The LEF's SIZE is the drawn box, with its ORIGIN at the pitch's lower left corner, because signoff's lef check refuses metal outside SIZE ("a gate or inner wire lies outside SIZE"), which a LEF of the pitch has wherever a shared contact is drawn whole. `geometry::box` gives the same box.
+
+`signoff/sram6t.toml` lists the shipped cell, its 2x2 array `asaki_sram6t_2x2`, and each size set of `layout/sets/` as `asaki_sram6t_NAME` with its array `asaki_sram6t_NAME_2x2`, built by `make sets` into `build/sets/NAME/`. Signoff judges each of them in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF. The arrays' LVS judges the mirrored edges. The tests `geometry-pitch-array`, `geometry-against-lef` and `geometry-array-area` in `tests/tools.test` hold the pitch against each built array's placement and the box against each LEF, and `geometry-limits` and `geometry-devices` refuse a size just outside each limit and a device the floorplan does not draw.
 
 ## Sign-off figures
 
-From `signoff run signoff/sram6t.toml` in `.ci/run` on a clean clone of commit f073157 (2026-12-25), on the extracted cell with 7.8 fF of wiring capacitance, with the hold and read benches at a gmin of 1e-15 S. The three write rows come from `.ci/run` on a clean clone of d2b8701 (2026-12-26), where the write bench ramps its bit lines over 1 s. The DC sweep of the run at f073157 gave 158.3, 111.8 and 94.2 mV (mean 108.7 mV, sigma 4.83 mV, least 97.3 mV). Every figure is the worst over the corners that the row names. Against the run at e72b971, with ngspice's default gmin, the hold SNM moved from 177.9 to 178.0 mV, the read SNM at sf from 61.7 to 61.8 mV and the stretch row at 0.4 V from 67.3 to 67.5 mV; the other figures are unchanged.
+The figures of the redrawn cell are from `signoff run signoff/sram6t.toml` on a clean clone of 25ada65 (2026-12-26), after `make model schematic layout sets`, on the extracted cell with 10.2 fF of wiring capacitance. Those of the floorplan before it are from `.ci/run` on a clean clone of f073157 (2026-12-25, 7.8 fF of wiring), and its three write rows from `.ci/run` on a clean clone of d2b8701 (2026-12-26), where the write bench ramps its bit lines over 1 s. Every figure is the worst over the corners that the row names.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| hold_snm | at least 100 mV | 178.0 mV | sf |
-| read_snm_tt | at least 60 mV | 107.4 mV | tt |
-| read_snm | at least 20 mV | 61.8 mV | sf |
-| read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 (30 samples) | tt |
-| write_trip | at least 100 mV | 158.5 mV | fs |
-| write_trip_range | at least 100 mV | 111.5 mV | fs, -40 C, 0.57 V |
-| write_trip_range_mc | at least 100 mV | 94.3 mV, missed (mean 108.7 mV, sigma 4.79 mV, least 97.0 mV, 30 samples) | fs, -40 C, 0.57 V |
-| leakage_tt | at most 200 pA | 1.5 pA | tt |
-| read_snm_0v4 (stretch) | at least 60 mV | 67.5 mV | tt, 0.4 V |
-| leakage_85c (stretch) | at most 200 pA | 42.8 pA | tt, 85 C |
+| row | limit | before the redraw | after the redraw | where |
+|---|---|---|---|---|
+| hold_snm | at least 100 mV | 178.0 mV | 178.0 mV | sf |
+| read_snm_tt | at least 60 mV | 107.4 mV | 107.4 mV | tt |
+| read_snm | at least 20 mV | 61.8 mV | 61.8 mV | sf |
+| read_snm_mu_over_sigma | sigma/mean at most 0.3333 | 0.0364 | 0.0376 | tt, 30 samples |
+| write_trip | at least 100 mV | 158.5 mV | 158.5 mV | fs |
+| write_trip_range | at least 100 mV | 111.5 mV | 111.5 mV | fs, -40 C, 0.57 V |
+| write_trip_range_mc | at least 100 mV | 94.3 mV, missed | 96.2 mV, missed | fs, -40 C, 0.57 V, 30 samples |
+| leakage_tt | at most 200 pA | 1.5 pA | 1.5 pA | tt |
+| model_rsnm_mean_error | at most 5 mV | | 1.08 mV | tt |
+| model_rsnm_sigma_error | at most 20 % | | 0.54 % | tt |
+| model_rsnm_pairing (the project's row) | at most 25 % | | 3.5 % | tt |
+| read_snm_0v4 (stretch) | at least 60 mV | 67.5 mV | 67.5 mV | tt, 0.4 V |
+| leakage_85c (stretch) | at most 200 pA | 42.8 pA | 43.1 pA | tt, 85 C |
 
-The mean and sigma of `write_trip_range_mc` were computed from the 30 sample logs of that run, and their mean minus three sigma equals the figure that signoff reports. Taken on the BL side alone, the same samples give 96.3 mV (mean 111.4 mV, sigma 5.04 mV). The row stands open in `signoff/pending` (design review R16). The cell keeps its sizes until the sizing tool chooses the next one.
+The model rows of the run before are not in this document. Every row that was met is met. The DC margins moved by less than 0.1 mV, as expected of a netlist that adds only capacitance. The two statistic rows moved because the extracted netlist lists its six devices in another order (pass gates first before, a pull-down first now), so each sample's mismatch falls on other devices, the same 30 seeds giving another draw. `write_trip_range_mc` stays open in `signoff/pending` (design review R16). The planted fault `short_pfet_lvt` still fails DRC on the new layout (poly.1a in the kit's deck), and `halved_pull_down` and `doubled_pass_gate` give the same read margins as before, 106.9 and 92.4 mV at tt and 58.7 and 44.8 mV at sf, so they stay listed misses.
+
+The 30 sample logs of `write_trip_range_mc` give a mean of 108.96 mV, a sigma of 4.25 mV and a least value of 98.75 mV after the redraw, against 108.7, 4.79 and 97.0 mV in the run at d2b8701, and in each run their mean minus three sigma equals the figure that signoff reports. Taken on the BL side alone, the samples of the run at f073157 gave 96.3 mV (mean 111.4 mV, sigma 5.04 mV). The cell keeps its sizes until the sizing tool chooses the next one.
 
 The margins on the extracted cell equal the schematic sweep's to within 0.1 mV, as expected of DC figures on a netlist that adds only capacitance. Leakage of the extracted cell is 3 % lower than the schematic's at 27 C and 6 % higher at 85 C, because the extracted devices carry the drawn source and drain areas, which the schematic leaves out.
 
