@@ -227,8 +227,9 @@ proc tests::tools::array_steps {mag cell} {
 test geometry-pitch-array {for each drawn size set, the pitch of layout/geometry.tcl is the step at which the built 2x2 array places the cell, mirrored about each edge} -body {
     set result {}
     foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
-        array set sizes [tests::tools::sizes_of $path]
-        lassign [geometry::pitch sizes] width height
+        unset -nocomplain drawn
+        array set drawn [tests::tools::sizes_of $path]
+        lassign [geometry::pitch drawn] width height
         lassign [tests::tools::array_steps $folder/${cell}_2x2.mag $cell] x_step y_step x00 x10 x01 x11
         lappend result $name [expr {abs($x_step - $width) < 1e-9 && abs($y_step - $height) < 1e-9}] $x00 $x10 $x01 $x11
     }
@@ -238,7 +239,8 @@ test geometry-pitch-array {for each drawn size set, the pitch of layout/geometry
 test geometry-against-lef {for each drawn size set, the drawn box of layout/geometry.tcl is the SIZE and ORIGIN that Magic wrote into the built LEF} -body {
     set result {}
     foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
-        array set sizes [tests::tools::sizes_of $path]
+        unset -nocomplain drawn
+        array set drawn [tests::tools::sizes_of $path]
         set lef $lef_folder/$cell.lef
         if {![file readable $lef]} {
             error "$lef is missing: make layout sets builds it"
@@ -247,7 +249,7 @@ test geometry-against-lef {for each drawn size set, the drawn box of layout/geom
         if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $text -> width height] || ![regexp {ORIGIN\s+(\S+)\s+(\S+)} $text -> ox oy]} {
             error "$lef has no SIZE or ORIGIN"
         }
-        lassign [geometry::box sizes] x1 y1 x2 y2
+        lassign [geometry::box drawn] x1 y1 x2 y2
         lappend result $name [expr {abs($x2 - $x1 - $width) < 0.0005 && abs($y2 - $y1 - $height) < 0.0005
             && abs($ox + $x1) < 0.0005 && abs($oy + $y1) < 0.0005}]
     }
@@ -257,9 +259,10 @@ test geometry-against-lef {for each drawn size set, the drawn box of layout/geom
 test geometry-array-area {the 2x2 array of each drawn size set covers four pitches} -body {
     set result {}
     foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
-        array set sizes [tests::tools::sizes_of $path]
+        unset -nocomplain drawn
+        array set drawn [tests::tools::sizes_of $path]
         lassign [tests::tools::array_steps $folder/${cell}_2x2.mag $cell] x_step y_step
-        lappend result $name [expr {abs(4 * $x_step * $y_step - 4 * [geometry::cell_area sizes]) < 1e-9}]
+        lappend result $name [expr {abs(4 * $x_step * $y_step - 4 * [geometry::cell_area drawn]) < 1e-9}]
     }
     set result
 } -result {shipped 1 hvt 1 long 1 min 1 usage 1}
