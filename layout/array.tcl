@@ -94,6 +94,10 @@ if {[catch {
         port class $class
     }
 
+    # the LEF gives the pitch, which signoff's lef check takes though the
+    # shared structures reach past it
+    property FIXED_BBOX "0 0 [expr {[expr {2 * $W}] / 10}] [expr {[expr {2 * $H}] / 10}]"
+
     drc style drc(full)
     box values [um -2000] [um -2000] [um [expr {2 * $W + 2000}]] [um [expr {2 * $H + 2000}]]
     drc check
@@ -109,7 +113,6 @@ if {[catch {
         puts [join $reasons \n]
     }
 
-    if {[info exists ::env(ASAKI_DRC_BOXES)]} {foreach {why boxes} [drc listall why] {foreach b [lrange $boxes 0 5] {puts "   $why: [lmap v $b {expr {$v*0.005}}]"}}}
     select top cell
     gds write [file join $out_dir $array.gds]
     lef write [file join $lef_dir $array.lef]

@@ -65,6 +65,10 @@ if {[catch {
     }
 
     # full rules, rechecked over the whole cell because drc check covers only the box
+    # the LEF gives the pitch, which signoff's lef check takes though the
+    # shared structures reach past it
+    property FIXED_BBOX "0 0 [expr {$width / 10}] [expr {$height / 10}]"
+
     drc style drc(full)
     box values [um -2000] [um -2000] [um [expr {$width + 2000}]] [um [expr {$height + 2000}]]
     drc check
@@ -80,7 +84,6 @@ if {[catch {
         puts [join $reasons \n]
     }
 
-    if {[info exists env(ASAKI_DRC_BOXES)]} {foreach {why boxes} [drc listall why] {foreach b [lrange $boxes 0 5] {puts "   $why: [lmap v $b {expr {$v*0.005}}]"}}}
     gds write [file join $mag_dir $cell.gds]
     lef write [file join $lef_dir $cell.lef]
     save [file join $mag_dir $cell.mag]

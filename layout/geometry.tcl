@@ -146,7 +146,6 @@ proc geometry::place {sizesName} {
     set gap_pp [ceil_grid [expr {max($diff_space, 2 * $endcap + $poly_space)}] 10]
     set width [expr {2 * $x_p1 + $gap_pp}]
     set x_c [expr {$x_p1 + [half $gap_pp]}]
-    # the inverter's gate runs down beside PL from the pull-down to the pull-up
     # the inverter's gate runs down the gap between NL and PL, a poly space
     # left of the other gate's contact pad over PL
     set x_s [expr {$x_p0 + [half $pu_w] - $half_contact - $poly_contact - $poly_space - 150}]
@@ -154,8 +153,6 @@ proc geometry::place {sizesName} {
     set x_q [expr {$x_n0 + [half [expr {min($pd_w, $pg_w)}]]}]
     set x_bl [expr {$x_n0 + [half $pg_w]}]
 
-    # a tap centred on the bottom edge, its contact butt_contact from the
-    # source that it butts, and the source contact as far above it
     # A tap butted on both sides, as the array butts it, is its own implant,
     # at least tap_implant across
     set tap_half [expr {max($half_contact + $butt_contact, [half $tap_implant])}]
@@ -201,6 +198,9 @@ proc geometry::place {sizesName} {
     set y_w0 [expr {$height - [half $poly_space] - $pad_half}]
     set y_i1 $y_w0
     set y_q [expr {$height - $top_q}]
+    # Q crosses from NL to PL on local interconnect at y_h, between PU0's drain
+    # and a local interconnect space below the word-line contact
+    set y_h [expr {min(max($y_q, $y_d), $y_w0 - $half_contact - $li_contact - 5 - $li_space - $half_contact)}]
     set y_pd0 [expr {$y_q - $half_contact - $contact_gate - $pd_l}]
     set y_pg0 [expr {$height - $half_contact - $contact_gate - $pg_l}]
 
@@ -209,7 +209,7 @@ proc geometry::place {sizesName} {
         x_n0 $x_n0 x_n1 $x_n1 x_w0 $x_w0 x_p0 $x_p0 x_p1 $x_p1 x_pc $x_pc x_c $x_c \
         x_s $x_s x_vss $x_vss x_q $x_q x_bl $x_bl \
         y_vss3 $y_vss3 y_vdd3 $y_vdd3 tap_half $tap_half y_src $y_src y_pu0 $y_pu0 y_d $y_d pl_top $pl_top \
-        y_i1 $y_i1 y_w0 $y_w0 pad_half $pad_half y_q $y_q y_pd0 $y_pd0 y_pg0 $y_pg0 \
+        y_i1 $y_i1 y_w0 $y_w0 y_h $y_h pad_half $pad_half y_q $y_q y_pd0 $y_pd0 y_pg0 $y_pg0 \
         pd_w $pd_w pd_l $pd_l pg_w $pg_w pg_l $pg_l pu_w $pu_w pu_l $pu_l \
         height_p $height_p height_n $height_n height_m $height_m height_j $height_j
 }
@@ -321,7 +321,7 @@ proc geometry::shapes {sizesName} {
     set y_i0 [expr {$H - $y_i1}]
     set x_r0 [expr {$W - $x_p1}]
     add half poly [expr {$x_p1 + $poly_diff}] [expr {$y_i0 - $pad_half}] \
-        [expr {$x_i0 + $hc + $poly_contact}] [expr {$H - $pl_top - $poly_diff}]
+        [expr {$x_i0 + $hc + $poly_contact}] [expr {$y_i0 + $pad_half}]
     add half poly [expr {$x_p1 + $poly_diff}] [expr {$y_i0 - $pad_half}] [expr {$x_r0 - $poly_diff}] \
         [expr {min($y_pu0 + $pu_l, $H - $y_pu0 - $pu_l - $poly_space)}]
     cut half polycont $x_i0 $y_i0 $hc
@@ -333,8 +333,8 @@ proc geometry::shapes {sizesName} {
     add half locali [expr {$x_pc - $hc}] [expr {-$y_src - $hc - $lc}] [expr {$x_pc + $hc}] [expr {$y_src + $hc + $lc}]
     add half locali [expr {$x_bl - $hc}] [expr {$H - $hc - $lc}] [expr {$x_bl + $hc}] [expr {$H + $hc + $lc}]
     add half locali [expr {$x_w0 - $hc}] [expr {$y_w0 - $hc - $lc - 5}] [expr {$x_w0 + $hc}] [expr {$y_w0 + $hc + $lc}]
-    add half locali [expr {$x_q - $hc}] [expr {min($y_d, $y_q) - $hc - $lc}] [expr {$x_q + $hc}] [expr {max($y_d, $y_q) + $hc + $lc}]
-    add half locali [expr {$x_q - $hc}] [expr {$y_d - $hc}] [expr {$x_pc + $hc}] [expr {$y_d + $hc}]
+    add half locali [expr {$x_q - $hc - $lc}] [expr {min($y_h, $y_q) - $hc}] [expr {$x_q + $hc + $lc}] [expr {max($y_h, $y_q) + $hc}]
+    add half locali [expr {$x_q - $hc}] [expr {$y_h - $hc}] [expr {$x_pc + $hc}] [expr {$y_h + $hc}]
     add half locali [expr {$x_pc - $hc}] [expr {$y_d - $hc - $lc}] [expr {$x_pc + $hc}] [expr {$y_i1 + $hc + $lc}]
 
     # mcon and metal1: VSS to the via on the left edge, VDD to the via in
@@ -353,7 +353,7 @@ proc geometry::shapes {sizesName} {
     set wl_y [half $H]
     add half metal1 [expr {$x_w0 - $wl_half}] [expr {$y_w0 - $hc - $me}] [expr {$x_w0 + $wl_half}] [expr {$y_w0 + $hc + $me}]
     add half metal1 [expr {$x_w0 - $wl_half}] [expr {$wl_y - $wl_half}] [expr {$x_w0 + $wl_half}] [expr {$y_w0}]
-    add half metal1 [expr {$x_w0 - $wl_half}] [expr {$wl_y - $wl_half}] $x_c [expr {$wl_y + $wl_half}]
+    add half metal1 0 [expr {$wl_y - $wl_half}] $x_c [expr {$wl_y + $wl_half}]
 
     # via1 and metal2: VSS on the left edge, VDD in the middle, the bit line over NL
     foreach x [list 0 $x_c $x_bl] y [list 0 0 $H] {
@@ -394,8 +394,8 @@ proc geometry::shapes {sizesName} {
         [list BLB metal2 [expr {$W - $x_bl}] [half $H]] \
         [list VDD metal2 $x_c [half $H]] \
         [list VSS metal2 0 [half $H]] \
-        [list Q locali $x_q [expr {$y_d + 0}]] \
-        [list QB locali [expr {$W - $x_q}] [expr {$H - $y_d}]]]
+        [list Q locali $x_q $y_q] \
+        [list QB locali [expr {$W - $x_q}] [expr {$H - $y_q}]]]
     list $shapes $labels
 }
 

@@ -234,27 +234,63 @@ test geometry-pitch-array {for each drawn size set, the pitch of layout/geometry
         lappend result $name [expr {abs($x_step - $width) < 1e-9 && abs($y_step - $height) < 1e-9}] $x00 $x10 $x01 $x11
     }
     set result
-} -result {shipped 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} hvt 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} min 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} usage 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1}}
+} -result {shipped 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} doubled_pass_gate 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} hvt 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long_pull_down 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} min 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} usage 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1}}
 
-test geometry-against-lef {for each drawn size set, the drawn box of layout/geometry.tcl is the SIZE and ORIGIN that Magic wrote into the built LEF} -body {
+test geometry-against-lef {for each drawn size set, the LEF of the cell and of its 2x2 array that Magic wrote gives the pitch of layout/geometry.tcl as SIZE, from an ORIGIN at the pitch's corner} -body {
     set result {}
     foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
         unset -nocomplain drawn
         array set drawn [tests::tools::sizes_of $path]
-        set lef $lef_folder/$cell.lef
-        if {![file readable $lef]} {
-            error "$lef is missing: make layout sets builds it"
+        lassign [geometry::pitch drawn] width height
+        set ok 1
+        foreach lef [list $lef_folder/$cell.lef $lef_folder/${cell}_2x2.lef] times {1 2} {
+            if {![file readable $lef]} {
+                error "$lef is missing: make layout sets builds it"
+            }
+            set text [tests::contents $lef]
+            if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $text -> x y] || ![regexp {ORIGIN\s+(\S+)\s+(\S+)} $text -> ox oy]} {
+                error "$lef has no SIZE or ORIGIN"
+            }
+            set ok [expr {$ok && abs($x - $times * $width) < 0.0005 && abs($y - $times * $height) < 0.0005 && $ox == 0 && $oy == 0}]
         }
-        set text [tests::contents $lef]
-        if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $text -> width height] || ![regexp {ORIGIN\s+(\S+)\s+(\S+)} $text -> ox oy]} {
-            error "$lef has no SIZE or ORIGIN"
-        }
-        lassign [geometry::box drawn] x1 y1 x2 y2
-        lappend result $name [expr {abs($x2 - $x1 - $width) < 0.0005 && abs($y2 - $y1 - $height) < 0.0005
-            && abs($ox + $x1) < 0.0005 && abs($oy + $y1) < 0.0005}]
+        lappend result $name $ok
     }
     set result
-} -result {shipped 1 hvt 1 long 1 min 1 usage 1}
+} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
+
+# the box of the placed 2x2 array, from Magic's own box of each instance, in um
+proc tests::tools::array_box {mag cell} {
+    set text [tests::contents $mag]
+    set corners {}
+    foreach {all a b c d e f x1 y1 x2 y2} [regexp -all -inline -line "^use $cell +X\\d\\d\\n\\S+ \\S+\\ntransform (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\nbox (\\S+) (\\S+) (\\S+) (\\S+)" $text] {
+        foreach {x y} [list $x1 $y1 $x2 $y2] {
+            lappend corners [expr {($a * $x + $b * $y + $c) * 0.005}] [expr {($d * $x + $e * $y + $f) * 0.005}]
+        }
+    }
+    if {[llength $corners] != 16} {
+        error "$mag does not give the boxes of four instances of $cell"
+    }
+    set xs {}
+    set ys {}
+    foreach {x y} $corners {
+        lappend xs $x
+        lappend ys $y
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys] \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+test geometry-array-box {for each drawn size set, the box that Magic gives the placed 2x2 array exceeds the cell's own by one pitch each way} -body {
+    set result {}
+    foreach {name path folder lef_folder cell} [tests::tools::drawn_sets] {
+        unset -nocomplain drawn
+        array set drawn [tests::tools::sizes_of $path]
+        lassign [geometry::pitch drawn] width height
+        lassign [tests::tools::array_box $folder/${cell}_2x2.mag $cell] x1 y1 x2 y2 cell_x cell_y
+        lappend result $name [expr {abs($x2 - $x1 - $cell_x * 0.005 - $width) < 0.0005 && abs($y2 - $y1 - $cell_y * 0.005 - $height) < 0.0005}]
+    }
+    set result
+} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
 
 test geometry-array-area {the 2x2 array of each drawn size set covers four pitches} -body {
     set result {}
@@ -265,14 +301,14 @@ test geometry-array-area {the 2x2 array of each drawn size set covers four pitch
         lappend result $name [expr {abs(4 * $x_step * $y_step - 4 * [geometry::cell_area drawn]) < 1e-9}]
     }
     set result
-} -result {shipped 1 hvt 1 long 1 min 1 usage 1}
+} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
 
 test geometry-pitches {the pitch of the shipped cell and of a cell of minimum devices, in um and um2} -body {
     list [tests::tools::cell_size {}] \
         [tests::tools::cell_size {pd_w 0.42 pd_l 0.15 pg_w 0.42 pg_l 0.15 pu_l 0.35}]
 } -result {{6.4 7.38 47.2320} {3.88 1.73 6.7124}}
 
-test geometry-limits {a size just outside each limit of the floorplan is refused with the limit, and one at each limit is drawn} -body {
+test geometry-limits {a size just outside each limit of the floorplan is refused with the limit, and one at each limit is accepted (layout-grid-draws draws them)} -body {
     set result {}
     foreach {key low high} {pd_w 0.42 4.0 pd_l 0.15 6.0 pg_w 0.42 4.0 pg_l 0.15 6.0 pu_l 0.35 6.0} {
         foreach value [list [expr {$low - 0.005}] $low $high [expr {$high + 0.005}]] {

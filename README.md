@@ -49,7 +49,7 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 |---|---|
 | `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script, the 2x2 array script, the floorplan's geometry, and the size sets in `sets/` that signoff judges beside the shipped cell |
 | `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the extracted cell, written by `make bitline` |
-| `lef/` | the LEF abstract written by Magic, whose SIZE is the drawn box: signoff's lef check refuses metal outside SIZE, and the cell draws the contacts it shares across its edges whole, so a LEF of the pitch would fail it (`doc/bitcell.md`, Layout) |
+| `lef/` | the LEF abstract written by Magic, whose SIZE is the cell's pitch in the array; the contacts that the cell shares across its edges are drawn whole and reach past it, which signoff's lef check takes (`doc/bitcell.md`, Layout) |
 | `benches/` | ngspice decks judged by signoff, the `model` bench's script, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
 | `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
 | `csrc/` | the compact device model, its fit and the cell solver, a Tcl extension built against the stubs library |
