@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, the repairs of the cell solver's margins and table and a reviewer's read of them, R46 to R49, and T1 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
+The findings of the design review of the architecture, R1 to R12, the cases of a second reading of it, R13 and R14, the cases found with the repairs of the bitcell tools, R15 and R16, the cases found with the device library builder and a reviewer's read of it, R17 to R23, the cases found with the cell solver and a reviewer's read of it, R24 to R34, the cases found with ``asaki check`` and a reviewer's read of it, R35 to R39, the repairs of the device library and the work folder and a reviewer's read of them, R40 to R45, the repairs of the cell solver's margins and table and a reviewer's read of them, R46 to R49, the deadlock of the signal trap, R50, the thin-cell floorplan and a reviewer's read of it, R51 and after, and T1, T4 and T5 of the third reading of the architecture, which keeps its number from *Design review of the architecture*, Third reading. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that test exists yet. A test that exists runs in CI unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +312,24 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - serious
      - The handler only sets its flag and writes a byte down a pipe. A watcher thread, which blocks the three signals, reads the pipe and makes the mark outside any handler, where it may wait for the mutex. The module is built with ``-pthread``.
      - ``work-signal-notifier`` (40 processes that turn their event loop while SIGTERM lands: the code before the fix, built apart, left 11 of the 40 running in one run, and the fixed code ends all 40), ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
+     - yes
+   * - R51
+     - The taps are drawn in the cell, at 32 % of the pitch of a cell of minimum devices (6.71 um2 against 5.10 um2 computed for the same cell without taps). A tap row every 16 rows would cost about 0.23 um2 a bit (an estimate, not drawn), so the choice is not the smaller by area. A tap cell between columns, as first planned, cannot reach this floorplan's n-well, which runs down the middle of each column.
+     - moderate
+     - None yet. A tap row needs body ports on the bitcell and through every bench, view and netlist, and it is left for the tile. ``doc/bitcell.md``, Taps, gives the figures, which were worked out by hand from the rule stack; the tap row's height and the kit's tap distance were not looked up or drawn.
+     - the pitch of ``geometry-pitches``; a tap row, when drawn, by its own area
+     - no, the tap row is not drawn
+   * - R52
+     - A cell of minimum devices takes a pitch of 3.88 x 1.73 um, 6.71 um2, against the architecture's 4.5 um2, so ``asaki size -area 4.5`` lies below the smallest legal cell. The taps take 360 nm of the height and the gap between the implants of the butted taps 160 nm of the width.
+     - moderate
+     - None within these rules. ``doc/bitcell.md``, Pitch, gives the rule that sets each dimension. Without taps, and with the pull-ups staggered so that their end caps need not face each other, the same rules give about 4.8 um2 (computed, not drawn).
+     - ``geometry-pitches`` in ``tests/tools.test``
+     - yes
+   * - T5
+     - *Design review of the architecture*, Third reading, T5: the floorplan as drafted refused widths above 2.0 um, while ``doubled_pass_gate`` takes the pass gate from 1.68 to 3.36 um, so its build would stop, and a crash is no catch.
+     - serious
+     - The floorplan draws every n-channel width from 0.42 to 4.0 um as one strip and refuses a size outside its limits with the limit. ``size`` will search up to 2.0 um.
+     - ``geometry-limits``; the size set ``doubled_pass_gate`` (PG 3.36/0.80) and the set ``long`` (4.0/6.0) as cells and 2x2 arrays in signoff's DRC, LVS and LEF; ``layout-grid-draws`` at widths of 4.0 against 0.42 in both orders. The faults ``doubled_pass_gate`` and ``doubled_pass_gate_tt`` rebuild and simulate the patched cell (44.8 and 92.4 mV of read margin, listed misses as before) but judge only the specification's rows
      - yes
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.
