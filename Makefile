@@ -68,9 +68,20 @@ views: schematic layout
 	cp build/cells/$(CELL).spice cells/$(CELL).spice
 	cp build/lef/$(CELL).lef lef/$(CELL).lef
 
-# the bit-line capacitance of one extracted cell, read by cell eval for its read time
+# the bit-line capacitance of one extracted cell
 bitline: layout
 	tclsh benches/bitline.tcl
+
+# the bit-line capacitance of one cell inside a column of each drawn set, BL0 of
+# two stacked 2x2 arrays less BL0 of one, for the estimate's tests in tests/bitline.test
+.PHONY: bitline-sets
+bitline-sets: layout sets
+	tclsh benches/bitline.tcl -array -cell $(CELL) -sizes $(SIZES) -extract build/bitline-sets/shipped/extract -dir build/bitline-sets/shipped/run \
+		-output tests/cases/bitline/shipped.bitline
+	for set in $(SETS); do \
+		tclsh benches/bitline.tcl -array -cell $(CELL)_$$set -sizes layout/sets/$$set.tcl -extract build/bitline-sets/$$set/extract \
+			-dir build/bitline-sets/$$set/run -output tests/cases/bitline/$$set.bitline || exit 1; \
+	done
 
 benches: schematic layout
 	signoff run $(CONFIG) --only spec

@@ -325,6 +325,12 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - None within these rules. ``doc/bitcell.md``, Pitch, gives the rule that sets each dimension. Without taps, and with the pull-ups staggered so that their end caps need not face each other, the same rules give about 4.8 um2 (computed, not drawn).
      - ``geometry-pitches`` in ``tests/tools.test``
      - yes
+   * - T4
+     - *Design review of the architecture*, Third reading, T4: every candidate's read time took the shipped cell's bit-line capacitance, 1.963 fF a cell, about three times what a thin cell loads.
+     - serious
+     - ``asaki::bitline::estimate`` (``layout/bitline_estimate.tcl``) gives one cell in a column from the floorplan: the pass gate's half of its shared drain junction and its overlap from the kit's model, and the bit line's wire over one pitch from Magic's own extraction rules. ``cell eval`` takes each candidate's own. The estimate is within 1.7 % of the measurement in a column of each of seven drawn size sets (0.632 fF for ``min``, 1.721 fF for the shipped cell). The check compares the estimate with Magic's extraction, not with silicon, at tt, 27 C and 0.6 V only.
+     - ``bitline-estimate-sets``, ``bitline-estimate-wire``, ``bitline-estimate-device``, ``bitline-sets-fresh`` in ``tests/bitline.test`` against ``make bitline-sets``; ``cell-eval-bitline``, ``cell-eval-bitline-refused``
+     - yes
    * - T5
      - *Design review of the architecture*, Third reading, T5: the floorplan as drafted refused widths above 2.0 um, while ``doubled_pass_gate`` takes the pass gate from 1.68 to 3.36 um, so its build would stop, and a crash is no catch.
      - serious

@@ -262,7 +262,9 @@ proc geometry::shapes {sizesName} {
     }
 
     # NL: p-tap on the bottom edge, VSS source, PD0, Q, PG0, bit-line contact on the top edge
-    set nd_top [expr {$H + $hc + $diff_contact_end}]
+    # the bit-line contact's diffusion stops short of the mirrored cell's pass
+    # gate, taking its end enclosure across the strip
+    set nd_top [expr {$H + $hc + $diff_contact}]
     # The tap is butted on both sides in the array. The lone cell draws the
     # mirrored cell's source beyond the edge as well, with its contact, so that
     # its implants are the array's and no diffusion floats

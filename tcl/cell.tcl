@@ -712,12 +712,18 @@ proc asaki::cell::judge {stats row} {
         limit $limit sense [dict get $row sense] met $met count $count missing $missing
 }
 
-proc asaki::cell::bitline {} {
-    set path [file join $asaki::root cells asaki_sram6t.bitline]
-    if {[catch {asaki::bitline::read $path} figures]} {
-        error "the bit-line capacitance: $figures"
+# A candidate's capacitance at BL per cell of its column, in F, estimated from
+# its floorplan at the supply and temperature of the read. Sizes the floorplan
+# cannot draw have no bit line and are refused with the limit they break.
+proc asaki::cell::bitline {n p pd pg pu temp vdd} {
+    array set sizes [list nfet sky130_fd_pr__$n pfet sky130_fd_pr__$p]
+    foreach role {pd pg pu} {
+        lassign [set $role] sizes(${role}_w) sizes(${role}_l)
     }
-    expr {1e-15 * [dict get $figures bitline_ff]}
+    if {[catch {asaki::bitline::estimate sizes $temp $vdd} estimate]} {
+        error "the bit-line estimate: $estimate"
+    }
+    expr {1e-15 * [dict get $estimate total]}
 }
 
 # each corner's statistics. a cell that loses its state in the read has no read time, and
@@ -908,6 +914,7 @@ proc asaki::cell::print {result} {
         lassign $entry kind file library_seed samples
         puts [format "library   %s, seed %s, %s samples" $file $library_seed $samples]
     }
+    puts [format "bit line  %.3f fF a cell, estimated from its floorplan" [expr {1e15 * $bitline}]]
 
     # each corner
     puts [format "%-6s %-16s %6s %9s %8s %7s %9s %9s %9s %-16s %6s" corner figure cells mean sigma mean/sd \
@@ -1085,7 +1092,7 @@ proc asaki::cell::eval {args} {
     } problem]} {
         error "$command: $problem"
     }
-    if {[catch {bitline} cell_bitline]} {
+    if {[catch {bitline $n $p $sizes(pd) $sizes(pg) $sizes(pu) $temp $vdd} cell_bitline]} {
         error "$command: $cell_bitline"
     }
     asaki::work::lock $command $dir

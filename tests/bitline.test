@@ -290,6 +290,254 @@ test bitline-read-unknown-line {the reader fails on a line it does not know} -bo
     asaki::bitline::read tests/cases/bitline_unknown_line.bitline
 } -returnCodes error -result {bit-line file tests/cases/bitline_unknown_line.bitline, line 7: unknown line 'bitline_wire_ff 20'}
 
+# estimate against the drawn sets
+
+# the drawn size sets, the shipped cell first, each as {name cell sizes}
+proc tests::bitline::drawn {} {
+    set sets [list {shipped asaki_sram6t layout/sizes.tcl}]
+    foreach path [lsort [glob layout/sets/*.tcl]] {
+        set name [file rootname [file tail $path]]
+        lappend sets [list $name asaki_sram6t_$name $path]
+    }
+    return $sets
+}
+
+# Each drawn set's figure measured in a column of its built arrays, read from FOLDER. A set
+# without its file, or with one measured on another set or another drawing of
+# the floorplan, fails.
+proc tests::bitline::measured {folder} {
+    set result [dict create]
+    foreach set [drawn] {
+        lassign $set name cell path
+        set file [file join $folder $name.bitline]
+        set values [asaki::bitline::read $file array]
+        if {[dict get $values cell] ne $cell || [dict get $values sizes] ne $path} {
+            error "bit-line file $file holds [dict get $values cell] of [dict get $values sizes], not $cell of $path"
+        }
+        source $path
+        if {[dict get $values floorplan] ne [asaki::bitline::floorplan sizes]} {
+            error "bit-line file $file was measured on another drawing of $path: run make bitline-sets"
+        }
+        array unset sizes
+        dict set result $name $values
+    }
+    return $result
+}
+
+# the estimate of a measured set at the conditions of its measurement
+proc tests::bitline::estimated {values} {
+    source [dict get $values sizes]
+    asaki::bitline::estimate sizes [dict get $values temp] [dict get $values vdd] [dict get $values corner]
+}
+
+proc tests::bitline::estimate_of {path args} {
+    source $path
+    asaki::bitline::estimate sizes {*}$args
+}
+
+# The measurement is BL0 of a column of two 2x2 arrays less BL0 of one, over two
+# cells. Doubling the wire, the bottom or gate-edge junction or the overlap puts
+# the estimate outside 10 % at some set, and so does halving the wire or the
+# overlap. Halving one junction term stays inside; bitline-estimate-device
+# catches it.
+test bitline-estimate-sets {the estimate of every drawn set lies within 10 % of the measurement of one cell inside a column, tests/cases/bitline/} -body {
+    set result {}
+    dict for {name values} [tests::bitline::measured tests/cases/bitline] {
+        set estimate [tests::bitline::estimated $values]
+        set measured [dict get $values bitline_ff]
+        set compared [asaki::bitline::compare [dict get $estimate total] $measured]
+        puts [format "%-8s measured %.4f fF, estimate %.4f fF (wire %.4f, junction %.4f, overlap %.4f), %+.1f %%" $name \
+            $measured [dict get $estimate total] [dict get $estimate wire] [dict get $estimate junction] \
+            [dict get $estimate overlap] [expr {100 * [dict get $compared error]}]]
+        if {![dict get $compared within]} {
+            lappend result $name
+        }
+    }
+    return $result
+} -output * -match glob -result {}
+
+# the wire alone against the capacitors that the extraction puts on BL0, column less array
+test bitline-estimate-wire {the estimate's wire of every drawn set lies within 10 % of the extracted capacitors on BL0 of one cell inside a column} -body {
+    set result {}
+    dict for {name values} [tests::bitline::measured tests/cases/bitline] {
+        set wire [dict get [tests::bitline::estimated $values] wire]
+        set compared [asaki::bitline::compare $wire [dict get $values wire_ff]]
+        puts [format "%-8s extracted wire %.4f fF, estimate %.4f fF, %+.1f %%" $name [dict get $values wire_ff] $wire \
+            [expr {100 * [dict get $compared error]}]]
+        if {![dict get $compared within]} {
+            lappend result $name
+        }
+    }
+    return $result
+} -output * -match glob -result {}
+
+# The pass gate against the measurement less the extracted wire. The estimate
+# leaves out the intrinsic charge of the off pass gate, 2.9 % of this part for
+# the long set's 4/6 um device, so 5 % is allowed; halving the bottom or the
+# gate-edge junction fails it, a change of the drain's sidewall (0.009 fF) does not.
+test bitline-estimate-device {the estimate's junction and overlap of every drawn set lie within 5 % of the measurement less the extracted wire} -body {
+    set result {}
+    dict for {name values} [tests::bitline::measured tests/cases/bitline] {
+        set estimate [tests::bitline::estimated $values]
+        set device [expr {[dict get $estimate junction] + [dict get $estimate overlap]}]
+        set measured [expr {[dict get $values bitline_ff] - [dict get $values wire_ff]}]
+        set compared [asaki::bitline::compare $device $measured 0.05]
+        puts [format "%-8s measured less wire %.4f fF, junction and overlap %.4f fF, %+.1f %%" $name $measured $device \
+            [expr {100 * [dict get $compared error]}]]
+        if {![dict get $compared within]} {
+            lappend result $name
+        }
+    }
+    return $result
+} -output * -match glob -result {}
+
+# one set measured again, the smallest, against its committed file
+test bitline-sets-fresh {a fresh measurement of the min set with benches/bitline.tcl -array lies within 0.1 % of tests/cases/bitline/min.bitline} -body {
+    set folder $tests::bitline::folder
+    set output [file join $folder fresh_min.bitline]
+    lassign [tests::call $folder fresh_min [info nameofexecutable] benches/bitline.tcl -array -cell asaki_sram6t_min \
+        -sizes layout/sets/min.tcl -extract [file join $folder fresh_min extract] -dir [file join $folder fresh_min run] \
+        -output $output] status printed errors
+    if {$status != 0} {
+        error "benches/bitline.tcl exited $status: $errors"
+    }
+    set fresh [asaki::bitline::read $output array]
+    set committed [asaki::bitline::read tests/cases/bitline/min.bitline array]
+    set differ {}
+    foreach key [list {*}$asaki::bitline::figures wire_ff pair_ff floorplan] {
+        set old [dict get $committed $key]
+        set new [dict get $fresh $key]
+        if {$key eq "floorplan" ? $old ne $new : abs($old - $new) > 0.001 * $new} {
+            lappend differ "$key $old against $new"
+        }
+    }
+    expr {[llength $differ] ? $differ : "within"}
+} -result within
+
+test bitline-compare-edges {the comparison passes an estimate 9.99 % above or below the measurement and fails one 10.01 % above or below} -body {
+    lmap estimate {1.0999 1.1001 0.9001 0.8999} {
+        dict get [asaki::bitline::compare $estimate 1.0] within
+    }
+} -result {1 0 1 0}
+
+test bitline-compare-limit {the comparison takes its limit: 0.15 fF over 1.00 fF passes at 20 % and fails at 10 %, over 2.00 fF the same way} -body {
+    list [dict get [asaki::bitline::compare 1.15 1.0 0.2] within] [dict get [asaki::bitline::compare 1.15 1.0] within] \
+        [dict get [asaki::bitline::compare 1.85 2.0 0.1] within] [dict get [asaki::bitline::compare 1.75 2.0 0.1] within]
+} -result {1 0 1 0}
+
+test bitline-compare-garbled {the comparison fails on a measurement that is no number or not positive} -body {
+    list [catch {asaki::bitline::compare 1.0 x} first] $first [catch {asaki::bitline::compare 1.0 0} second] $second
+} -result {1 {the bit-line comparison takes a positive measurement, not 'x'} 1 {the bit-line comparison takes a positive measurement, not '0'}}
+
+# a folder of the measured files with one changed by SCRIPT, run on the file's lines
+proc tests::bitline::altered {name set script} {
+    variable folder
+    set path [file join $folder $name]
+    file delete -force $path
+    file copy tests/cases/bitline $path
+    set file [file join $path $set.bitline]
+    set lines [split [contents $file] \n]
+    set lines [apply [list lines $script] $lines]
+    if {$lines eq "delete"} {
+        file delete $file
+    } else {
+        set channel [open $file w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $path
+}
+
+test bitline-sets-missing {the measured sets fail when one drawn set has no file} -body {
+    tests::bitline::measured [tests::bitline::altered sets_missing min {return delete}]
+} -returnCodes error -match glob -result {no bit-line file */sets_missing/min.bitline}
+
+test bitline-sets-garbled {the measured sets fail when one file's figure is no number} -body {
+    tests::bitline::measured [tests::bitline::altered sets_garbled long {lreplace $lines 1 1 "bitline_ff 3.3x"}]
+} -returnCodes error -match glob -result {bit-line file */sets_garbled/long.bitline: bitline_ff is '3.3x', no number}
+
+test bitline-sets-other-drawing {the measured sets fail when one file was measured on another drawing of the floorplan} -body {
+    tests::bitline::measured [tests::bitline::altered sets_drawing usage {
+        lmap line $lines {regsub {^floorplan \S+$} $line "floorplan 0123456789abcdef"}
+    }]
+} -returnCodes error -match glob -result {bit-line file */sets_drawing/usage.bitline was measured on another drawing of layout/sets/usage.tcl: run make bitline-sets}
+
+test bitline-array-read-generator {the reader of an array's file fails on a first line that names another command} -body {
+    asaki::bitline::read tests/cases/bitline_array_generator.bitline array
+} -returnCodes error -result {bit-line file tests/cases/bitline_array_generator.bitline, line 1: not '# generated by tclsh benches/bitline.tcl -array -cell CELL -sizes SIZES'}
+
+test bitline-array-read-cell {the reader of an array's file fails when its first line names another cell than its cell line} -body {
+    asaki::bitline::read tests/cases/bitline_array_cell.bitline array
+} -returnCodes error -result {bit-line file tests/cases/bitline_array_cell.bitline, line 1: not '# generated by tclsh benches/bitline.tcl -array -cell asaki_sram6t_min -sizes layout/sets/min.tcl'}
+
+test bitline-array-read-cell-file {the reader of make bitline's file refuses an array's file} -body {
+    asaki::bitline::read tests/cases/bitline/min.bitline
+} -returnCodes error -result {bit-line file tests/cases/bitline/min.bitline, line 1: not '# generated by make bitline (benches/bitline.tcl)'}
+
+# the estimate
+# the shipped cell's estimate against its parts and its drain against the floorplan
+proc tests::bitline::shipped_parts {} {
+    source layout/sizes.tcl
+    set at [geometry::place sizes]
+    set estimate [asaki::bitline::estimate sizes]
+    set length [expr {([dict get $at height] - [dict get $at y_pg0] - [dict get $at pg_l]) / 1000.0}]
+    list [expr {abs([dict get $estimate total] - [dict get $estimate wire] - [dict get $estimate junction] - [dict get $estimate overlap]) < 1e-12}] \
+        [expr {abs([dict get $estimate junction] - [dict get $estimate bottom] - [dict get $estimate sidewall] - [dict get $estimate gate_edge]) < 1e-12}] \
+        [format %.4f [dict get $estimate drain_area]] [format %.4f [expr {$sizes(pg_w) * $length}]] \
+        [format %.3f [dict get $estimate drain_sides]] [format %.3f [expr {2 * $length}]]
+}
+
+test bitline-estimate-parts {the shipped cell's estimate is its wire, junction and overlap, and its drain is half of the region shared with the cell above, 1.68 um by 0.14 um} -body {
+    tests::bitline::shipped_parts
+} -result {1 1 0.2352 0.2352 0.280 0.280}
+
+test bitline-estimate-devices {the usage and regular sets share a floorplan and so a wire, and their pass gates' junction and overlap differ, nfet_01v8 against nfet_01v8_lvt} -body {
+    set usage [tests::bitline::estimate_of layout/sets/usage.tcl]
+    set regular [tests::bitline::estimate_of layout/sets/regular.tcl]
+    puts [format "usage: junction %.4f fF, overlap %.4f fF; regular: junction %.4f fF, overlap %.4f fF" \
+        [dict get $usage junction] [dict get $usage overlap] [dict get $regular junction] [dict get $regular overlap]]
+    list [expr {abs([dict get $usage wire] - [dict get $regular wire]) < 1e-12}] \
+        [expr {[dict get $regular junction] > 1.1 * [dict get $usage junction]}] \
+        [expr {[dict get $regular overlap] > 1.05 * [dict get $usage overlap]}]
+} -output * -match glob -result {1 1 1}
+
+test bitline-estimate-bias {at a 0.4 V supply the junction is less reverse-biased, so larger, and the wire is the same} -body {
+    set low [tests::bitline::estimate_of layout/sizes.tcl 27 0.4]
+    set high [tests::bitline::estimate_of layout/sizes.tcl 27 0.6]
+    list [expr {[dict get $low junction] > [dict get $high junction]}] [expr {[dict get $low wire] == [dict get $high wire]}]
+} -result {1 1}
+
+# the estimate of the usage set with one size changed
+proc tests::bitline::refused {key value} {
+    source layout/sets/usage.tcl
+    set sizes($key) $value
+    list [catch {asaki::bitline::estimate sizes} problem] $problem
+}
+
+test bitline-estimate-refused {the estimate refuses a pull-up the floorplan does not draw and a made-up device, naming the limit} -body {
+    concat [tests::bitline::refused pu_w 0.5] [tests::bitline::refused nfet sky130_fd_pr__nokit]
+} -result {1 {pu_w 0.5 um is outside the floorplan's limit: it draws pu_w 0.42 um only} 1 {nfet sky130_fd_pr__nokit is not drawn by this floorplan: it draws sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__nfet_01v8}}
+
+# Magic's rules as the tech file's lines give them, read here by their own pattern
+test bitline-tech-rules {the estimate's metal2 rules are those of the nominal ngspice style of Magic's sky130A tech file} -body {
+    set tech_text [tests::contents [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
+    set nominal_rules [lindex [regexp -inline {variants \(\),\(orig\),\(si\)\n# Nominal capacitances\n(.*?)\nvariants } $tech_text] 1]
+    regexp -line {^\s*defaultsidewall\s+allm2\s+metal2\s+(\S+)\s+(\S+)} $nominal_rules -> side_cap side_offset
+    regexp -line {^\s*defaultareacap\s+allm2\s+metal2\s+(\S+)} $nominal_rules -> area_cap
+    regexp -line {^\s*defaultoverlap\s+allm2\s+metal2\s+allm1\s+metal1\s+(\S+)} $nominal_rules -> overlap_cap
+    regexp -line {^\s*defaultsideoverlap\s+allm3\s+metal3\s+allm2\s+metal2\s+(\S+)} $nominal_rules -> fringe_cap
+    list [expr {[asaki::bitline::rule sidewall m2] eq [list $side_cap $side_offset]}] [expr {[asaki::bitline::rule areacap m2] == $area_cap}] \
+        [expr {[asaki::bitline::rule overlap m2 m1] == $overlap_cap}] [expr {[asaki::bitline::rule sideoverlap m3 m2] == $fringe_cap}]
+} -result {1 1 1 1}
+
+test bitline-tech-lambda {a tech file whose ngspice style gives capacitance per lambda is refused} -body {
+    asaki::bitline::tech_file tests/cases/bitline_nokit.tech
+} -returnCodes error -result {Magic's technology file tests/cases/bitline_nokit.tech does not give the ngspice style's capacitance in microns}
+
+test bitline-tech-missing {a tech file that is not there is refused} -body {
+    asaki::bitline::tech_file tests/cases/absent.tech
+} -returnCodes error -result {cannot read Magic's technology file tests/cases/absent.tech}
+
 # read current
 test iread-tt {the read bench on the schematic cell at tt, 27 C, 0.6 V gives both states and the smaller as its figure} -body {
     set log [tests::bitline::run iread [tests::deck_at "read current at tt" tt 27 0.6 \

@@ -432,7 +432,8 @@ proc tests::check::planted {name} {
     variable folder
     set copy [file join $folder planted_$name]
     file delete -force $copy
-    foreach path {tcl benches/snm.tcl benches/read.sp benches/write.sp benches/butterfly.inc layout/schematic.tcl cells build/lib} {
+    foreach path {tcl benches/snm.tcl benches/read.sp benches/write.sp benches/butterfly.inc layout/schematic.tcl layout/geometry.tcl \
+            layout/bitline_estimate.tcl cells build/lib} {
         file mkdir [file dirname [file join $copy $path]]
         file copy [file join $tests::root $path] [file join $copy $path]
     }

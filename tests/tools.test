@@ -234,7 +234,7 @@ test geometry-pitch-array {for each drawn size set, the pitch of layout/geometry
         lappend result $name [expr {abs($x_step - $width) < 1e-9 && abs($y_step - $height) < 1e-9}] $x00 $x10 $x01 $x11
     }
     set result
-} -result {shipped 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} doubled_pass_gate 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} hvt 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long_pull_down 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} min 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} usage 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1}}
+} -result {shipped 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} doubled_pass_gate 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} long_pull_down 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} min 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} regular 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1} usage 1 {1 1 0.0 0.0} {-1 1} {1 -1} {-1 -1}}
 
 test geometry-against-lef {for each drawn size set, the LEF of the cell and of its 2x2 array that Magic wrote gives the pitch of layout/geometry.tcl as SIZE, from an ORIGIN at the pitch's corner} -body {
     set result {}
@@ -256,7 +256,7 @@ test geometry-against-lef {for each drawn size set, the LEF of the cell and of i
         lappend result $name $ok
     }
     set result
-} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
+} -result {shipped 1 doubled_pass_gate 1 long 1 long_pull_down 1 min 1 regular 1 usage 1}
 
 # the box of the placed 2x2 array, from Magic's own box of each instance, in um
 proc tests::tools::array_box {mag cell} {
@@ -290,7 +290,7 @@ test geometry-array-box {for each drawn size set, the box that Magic gives the p
         lappend result $name [expr {abs($x2 - $x1 - $cell_x * 0.005 - $width) < 0.0005 && abs($y2 - $y1 - $cell_y * 0.005 - $height) < 0.0005}]
     }
     set result
-} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
+} -result {shipped 1 doubled_pass_gate 1 long 1 long_pull_down 1 min 1 regular 1 usage 1}
 
 test geometry-array-area {the 2x2 array of each drawn size set covers four pitches} -body {
     set result {}
@@ -301,7 +301,7 @@ test geometry-array-area {the 2x2 array of each drawn size set covers four pitch
         lappend result $name [expr {abs(4 * $x_step * $y_step - 4 * [geometry::cell_area drawn]) < 1e-9}]
     }
     set result
-} -result {shipped 1 doubled_pass_gate 1 hvt 1 long 1 long_pull_down 1 min 1 usage 1}
+} -result {shipped 1 doubled_pass_gate 1 long 1 long_pull_down 1 min 1 regular 1 usage 1}
 
 test geometry-pitches {the pitch of the shipped cell and of a cell of minimum devices, in um and um2} -body {
     list [tests::tools::cell_size {}] \

@@ -1,5 +1,6 @@
-# device sizes of asaki_sram6t_min in um, minimum devices: a size set drawn and signed
-# off beside the shipped cell to check the floorplan across the search
+# device sizes of asaki_sram6t_min in um, minimum devices: a size set drawn
+# and signed off beside the shipped cell to check the floorplan across the
+# search
 set sizes(nfet) sky130_fd_pr__nfet_01v8_lvt
 set sizes(pfet) sky130_fd_pr__pfet_01v8_lvt
 

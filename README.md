@@ -48,7 +48,7 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 | folder | holds |
 |---|---|
 | `layout/` | `sizes.tcl`, the schematic writer, the Magic layout script, the 2x2 array script, the floorplan's geometry, and the size sets in `sets/` that signoff judges beside the shipped cell |
-| `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the extracted cell, written by `make bitline` |
+| `cells/` | the schematic, written from `layout/sizes.tcl` by `layout/schematic.tcl`, and the bit-line capacitance of the lone extracted cell, written by `make bitline` |
 | `lef/` | the LEF abstract written by Magic, whose SIZE is the cell's pitch in the array; the contacts that the cell shares across its edges are drawn whole and reach past it, which signoff's lef check takes (`doc/bitcell.md`, Layout) |
 | `benches/` | ngspice decks judged by signoff, the `model` bench's script, the bit-line and read-current benches, the butterfly post script, the sizing sweep and the speed benches in `speed/` |
 | `tcl/` | the Tcl package `asaki`: one file per command group, and the ngspice procedures shared with the sweep and the tests |
@@ -67,7 +67,8 @@ A command holds a lock on its work folder (`DIR/lock`, which names its process) 
 | `layout`, `lef` | draws the cell in Magic and writes `build/layout/asaki_sram6t.gds` and `build/lef/asaki_sram6t.lef`, then its 2x2 array `build/layout/asaki_sram6t_2x2.gds` with the array's schematic |
 | `sets` | draws each size set of `layout/sets/` and its 2x2 array into `build/sets/NAME/` |
 | `views` | copies the generated schematic and LEF over the committed ones |
-| `bitline` | extracts the layout and writes `cells/asaki_sram6t.bitline` from `benches/bitline.sp` at tt, 27 C, 0.6 V |
+| `bitline` | extracts the lone cell and writes `cells/asaki_sram6t.bitline` from `benches/bitline.sp` at tt, 27 C, 0.6 V |
+| `bitline-sets` | measures one cell in a column of each drawn size set, from flattened 2x2 arrays, into `tests/cases/bitline/`, which the bit-line estimate's tests read |
 | `benches` | runs signoff's specification rows only |
 | `sweep` | reruns the schematic sizing sweep of `doc/bitcell.md` |
 | `libs` | builds the two device libraries of `doc/library.md` with every core and copies them to `tests/fixtures/lib/`; outside CI |

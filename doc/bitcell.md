@@ -120,7 +120,7 @@ The middle point captures a read that starts with the storage nodes close togeth
 | pull-down, pass gate | 0.42 to 4.0 | 0.15 to 6.0 | nfet_01v8_lvt or nfet_01v8 |
 | pull-up | 0.42 | 0.35 to 6.0 | pfet_01v8_lvt |
 
-Sizes go on the 5 nm grid. Each device is drawn as one diffusion strip, so no device needs two fingers up to 4.0 um. The planted fault `doubled_pass_gate` takes the pass gate to 3.36 um and draws at a pitch of 9.76 x 7.38 um.
+Sizes go on the 5 nm grid. Each device is drawn as one diffusion strip, so no device needs two fingers up to 4.0 um. The planted fault `doubled_pass_gate` takes the pass gate to 3.36 um and draws at a pitch of 9.76 x 7.38 um, and its sizes are a size set of their own.
 
 ### Floorplan
 
@@ -130,7 +130,7 @@ Whatever sits on an edge is shared with the mirrored neighbour across it and is 
 
 | net | layer | runs |
 |---|---|---|
-| WL | poly, metal1 | PG0's poly to the left edge and PG1's to the right, joined by metal1 across the middle |
+| WL | poly, metal1 | PG0's poly to the left edge and PG1's to the right, and metal1 from edge to edge through the middle, joined to both |
 | BL, BLB | metal2 | along y over NL and NR |
 | VDD | metal2, metal3 | metal2 along y in the middle, metal3 along x |
 | VSS | metal2, metal3 | metal2 along y on both edges, metal3 along x |
@@ -143,15 +143,19 @@ The taps are in the cell. Each cell holds half of two p-taps and half of two n-t
 
 ### Pitch
 
-`geometry::pitch` of each drawn size set, and the drawn box that the LEF gives (`make layout sets`):
+`geometry::pitch` and `geometry::box` of the shipped cell and of each size set in `layout/sets/`:
 
 | set | PD | PG | PU | n-channel | pitch (um) | pitch area (um2) | drawn box (um) |
 |---|---|---|---|---|---|---|---|
-| `min` | 0.42/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 3.88 x 1.73 | 6.71 | 4.29 x 3.00 |
-| `usage` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 4.72 x 1.73 | 8.17 | 5.13 x 3.00 |
-| `hvt` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8 | 4.72 x 1.73 | 8.17 | 5.13 x 3.00 |
-| shipped | 0.84/0.35 | 1.68/0.80 | 0.42/6.0 | nfet_01v8_lvt | 6.40 x 7.38 | 47.23 | 6.81 x 8.65 |
-| `long` | 4.0/6.0 | 4.0/6.0 | 0.42/6.0 | nfet_01v8_lvt | 11.04 x 12.92 | 142.64 | 11.45 x 14.19 |
+| `min` | 0.42/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 3.88 x 1.73 | 6.71 | 4.29 x 3.07 |
+| `usage` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 4.72 x 1.73 | 8.17 | 5.13 x 3.07 |
+| `regular` | 0.84/0.15 | 0.42/0.15 | 0.42/0.35 | nfet_01v8 | 4.72 x 1.73 | 8.17 | 5.13 x 3.07 |
+| `long_pull_down` | 0.42/6.0 | 0.42/0.15 | 0.42/0.35 | nfet_01v8_lvt | 3.88 x 7.15 | 27.74 | 4.29 x 8.49 |
+| shipped | 0.84/0.35 | 1.68/0.80 | 0.42/6.0 | nfet_01v8_lvt | 6.40 x 7.38 | 47.23 | 6.81 x 8.72 |
+| `doubled_pass_gate` | 0.84/0.35 | 3.36/0.80 | 0.42/6.0 | nfet_01v8_lvt | 9.76 x 7.38 | 72.03 | 10.17 x 8.72 |
+| `long` | 4.0/6.0 | 4.0/6.0 | 0.42/6.0 | nfet_01v8_lvt | 11.04 x 12.92 | 142.64 | 11.45 x 14.26 |
+
+Signoff reports each cell's area as that of its drawn box (`asaki_sram6t.area_um2` is 59.38 um2), which counts the shared structures in full. The pitch is what the cell costs in an array.
 
 The floorplan before this one took 11.5 um2 for a cell of minimum devices, 47.5 um2 for the shipped cell, and refused pull-ups under about 1 um. The shipped cell's pitch is 47.23 um2 here, because its 6 um pull-up sets the height in both floorplans. A cell of minimum devices takes 6.71 um2 against the target of 4.5 um2, which these rules do not reach. The rules that set each dimension of that cell, in nm:
 
@@ -178,9 +182,9 @@ Rounded up to the 10 nm grid, the column gives 1730 nm. The supply straps need 1
 
 ### Views and checks
 
-WL, BL, BLB, VDD and VSS are ports labelled on metal in the top cell; Q and QB are labelled on local interconnect for probes. The LEF's SIZE is the drawn box, with its ORIGIN at the pitch's lower left corner, because signoff's lef check refuses metal outside SIZE ("a gate or inner wire lies outside SIZE"), which a LEF of the pitch has wherever a shared contact is drawn whole. `geometry::box` gives the same box.
+WL, BL, BLB, VDD and VSS are ports labelled on metal in the top cell; Q and QB are labelled on local interconnect for probes. The LEF's SIZE is the pitch, from an ORIGIN at the pitch's lower left corner, and the 2x2 array's LEF gives twice the pitch each way. Signoff's lef check takes the shared structures that reach past SIZE.
 
-`signoff/sram6t.toml` lists the shipped cell, its 2x2 array `asaki_sram6t_2x2`, and each size set of `layout/sets/` as `asaki_sram6t_NAME` with its array `asaki_sram6t_NAME_2x2`, built by `make sets` into `build/sets/NAME/`. Signoff judges each of them in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF. The arrays' LVS judges the mirrored edges. The tests `geometry-pitch-array`, `geometry-against-lef` and `geometry-array-area` in `tests/tools.test` hold the pitch against each built array's placement and the box against each LEF, and `geometry-limits` and `geometry-devices` refuse a size just outside each limit and a device the floorplan does not draw.
+`signoff/sram6t.toml` lists the shipped cell, its 2x2 array `asaki_sram6t_2x2`, and each size set of `layout/sets/` as `asaki_sram6t_NAME` with its array `asaki_sram6t_NAME_2x2`, built by `make sets` into `build/sets/NAME/`. Signoff judges each of them in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF. The arrays' DRC and LVS judge the mirrored edges, where the shared structures must coincide. In `tests/tools.test`, `geometry-pitch-array` holds the pitch against each built array's placement, `geometry-against-lef` against each LEF, `geometry-array-box` against the box that Magic gives the placed array, and `geometry-array-area` checks that the array covers four pitches. The array is placed from the same procedure, so these tests hold the scripts to each other; the arrays' DRC and LVS show that the pitch is the right one. `geometry-limits` and `geometry-devices` refuse a size just outside each limit and a device the floorplan does not draw. `layout-grid-draws` in `tests/layout.test` draws 18 sets over the limits, both n-channel devices and the regions where each column sets the height, as a cell and a 2x2 array, and requires no error in Magic's full rules and the six devices on their nets in the extracted cell. Beside it, 283 sets of a wider grid (216 of nfet_01v8_lvt over three widths of PD, two of PG, four lengths of PD, three of PG and three of PU, and 67 over both devices at the corners of the limits) drew with no Magic error and extracted clean, and 17 of them passed signoff's DRC, LVS and LEF as cells and arrays (runs of 2026-12-26 on the tree after 7aaccf5, outside CI).
 
 ## Sign-off figures
 
@@ -216,28 +220,95 @@ A write pulls the 0 side down through its pass gate, but an n-channel pass gate 
 
 ## Bit-line capacitance and read current
 
-The read time of a column is estimated from the capacitance of its bit line and the current of one cell. The bit line of 64 cells carries 64 times the capacitance at BL of one extracted cell plus 20 fF of wire and sense load, and it must fall by 0.1 vdd.
+The read time of a column is estimated from the capacitance of its bit line and the current of one cell. The bit line of 64 cells carries 64 times the capacitance at BL of one cell in the array plus 20 fF of wire and sense load, and it must fall by 0.1 vdd. `cell eval` takes each candidate's own capacitance from `asaki::bitline::estimate` in `layout/bitline_estimate.tcl`, which `tcl/bitline.tcl` sources, at the supply and temperature of the evaluation and the tt corner, and uses it at every corner that it solves. `asaki::cell::bitline` gives the same figure in F to the sizing search. Sizes that the floorplan cannot draw have no bit line, so `cell eval` refuses them with the limit that they break (test `cell-eval-bitline-refused`).
 
-`make bitline` (`benches/bitline.tcl`) extracts `build/layout/asaki_sram6t.gds` with `layout/extract.tcl` into `build/extract/asaki_sram6t.spice` and runs `benches/bitline.sp` on it at tt, 27 C, 0.6 V. The extraction keeps every capacitor to the substrate and between nets, because Magic's default threshold of 2 fF would drop all but one of them, and the script stops with an error unless the six devices and the ports WL, BL, BLB, VDD and VSS are in its netlist. The bench holds the word line at 0 V and both bit lines at vdd and measures the capacitance at BL with each state stored, once from the imaginary part of the current at 1 MHz and once from the charge drawn by a 10 mV step of BL, less the leakage. The figure of the cell is the larger state by the first method. The results are written to `cells/asaki_sram6t.bitline`, which `asaki::bitline::read` reads back.
+### Estimate
+
+The estimate is one cell of a column in an array that mirrors the cell about every edge. It adds three parts.
+
+| part | what is counted | coefficients from |
+|---|---|---|
+| pass-gate drain junction | the cell's half of the drain diffusion that its pass gate shares with the mirrored cell above, W_PG by (height - y_pg0 - L_PG) of `geometry::place` (1.68 by 0.14 um in the shipped cell), its two side edges as sidewall and its gate edge, in BSIM4 with permod 1 and tempmod 0 at vdd of reverse bias | the kit's model of the pass gate's device at its W and L in `libs.tech/combined/continuous/models_fet.spice`, with the corner's factors from `parameters_fet_tt.spice` and `models_global.spice` |
+| pass-gate drain overlap | the overlap with the word line at 0 V in capmod 2, (cgdo + cf) W_eff and the lightly doped part cgdl W_eff at vgd = -vdd | the same model |
+| bit-line wire | Magic's extraction rules applied to the rectangles of `geometry::shapes` over one pitch | the nominal variant of the ngspice style in the extract section of `sky130A/libs.tech/magic/sky130A.tech` |
+
+The junction and overlap parameters that the estimate reads are below. Each device carries the same values in all of its bins. Both devices have ckappas 0.6, tnom 30 C, tcj 7.92e-4 /K, tcjsw 1e-5 /K and tpb 1.2287e-3 V/K, and at tt the kit's junction and oxide factors are 1. No drain-side parameter is set, so the drain takes the source side's.
+
+| parameter | nfet_01v8_lvt | nfet_01v8 |
+|---|---|---|
+| cjs (F/m2), mjs, pbs (V) | 1.21e-3, 0.42197, 0.7477 | 1.35e-3, 0.44, 0.729 |
+| cjsws (F/m), mjsws, pbsws (V) | 3.230e-11, 0.001, 0.1 | 3.674e-11, 0.0009, 0.2 |
+| cjswgs (F/m), mjswgs, pbswgs (V) | 1.795e-10, 0.8, 0.79644 | 2.382e-10, 0.8, 0.95578 |
+| cgdo, cf, cgdl (F/m) | 2.393e-10, 1e-14, 2.311e-11 | 2.449e-10, 1.4067e-12, 0 |
+| dwc (m) | 2.6e-8 | 0 |
+
+For the wire, the cell's rectangles are mirrored about its edges out to the tech file's side halo of 8 um around the bit line, and the bit line's net is followed from its metal2 line through via1, metal1, mcon, local interconnect and the drain contact. The part inside the pitch, with the lower half of the contact stack shared with the cell above, is taken as Magic extracts a flat layout. Each piece carries the overlap capacitance to the nearest conductor below it, or the area capacitance to the substrate where there is none, and the overlap capacitance of the nearest conductor above it, such as the metal3 supply straps. Each edge of its metal2, metal1 and local interconnect carries sidewall capacitance, C L / (s + offset), to the nearest conductor of its layer that faces it within the halo, and its fringe reaches out to that conductor. The fringe is shared among the conductors below and above that band and the substrate. The part that lands between d1 and d2 from the edge is 0.6366 (atan(m d2) - atan(m d1)) of the pair's fringe coefficient, where m is 0.02 per um for each aF/um2 of the pair's overlap capacitance. That factor is Magic's FRINGE_MULT in `extract/ExtTech.c`, not a tech file value. The edges of other conductors whose fringe lands on the bit line, the metal3 straps' above all, are counted in the same way. Magic's corner fringe is left out. The rules that carry most of the wire:
+
+| rule | value |
+|---|---|
+| metal2 sidewall | 50 aF/um, offset 0.3 um |
+| metal2 area and perimeter to the substrate | 17.5 aF/um2, 37.76 aF/um |
+| metal2 over metal1, overlap and fringe | 133.86 aF/um2, 67.05 aF/um |
+| metal2 over local interconnect | 37.56 aF/um2, 46.28 aF/um |
+| metal2 over poly | 24.50 aF/um2, 41.22 aF/um |
+| metal2 over diffusion | 20.8 aF/um2, 39.54 aF/um |
+| metal3 over metal2, overlap and the fringe of a metal3 edge down and of a metal2 edge up | 86.19 aF/um2, 69.85 aF/um, 44.43 aF/um |
+| local interconnect and metal1 sidewall | 25.5 aF/um with 0.14 um, 44 aF/um with 0.25 um |
+
+In the shipped cell the wire is 0.891 fF: 0.485 fF of sidewall, mostly to the VSS metal2 on the left edge and the VDD metal2 in the middle, 0.236 fF of fringe to other conductors, the word line's metal1 under it among them, 0.075 fF of area and fringe to the substrate, 0.028 fF of overlap and 0.068 fF of other conductors' fringe onto the bit line. The junction is 0.417 fF (bottom 0.222, sidewall 0.009, gate edge 0.187 fF) and the overlap 0.407 fF, 1.715 fF in all. The estimate takes 0.3 to 0.8 s for a new floorplan and is kept for the process.
+
+### Measurement
+
+`make bitline-sets` runs `tclsh benches/bitline.tcl -array -cell CELL -sizes FILE` for the shipped cell and for each set of `layout/sets/`, on the 2x2 arrays that `make layout sets` builds. The bench reads the array in Magic, flattens it and extracts it with every capacitor kept, then places two flattened arrays in a column, the second two pitches up, which continues the mirrored array, and extracts that as well. `benches/bitline.sp` runs on BL0 of each, with every word line at 0 V, BL1 and BLB1 at vdd, and every cell on BL0 in the state of the first, which the start of each transient confirms. BL0 of the 2x2 array holds two cells that share one drain and one contact, and BL0 of the column holds four. Both end at the array's top and bottom edges, where BL0's metal2 stops, so the difference of the two over two cells is one cell inside a column. That difference is the measurement that the estimate is held against. Each set's file in `tests/cases/bitline/` also gives the extracted capacitors on BL0 over the same difference (`wire_ff`), BL0 of the 2x2 array alone over two cells (`pair_ff`) and a digest of the floorplan's rectangles, so that a file measured on another drawing fails the tests until the command is run again.
+
+The arrays are flattened because Magic's hierarchical extraction adds up both cells' copies of the shared drain: the shipped array's shared drain came out at 0.949 um2 against 0.470 um2 drawn. Flattened, each pass gate's drain is 0.2352 um2 with 1.96 um of perimeter, the estimate's half region with its gate edge. The lone cell draws the shared contact and drain whole and counts them twice, so `make bitline` gives 2.069 fF for the shipped cell, 20 % above one cell in a column. Before the redraw it gave 1.963 fF, the figure that `cell eval` took for every candidate. BL0 of the 2x2 array alone over two cells carries the array's edges and reads 1.4 % high for the shipped cell and 6.0 % for `min`.
+
+| set | measured in a column (fF) | 2x2 array over two (fF) | estimate (fF) | estimate against measurement |
+|---|---|---|---|---|
+| `min` | 0.632 | 0.670 | 0.634 | +0.4 % |
+| `usage` | 0.621 | 0.660 | 0.624 | +0.5 % |
+| `regular` | 0.663 | 0.702 | 0.668 | +0.7 % |
+| `long_pull_down` | 1.418 | 1.454 | 1.426 | +0.6 % |
+| shipped | 1.721 | 1.746 | 1.715 | -0.3 % |
+| `doubled_pass_gate` | 2.463 | 2.480 | 2.452 | -0.4 % |
+| `long` | 3.347 | 3.376 | 3.289 | -1.7 % |
+
+| set | extracted wire (fF) | estimated wire (fF) | measured less extracted wire (fF) | estimated junction and overlap (fF) |
+|---|---|---|---|---|
+| `min` | 0.431 | 0.436 | 0.201 | 0.199 |
+| `usage` | 0.420 | 0.425 | 0.201 | 0.199 |
+| `regular` | 0.420 | 0.425 | 0.242 | 0.242 |
+| `long_pull_down` | 1.217 | 1.228 | 0.201 | 0.199 |
+| shipped | 0.890 | 0.891 | 0.831 | 0.824 |
+| `doubled_pass_gate` | 0.793 | 0.793 | 1.670 | 1.659 |
+| `long` | 1.311 | 1.312 | 2.037 | 1.977 |
+
+The estimate leaves out the intrinsic charge of the off pass gate at its drain, which is the remainder of the second table's device part, 1.0 % in `min` and 2.9 % with the 4/6 um pass gate of `long`. The tests `bitline-estimate-sets`, `bitline-estimate-wire` and `bitline-estimate-device` in `tests/bitline.test` hold the estimate within 10 % of the measurement, its wire within 10 % of the extracted wire and its pass gate within 5 % of the rest, and `bitline-sets-fresh` measures `min` again against its file. The estimate has been held against measurements at tt, 27 C and 0.6 V only.
+
+### The lone cell
+
+`make bitline` (`benches/bitline.tcl` without `-array`) extracts `build/layout/asaki_sram6t.gds` with `layout/extract.tcl` into `build/extract/asaki_sram6t.spice` and runs `benches/bitline.sp` on it at tt, 27 C, 0.6 V. `-cell` and `-sizes` take a set's lone cell from `build/sets/NAME/` instead. The extraction keeps every capacitor to the substrate and between nets, because Magic's default threshold of 2 fF would drop all but one of them, and the script stops with an error unless the six devices and the ports WL, BL, BLB, VDD and VSS are in its netlist. The bench holds the word line at 0 V and both bit lines at vdd and measures the capacitance at BL with each state stored, once from the imaginary part of the current at 1 MHz and once from the charge drawn by a 10 mV step of BL, less the leakage. The figure of the cell is the larger state by the first method. The results are written to `cells/asaki_sram6t.bitline`, which `asaki::bitline::read` reads back and which no command takes for a read time any more.
 
 | figure | Q storing 0 | Q storing 1 |
 |---|---|---|
-| small-signal at 1 MHz (fF) | 1.9587 | 1.9632 |
-| charge of a 10 mV step (fF) | 1.9601 | 1.9599 |
+| small-signal at 1 MHz (fF) | 2.0650 | 2.0695 |
+| charge of a 10 mV step (fF) | 2.0663 | 2.0661 |
 
-The capacitance of one cell is 1.963 fF, so a bit line of 64 cells carries 145.6 fF. The test `bitline-hand` in `tests/bitline.test` adds most of it up from the extracted netlist and the kit's junction and overlap coefficients:
+The test `bitline-hand` in `tests/bitline.test` adds most of the lone cell's figure up from its extracted netlist and the kit's junction and overlap coefficients:
 
 | part | fF |
 |---|---|
-| extracted capacitors on BL (to VSS, WL, VDD, BLB, QB, Q) | 0.839 |
-| pass-gate drain junction, bottom, at 0.6 V reverse bias | 0.451 |
-| pass-gate drain junction, sidewall | 0.074 |
+| extracted capacitors on BL (to VSS, VDD, WL, QB, Q) | 0.979 |
+| pass-gate drain junction, bottom, at 0.6 V reverse bias | 0.420 |
+| pass-gate drain junction, sidewall | 0.073 |
 | pass-gate drain junction, gate edge | 0.187 |
 | pass-gate drain overlap with the word line at 0 V | 0.407 |
-| total | 1.959 |
+| total | 2.065 |
 
-The remainder, 0.005 fF with Q storing 1, is taken to be the intrinsic charge of the off pass gate, which changes with Q. The schematic cell carries no source and drain areas, so a run on it would leave out the junctions, and the bench is meant for the extracted cell only. The extraction is of one cell on its own, so coupling to the bit lines of a neighbouring cell in an array is not included.
+The remainder, 0.005 fF with Q storing 1, is taken to be the intrinsic charge of the off pass gate, which changes with Q. The schematic cell carries no source and drain areas, so a run on it would leave out the junctions, and the bench is meant for extracted cells only.
 
-`benches/iread.sp` holds the word line and both bit lines at vdd and reports the current drawn from the bit line on the side that stores 0, in each state, and the smaller of the two as `read_current_ua`. A state that does not hold at the operating point gives no figure. On the schematic cell at tt, 27 C, 0.6 V it reads 1.252 uA in both states (test `iread-tt`). Bit lines held by 1 nF capacitors instead of sources fall at 1.2518 uA on the reading side and stay on the other (test `iread-capacitor`). With these figures a 64-cell bit line falls by 60 mV in 7.0 ns at tt. Both benches were run at tt only, and the read time at the slow corners has not been taken.
+### Read current
 
-The figures of this section are from `tclsh benches/bitline.tcl`, the command of `make bitline`, and from `tests/bitline.test` with ngspice 45 and Magic 8.3.629, on the layout and schematic of commit 5cd1fe9.
+`benches/iread.sp` holds the word line and both bit lines at vdd and reports the current drawn from the bit line on the side that stores 0, in each state, and the smaller of the two as `read_current_ua`. A state that does not hold at the operating point gives no figure. On the schematic cell at tt, 27 C, 0.6 V it reads 1.252 uA in both states (test `iread-tt`). Bit lines held by 1 nF capacitors instead of sources fall at 1.2518 uA on the reading side and stay on the other (test `iread-capacitor`). With the shipped cell's 1.721 fF in a column, a 64-cell bit line of 130.1 fF falls by 60 mV in 6.2 ns at tt. Both benches were run at tt only, and the read time at the slow corners has not been taken.
+
+The figures of this section are from `make bitline-sets` and `make bitline` and from `tests/bitline.test`, run on 2026-12-26 with ngspice 45 and Magic 8.3.629. The tables of the estimate are from the layout of commit 1fbb7cb; the lone cell's figures and the files of `tests/cases/bitline/` were made again on the tree of the next commit, whose bit-line diffusion stops short of the mirrored pass gate, and moved the measurements in a column by at most 0.001 fF.

@@ -64,7 +64,7 @@ A transfer curve has 201 points from 0 to vdd. At each input the output node is 
 - Write SNM: the write margin of *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 3. The written half with its bit line at 0 V against the other half as in a read; the margin is the closest approach of the curves in the lobe of the lost state, as a square, and the lower side is reported. Any stable point with the old state's node above the other keeps the old state, so such a cell gets the square of that lobe as a negative margin. It is printed beside the write trip and gates nothing.
 - Leakage: both stored states with the word line at 0 V and the bit lines at vdd, settled by turns on each half to 10 pV, and the current from the supply and both bit lines, the larger state reported, as `benches/leak.sp` takes it. An on device turns each microvolt of node error into picoamperes, so the settling is tight.
 - Read current: each state settled with the word line and both bit lines at vdd, and the pass-gate current on the side that stores 0; the weaker state is reported. A state is lost in the read where the settled point lies across Q = QB, the butterfly's rule; it gives 0, and such a cell has no read time and is counted.
-- Read time: C_bl x 0.1 vdd / I_read, where C_bl is 64 times one cell's bit-line capacitance plus 20 fF, after *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 9. The cell's capacitance, 1.963 fF, is measured on the extracted cell by `make bitline` and read from `cells/asaki_sram6t.bitline` (`doc/bitcell.md`). It belongs to the drawn cell, and a cell of other sizes takes it unchanged.
+- Read time: C_bl x 0.1 vdd / I_read, where C_bl is 64 times one cell's bit-line capacitance plus 20 fF, after *Threshold Voltage Design and Performance Assessment of Hetero-Channel SRAM Cells*, Fig. 9. Each candidate's capacitance is the floorplan's estimate of one cell in a column, `asaki::bitline::estimate` at tt (`doc/bitcell.md`, Bit-line capacitance and read current), 1.715 fF for the shipped cell, held within 10 % of extractions of seven drawn size sets.
 
 With more than one job the cells are split into as many slices as jobs, and each slice is solved at every corner by `tcl/worker.tcl` in its own process and folder under `DIR/runs/cells/`. The draws are made before the split, so the figures do not depend on the job count (`cell-eval-same-seed`).
 
