@@ -184,11 +184,11 @@ Rounded up to the 10 nm grid, the column gives 1730 nm. The supply straps need 1
 
 WL, BL, BLB, VDD and VSS are ports labelled on metal in the top cell; Q and QB are labelled on local interconnect for probes. The LEF's SIZE is the pitch, from an ORIGIN at the pitch's lower left corner, and the 2x2 array's LEF gives twice the pitch each way. Signoff's lef check takes the shared structures that reach past SIZE.
 
-`signoff/sram6t.toml` lists the shipped cell, its 2x2 array `asaki_sram6t_2x2`, and each size set of `layout/sets/` as `asaki_sram6t_NAME` with its array `asaki_sram6t_NAME_2x2`, built by `make sets` into `build/sets/NAME/`. Signoff judges each of them in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF. The arrays' DRC and LVS judge the mirrored edges, where the shared structures must coincide. In `tests/tools.test`, `geometry-pitch-array` holds the pitch against each built array's placement, `geometry-against-lef` against each LEF, `geometry-array-box` against the box that Magic gives the placed array, and `geometry-array-area` checks that the array covers four pitches. The array is placed from the same procedure, so these tests hold the scripts to each other; the arrays' DRC and LVS show that the pitch is the right one. `geometry-limits` and `geometry-devices` refuse a size just outside each limit and a device the floorplan does not draw. `layout-grid-draws` in `tests/layout.test` draws 18 sets over the limits, both n-channel devices and the regions where each column sets the height, as a cell and a 2x2 array, and requires no error in Magic's full rules and the six devices on their nets in the extracted cell. Beside it, 283 sets of a wider grid (216 of nfet_01v8_lvt over three widths of PD, two of PG, four lengths of PD, three of PG and three of PU, and 67 over both devices at the corners of the limits) drew with no Magic error and extracted clean, and 17 of them passed signoff's DRC, LVS and LEF as cells and arrays (runs of 2026-12-26 on the tree after 7aaccf5, outside CI).
+`signoff/sram6t.toml` lists the shipped cell, its 2x2 array `asaki_sram6t_2x2`, and each size set of `layout/sets/` as `asaki_sram6t_NAME` with its array `asaki_sram6t_NAME_2x2`, built by `make sets` into `build/sets/NAME/`. Signoff judges each of them in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF. The arrays' DRC and LVS judge the mirrored edges, where the shared structures must coincide. In `tests/tools.test`, `geometry-pitch-array` holds the pitch against each built array's placement, `geometry-against-lef` against each LEF, `geometry-array-box` against the box that Magic gives the placed array, and `geometry-array-area` checks that the array covers four pitches. The array is placed from the same procedure, so these tests hold the scripts to each other; the arrays' DRC and LVS show that the pitch is the right one. `geometry-limits` and `geometry-devices` refuse a size just outside each limit and a device the floorplan does not draw. `layout-grid-draws` in `tests/layout.test` draws 18 sets over the limits, both n-channel devices and the regions where each column sets the height, as a cell and a 2x2 array, and requires no error in Magic's full rules and the six devices on their nets in the extracted cell. Beside it, 283 sets of a wider grid (216 of nfet_01v8_lvt over three widths of PD, two of PG, four lengths of PD, three of PG and three of PU, and 67 over both devices at the corners of the limits) drew with no Magic error and extracted clean on the tree of a289c59, and 17 of them passed signoff's DRC, LVS and LEF as cells and arrays on the tree of 1fbb7cb (runs of 2026-12-26, outside CI, with `/tmp` scripts that are not kept).
 
 ## Sign-off figures
 
-The figures of the redrawn cell are from `signoff run signoff/sram6t.toml` on a clean clone of 25ada65 (2026-12-26), after `make model schematic layout sets`, on the extracted cell with 10.2 fF of wiring capacitance. Those of the floorplan before it are from `.ci/run` on a clean clone of f073157 (2026-12-25, 7.8 fF of wiring), and its three write rows from `.ci/run` on a clean clone of d2b8701 (2026-12-26), where the write bench ramps its bit lines over 1 s. Every figure is the worst over the corners that the row names.
+The figures of the redrawn cell are from `signoff run signoff/sram6t.toml` on a clean clone of a289c59 (2026-12-26), after `make model schematic layout sets`, on the extracted cell with 10.8 fF of wiring capacitance. A run on 25ada65, before the fixes of the reviewer's read, gave the same figures to the digits below but for 43.1 pA at 85 C. Those of the floorplan before it are from `.ci/run` on a clean clone of f073157 (2026-12-25, 7.8 fF of wiring), and its three write rows from `.ci/run` on a clean clone of d2b8701 (2026-12-26), where the write bench ramps its bit lines over 1 s. Every figure is the worst over the corners that the row names.
 
 | row | limit | before the redraw | after the redraw | where |
 |---|---|---|---|---|
@@ -204,9 +204,9 @@ The figures of the redrawn cell are from `signoff run signoff/sram6t.toml` on a 
 | model_rsnm_sigma_error | at most 20 % | | 0.54 % | tt |
 | model_rsnm_pairing (the project's row) | at most 25 % | | 3.5 % | tt |
 | read_snm_0v4 (stretch) | at least 60 mV | 67.5 mV | 67.5 mV | tt, 0.4 V |
-| leakage_85c (stretch) | at most 200 pA | 42.8 pA | 43.1 pA | tt, 85 C |
+| leakage_85c (stretch) | at most 200 pA | 42.8 pA | 43.0 pA | tt, 85 C |
 
-The model rows of the run before are not in this document. Every row that was met is met. The DC margins moved by less than 0.1 mV, as expected of a netlist that adds only capacitance. The two statistic rows moved because the extracted netlist lists its six devices in another order (pass gates first before, a pull-down first now), so each sample's mismatch falls on other devices, the same 30 seeds giving another draw. `write_trip_range_mc` stays open in `signoff/pending` (design review R16). The planted fault `short_pfet_lvt` still fails DRC on the new layout (poly.1a in the kit's deck), and `halved_pull_down` and `doubled_pass_gate` give the same read margins as before, 106.9 and 92.4 mV at tt and 58.7 and 44.8 mV at sf, so they stay listed misses.
+The model rows of the run before are not in this document. Every row that was met is met. The DC margins moved by less than 0.1 mV, as expected of a netlist that adds only capacitance. The two statistic rows moved because the extracted netlist lists its six devices in another order (pass gates first before, a pull-down first now), so each sample's mismatch falls on other devices, the same 30 seeds giving another draw. `write_trip_range_mc` stays open in `signoff/pending` (design review R16). The planted fault `short_pfet_lvt` still fails DRC on the new layout (poly.1b, the LVT p-channel length, in Magic's rules, and poly.1a in the kit's deck, where PU0's end cap now stands alone), and `halved_pull_down` and `doubled_pass_gate` give the same read margins as before, 106.9 and 92.4 mV at tt and 58.7 and 44.8 mV at sf, so they stay listed misses.
 
 The 30 sample logs of `write_trip_range_mc` give a mean of 108.96 mV, a sigma of 4.25 mV and a least value of 98.75 mV after the redraw, against 108.7, 4.79 and 97.0 mV in the run at d2b8701, and in each run their mean minus three sigma equals the figure that signoff reports. Taken on the BL side alone, the samples of the run at f073157 gave 96.3 mV (mean 111.4 mV, sigma 5.04 mV). The cell keeps its sizes until the sizing tool chooses the next one.
 
