@@ -7,6 +7,7 @@
 # is the cell CELL_2x2.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout geometry.tcl]
+source [file join $root layout drc.tcl]
 
 if {[info exists env(ASAKI_SIZES)]} {
     set sizes_file $env(ASAKI_SIZES)
@@ -96,18 +97,9 @@ if {[catch {
 
     # the LEF gives the pitch, which signoff's lef check takes though the
     # shared structures reach past it
-    property FIXED_BBOX "0 0 [expr {[expr {2 * $W}] / 10}] [expr {[expr {2 * $H}] / 10}]"
+    property FIXED_BBOX "0 0 [expr {2 * $W / 10}] [expr {2 * $H / 10}]"
 
-    drc style drc(full)
-    box values [um -2000] [um -2000] [um [expr {2 * $W + 2000}]] [um [expr {2 * $H + 2000}]]
-    drc check
-    drc catchup
-    set errors 0
-    set reasons {}
-    foreach {why boxes} [drc listall why] {
-        incr errors [llength $boxes]
-        lappend reasons "  [llength $boxes]  $why"
-    }
+    lassign [full_drc -2000 -2000 [expr {2 * $W + 2000}] [expr {2 * $H + 2000}]] errors reasons
     puts "$array: [expr {2 * $W / 1000.0}] x [expr {2 * $H / 1000.0}] um on the pitch, $errors drc errors"
     if {$errors > 0} {
         puts [join $reasons \n]

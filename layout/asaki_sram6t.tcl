@@ -5,6 +5,7 @@
 # ASAKI_OUT one folder for all outputs.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout geometry.tcl]
+source [file join $root layout drc.tcl]
 
 if {[info exists env(ASAKI_SIZES)]} {
     source $env(ASAKI_SIZES)
@@ -69,16 +70,7 @@ if {[catch {
     # shared structures reach past it
     property FIXED_BBOX "0 0 [expr {$width / 10}] [expr {$height / 10}]"
 
-    drc style drc(full)
-    box values [um -2000] [um -2000] [um [expr {$width + 2000}]] [um [expr {$height + 2000}]]
-    drc check
-    drc catchup
-    set errors 0
-    set reasons {}
-    foreach {why boxes} [drc listall why] {
-        incr errors [llength $boxes]
-        lappend reasons "  [llength $boxes]  $why"
-    }
+    lassign [full_drc -2000 -2000 [expr {$width + 2000}] [expr {$height + 2000}]] errors reasons
     puts "$cell: pitch [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um, [format %.4f [expr {$width * $height / 1e6}]] um2, $errors drc errors"
     if {$errors > 0} {
         puts [join $reasons \n]

@@ -662,12 +662,12 @@ proc asaki::bitline::pieces {plane box} {
     return $result
 }
 
-# the pieces of a box seen from a plane downwards: the nearest conductor
-# below each part of it, or an empty class over the substrate
-proc asaki::bitline::below {plane box} {
+# the nearest conductor below each part of a box, or an empty class over the
+# substrate (step -1), or above it up to metal3 (step 1)
+proc asaki::bitline::nearest {plane box step} {
     set result {}
     set open [list $box]
-    for {set level [expr {$plane - 1}]} {$level >= 2 && [llength $open]} {incr level -1} {
+    for {set level [expr {$plane + $step}]} {$level >= 2 && $level <= 6 && [llength $open]} {incr level $step} {
         set still {}
         foreach part $open {
             foreach piece [pieces $level $part] {
@@ -680,30 +680,20 @@ proc asaki::bitline::below {plane box} {
         }
         set open $still
     }
-    foreach part $open {
-        lappend result [list {*}$part "" 0]
+    if {$step < 0} {
+        foreach part $open {
+            lappend result [list {*}$part "" 0]
+        }
     }
     return $result
 }
 
-# the nearest conductor above each part of a box, up to metal3
+proc asaki::bitline::below {plane box} {
+    nearest $plane $box -1
+}
+
 proc asaki::bitline::above {plane box} {
-    set result {}
-    set open [list $box]
-    for {set level [expr {$plane + 1}]} {$level <= 6 && [llength $open]} {incr level} {
-        set still {}
-        foreach part $open {
-            foreach piece [pieces $level $part] {
-                if {[lindex $piece 4] eq ""} {
-                    lappend still [lrange $piece 0 3]
-                } else {
-                    lappend result $piece
-                }
-            }
-        }
-        set open $still
-    }
-    return $result
+    nearest $plane $box 1
 }
 
 # the bit line's pieces of a plane inside a box
