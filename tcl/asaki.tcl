@@ -14,6 +14,7 @@ source [file join $asaki::here lib.tcl]
 source [file join $asaki::here bitline.tcl]
 source [file join $asaki::here cell.tcl]
 source [file join $asaki::here check.tcl]
+source [file join $asaki::here size.tcl]
 
 apply {{} {
     variable root
