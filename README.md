@@ -21,6 +21,8 @@ Wall-clock times on an 8-core machine on 2026-12-25, and of `.ci/run` held to tw
 | `make libs` | 1.9 min; both libraries meet their limits (`doc/library.md`) | all | an uncommitted tree before cff2885 whose library fit is that of d9d1a92 |
 | `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1` | 19.4 min (27.9 CPU minutes) | two | e0c9bce |
 | `.ci/run` on a clean clone with an empty HOME | 14.9 min (34.7 CPU minutes) | all | d9d1a92 |
+| `.ci/run` on a clean clone with an empty HOME, 2026-12-26 | 13.9 min | all | 55f34c3 |
+| `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`, 2026-12-26 | 25.8 min; `make test` failed there on three geometry tests and a stale bit-line file, fixed in the next commits, and the run of the final tree on two cores was not made | two | 0c4b5ad |
 | `make bench` | 2.9 min for the library builds, 1.3 min for `cell eval` and the ngspice loop, then 10.3 min (13.9 CPU minutes) for `.ci/run` | all, then two | the tree of f073157 |
 | `tclsh benches/speed/check.tcl`, the `check` part of `make bench` | 1.8 min, of which 60.0 s for `check -mc 40` (`doc/model.md`) | all | the tree just before e0c9bce |
 
