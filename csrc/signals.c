@@ -11,7 +11,7 @@
 static Tcl_AsyncHandler handler;
 static Tcl_Interp *target;
 static Tcl_Obj *script;
-static volatile sig_atomic_t received;
+static volatile sig_atomic_t received, arrived;
 static struct sigaction previous_interrupt, previous_terminate, previous_hangup;
 static int trapped;
 static pid_t owner;
@@ -30,6 +30,7 @@ static void caught(int number)
     }
     int saved = errno;
     received = number;
+    arrived = number;
     char byte = 1;
     ssize_t written = write(wake[1], &byte, 1);
     (void)written;
@@ -132,6 +133,7 @@ static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *
     target = interp;
     owner = getpid();
     if (!trapped) {
+        arrived = 0;
         struct sigaction action;
         memset(&action, 0, sizeof action);
         action.sa_handler = caught;
@@ -151,7 +153,22 @@ static int trap_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *
     return TCL_OK;
 }
 
+/* arrived: the trapped signal that has come since the trap was set, or 0. The mark
+   that runs the script reaches the main thread through the watcher, a little later,
+   so a batch asks this before it starts another run */
+static int arrived_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    (void)data;
+    if (objc != 1) {
+        Tcl_WrongNumArgs(interp, 1, objv, "");
+        return TCL_ERROR;
+    }
+    Tcl_SetObjResult(interp, Tcl_NewIntObj(arrived));
+    return TCL_OK;
+}
+
 void signals_init(Tcl_Interp *interp)
 {
+    Tcl_CreateObjCommand(interp, "::asaki::signals::arrived", arrived_command, NULL, NULL);
     Tcl_CreateObjCommand(interp, "::asaki::signals::trap", trap_command, NULL, NULL);
 }

@@ -313,6 +313,12 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - The handler only sets its flag and writes a byte down a pipe. A watcher thread, which blocks the three signals, reads the pipe and makes the mark outside any handler, where it may wait for the mutex. The module is built with ``-pthread``.
      - ``work-signal-notifier`` (40 processes that turn their event loop while SIGTERM lands: the code before the fix, built apart, left 11 of the 40 running in one run, and the fixed code ends all 40), ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
      - yes
+   * - R53
+     - ``.ci/run`` on a clean clone of a481933 failed ``work-interrupt-hup``: a run log appeared after SIGHUP. Since R50 the mark that runs the trap's script reaches the main thread through the watcher thread, a little after the signal, and a batch could start one more run in between.
+     - moderate
+     - The handler also sets a flag that stays until the trap is set again, ``asaki::signals::arrived`` gives it, and a batch starts no run once it is set.
+     - ``work-signal-arrived`` (a trap whose script stops nothing: the batch is refused after the signal; the code before the fix started the run), ``work-interrupt-term``, ``work-interrupt-int``, ``work-interrupt-hup``
+     - yes
    * - R51
      - The taps are drawn in the cell, at 32 % of the pitch of a cell of minimum devices (6.71 um2 against 5.10 um2 computed for the same cell without taps). A tap row every 16 rows would cost about 0.23 um2 a bit (an estimate, not drawn), so the choice is not the smaller by area. A tap cell between columns, as first planned, cannot reach this floorplan's n-well, which runs down the middle of each column.
      - moderate

@@ -179,7 +179,7 @@ proc asaki::spice::starts {state} {
     variable stopped
     upvar #0 $state run
     while {$run(running) < $run(jobs) && [llength $run(queue)] && $run(failed) eq ""} {
-        if {$stopped} {
+        if {$stopped || ([llength [info commands ::asaki::signals::arrived]] && [::asaki::signals::arrived])} {
             set run(failed) "the runs were stopped by a signal"
             return
         }

@@ -264,3 +264,22 @@ test work-signal-notifier {SIGTERM that lands while the event loop holds the not
     }
     set ended
 } -result 40
+
+test work-signal-arrived {a batch starts no run once a trapped signal has come, before the trap's script has run: here a script that does not stop anything} -body {
+    set run [file join $tests::work::folder arrived run]
+    file mkdir $run
+    set channel [open |[list [info nameofexecutable] 2>@1] r+]
+    fconfigure $channel -buffering line
+    puts $channel [list lappend auto_path [file join $tests::root tcl]]
+    puts $channel "package require asaki"
+    puts $channel {asaki::signals::trap {apply {{name} {}}}}
+    puts $channel [list set run $run]
+    puts $channel {puts before=[asaki::signals::arrived]; exec kill -HUP [pid]; after 200; puts after=[asaki::signals::arrived]}
+    puts $channel {catch {asaki::spice::batch [list $run] 1 {apply {{folder code} {}}} {} {apply {{folder} {list sh -c "echo 0"}}}} problem; puts "batch: $problem"; exit 0}
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        lappend lines $line
+    }
+    catch {close $channel}
+    set lines
+} -result {before=0 after=1 {batch: the runs were stopped by a signal}}
