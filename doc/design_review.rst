@@ -343,6 +343,12 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
      - The floorplan draws every n-channel width from 0.42 to 4.0 um as one strip and refuses a size outside its limits with the limit. ``size`` will search up to 2.0 um.
      - ``geometry-limits``; the size set ``doubled_pass_gate`` (PG 3.36/0.80) and the set ``long`` (4.0/6.0) as cells and 2x2 arrays in signoff's DRC, LVS and LEF; ``layout-grid-draws`` at widths of 4.0 against 0.42 in both orders. The faults ``doubled_pass_gate`` and ``doubled_pass_gate_tt`` rebuild and simulate the patched cell (44.8 and 92.4 mV of read margin, listed misses as before) but judge only the specification's rows
      - yes
+   * - T7
+     - *Design review of the architecture*, Third reading, T7: ``size`` would record its winner at 4.5 um2 even when that cell cannot be written, and the next usage line sizes the oscillator for it.
+     - moderate
+     - ``asaki::size::choose`` takes the best feasible candidate at the area, else the smallest feasible cell with a line that says so, and fails, leaving the record, when no cell is feasible. The command that writes the record is not built yet.
+     - ``size-choose-at-area``, ``size-choose-smallest``, ``size-choose-none`` in ``tests/size.test``; the test of the record itself waits for the command
+     - the choice only
    * - T1
      - *Design review of the architecture*, Third reading, T1: ``cell eval -vdd 0.57 -temp -40 -pd 0.84/0.15 -pg 0.42/0.15 -pu 0.42/0.35 -corners fs`` stopped on the threshold search of nfet_01v8_lvt 0.42/0.15, and nfet_01v8 0.42/0.15 failed at 0.4 V, at ss and fs at 0.6 V and in its library (nominal off current 59.4 % low), where ``size`` screens and its threshold study runs.
      - serious

@@ -1,6 +1,7 @@
-# asaki size, first part: the candidates at a fixed cell area, their ranking and
-# their feasibility against the binding rows. The screening and the finalists'
-# Monte Carlo are not written yet, so no command calls these.
+# asaki size, first part: the candidates at a fixed cell area, their ranking,
+# their feasibility against the binding rows, the choice of the record and the
+# ranked table. The screening and the finalists' Monte Carlo are not written
+# yet, so no command calls these.
 
 source [file join $asaki::root layout geometry.tcl]
 
@@ -147,4 +148,57 @@ proc asaki::size::feasible {figures} {
         set all [expr {$all && $met}]
     }
     dict create rows $judged feasible $all
+}
+
+# The cell that becomes the current record: the best feasible candidate at the
+# area, else the smallest feasible cell found anywhere, said plainly. RANKED is the
+# candidates at the area, best first, each with its verdict from feasible under
+# the key verdict; SMALLEST the feasible cells found below the band, any order
+proc asaki::size::choose {ranked smallest} {
+    foreach candidate $ranked {
+        if {[dict get $candidate verdict feasible]} {
+            return [dict create cell $candidate at_area 1 says "the best feasible candidate at the area"]
+        }
+    }
+    set feasible {}
+    foreach candidate $smallest {
+        if {[dict get $candidate verdict feasible]} {
+            lappend feasible $candidate
+        }
+    }
+    if {![llength $feasible]} {
+        error "no candidate meets every binding row, at the area or below it, so the record is left as it was"
+    }
+    set cell [lindex [rank $feasible area] 0]
+    dict create cell $cell at_area 0 says [format \
+        "no candidate at the area meets every binding row: the record takes the smallest feasible cell, %.4f um2" \
+        [dict get $cell area]]
+}
+
+# the ranked table: sizes, pitch, the goal's figure and each binding row's worst
+# value and margin in its own column, a miss marked with *, none left out
+proc asaki::size::table {ranked goal} {
+    set names [lmap row [binding_rows] {dict get $row row}]
+    set header [list rank n PD PG PU um2 $goal {*}$names]
+    set lines [list [join $header \t]]
+    set index 0
+    foreach candidate $ranked {
+        set figure -
+        if {[dict exists $candidate goal]} {
+            set figure [format %.3f [dict get $candidate goal]]
+        }
+        set fields [list [incr index] [dict get $candidate n] [join [dict get $candidate pd] /] \
+            [join [dict get $candidate pg] /] [join [dict get $candidate pu] /] [format %.4f [dict get $candidate area]] $figure]
+        foreach name $names {
+            set judged [dict get $candidate verdict rows $name]
+            if {[dict get $judged worst] eq ""} {
+                lappend fields "none*"
+            } else {
+                lappend fields [format "%.4g (%+.3g)%s" [dict get $judged worst] [dict get $judged margin] \
+                    [expr {[dict get $judged met] ? "" : "*"}]]
+            }
+        }
+        lappend lines [join $fields \t]
+    }
+    join $lines \n
 }

@@ -104,3 +104,40 @@ test size-feasible-margin {a row's margin is its worst value less its limit for 
     set verdict [asaki::size::feasible $figures]
     list [format %.3f [dict get $verdict rows hold_snm margin]] [format %.0e [dict get $verdict rows leakage_tt margin]]
 } -result {0.050 5e-11}
+
+# a candidate with its verdict, feasible or with one row just past its limit
+proc tests::size::candidate {area goal {past ""}} {
+    set figures [figures_at 1e-3]
+    if {$past ne ""} {
+        dict set figures $past [dict get [figures_at -1e-3] $past]
+    }
+    dict create n nfet_01v8_lvt pd {0.84 0.15} pg {0.42 0.15} pu {0.42 0.35} area $area goal $goal \
+        verdict [asaki::size::feasible $figures]
+}
+
+test size-choose-at-area {the record takes the best feasible candidate at the area, passing over a better one that misses a row} -body {
+    set best [tests::size::candidate 8.1 30.0 write_trip_range_mc]
+    set next [tests::size::candidate 8.0 25.0]
+    set chosen [asaki::size::choose [asaki::size::rank [list $next $best] rsnm_mu_over_sigma] {}]
+    list [dict get $chosen at_area] [dict get $chosen cell area] [dict get $chosen says]
+} -result {1 8.0 {the best feasible candidate at the area}}
+
+test size-choose-smallest {with no feasible candidate at the area the record takes the smallest feasible cell and says so} -body {
+    set at [tests::size::candidate 8.1 30.0 write_trip]
+    set small [tests::size::candidate 7.2 20.0]
+    set smaller [tests::size::candidate 6.9 18.0 hold_snm]
+    set larger [tests::size::candidate 7.5 19.0]
+    set chosen [asaki::size::choose [list $at] [list $larger $smaller $small]]
+    list [dict get $chosen at_area] [dict get $chosen cell area] [dict get $chosen says]
+} -result {0 7.2 {no candidate at the area meets every binding row: the record takes the smallest feasible cell, 7.2000 um2}}
+
+test size-choose-none {with no feasible cell anywhere the choice fails and leaves the record} -body {
+    asaki::size::choose [list [tests::size::candidate 8.1 30.0 read_snm]] [list [tests::size::candidate 7.0 20.0 leakage_tt]]
+} -returnCodes error -result {no candidate meets every binding row, at the area or below it, so the record is left as it was}
+
+test size-table-misses {the ranked table keeps a candidate that misses a row, marks the miss, and gives every binding row a column} -body {
+    set ranked [asaki::size::rank [list [tests::size::candidate 8.0 25.0] [tests::size::candidate 8.1 30.0 write_trip_range_mc]] rsnm_mu_over_sigma]
+    set lines [split [asaki::size::table $ranked rsnm_mu_over_sigma] \n]
+    list [llength $lines] [llength [split [lindex $lines 0] \t]] [string match *\\* [lindex [split [lindex $lines 1] \t] end]] \
+        [string match *\\* [lindex [split [lindex $lines 2] \t] end]] [lindex [split [lindex $lines 1] \t] 6]
+} -result {3 16 1 0 30.000}
