@@ -36,13 +36,13 @@ build/cells/$(CELL).spice: layout/schematic.tcl $(SIZES)
 
 layout: build/layout/$(CELL).gds build/layout/$(CELL)_2x2.gds
 
-build/layout/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl layout/geometry.tcl layout/drc.tcl $(SIZES)
+build/layout/$(CELL).gds build/lef/$(CELL).lef &: layout/$(CELL).tcl layout/geometry.tcl layout/magic.tcl $(SIZES)
 	mkdir -p build/layout build/lef
 	$(MAGIC) layout/$(CELL).tcl > build/layout/$(CELL).magic.log 2>&1 </dev/null || { tail -20 build/layout/$(CELL).magic.log; exit 1; }
 	test -s build/layout/$(CELL).gds && test -s build/lef/$(CELL).lef
 
 # the 2x2 array in its four orientations, with its schematic
-build/layout/$(CELL)_2x2.gds build/layout/$(CELL)_2x2.spice &: layout/array.tcl layout/drc.tcl build/layout/$(CELL).gds
+build/layout/$(CELL)_2x2.gds build/layout/$(CELL)_2x2.spice &: layout/array.tcl layout/magic.tcl build/layout/$(CELL).gds
 	$(MAGIC) layout/array.tcl > build/layout/$(CELL)_2x2.magic.log 2>&1 </dev/null || { tail -20 build/layout/$(CELL)_2x2.magic.log; exit 1; }
 	test -s build/layout/$(CELL)_2x2.gds && test -s build/layout/$(CELL)_2x2.spice
 
@@ -52,7 +52,7 @@ SETS = $(basename $(notdir $(wildcard layout/sets/*.tcl)))
 sets: $(foreach set,$(SETS),build/sets/$(set)/$(CELL)_$(set)_2x2.gds)
 
 define set_rule
-build/sets/$(1)/$(CELL)_$(1)_2x2.gds: layout/sets/$(1).tcl layout/$(CELL).tcl layout/array.tcl layout/drc.tcl layout/geometry.tcl layout/schematic.tcl
+build/sets/$(1)/$(CELL)_$(1)_2x2.gds: layout/sets/$(1).tcl layout/$(CELL).tcl layout/array.tcl layout/magic.tcl layout/geometry.tcl layout/schematic.tcl
 	mkdir -p build/sets/$(1)
 	tclsh layout/schematic.tcl layout/sets/$(1).tcl $(CELL)_$(1) > build/sets/$(1)/$(CELL)_$(1).spice
 	ASAKI_SIZES=layout/sets/$(1).tcl ASAKI_CELL=$(CELL)_$(1) ASAKI_OUT=build/sets/$(1) $(MAGIC) layout/$(CELL).tcl > build/sets/$(1)/magic.log 2>&1 </dev/null || { tail -20 build/sets/$(1)/magic.log; exit 1; }

@@ -84,19 +84,11 @@ proc extract_array {folder cell gds height} {
     set script [file join $folder array_extract.tcl]
     set channel [open $script w]
     puts $channel [string map [list %GDS% [list $gds] %ARRAY% $array %FOLDER% [list $folder] \
-            %PAIR% [list $pair] %COLUMN% [list $column] %SHIFT% [format %.3fum [expr {2 * $height / 1000.0}]]] {
+            %PAIR% [list $pair] %COLUMN% [list $column] %SHIFT% [format %.3fum [expr {2 * $height / 1000.0}]] \
+            %MAGIC% [list [file join $::root layout magic.tcl]]] {
+source %MAGIC%
 proc netlist {path} {
-    extract style ngspice()
-    extract path %FOLDER%
-    extract do capacitance
-    extract do coupling
-    extract no resistance
-    extract all
-    ext2spice format ngspice
-    ext2spice scale off
-    ext2spice cthresh 0
-    ext2spice subcircuits top on
-    ext2spice -p %FOLDER% -o $path.tmp
+    extract_netlist %FOLDER% $path.tmp
     file rename -force $path.tmp $path
 }
 if {[catch {

@@ -322,7 +322,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R51
      - The taps are drawn in the cell, at 32 % of the pitch of a cell of minimum devices (6.71 um2 against 5.10 um2 computed for the same cell without taps). A tap row every 16 rows would cost about 0.23 um2 a bit (an estimate, not drawn), so the choice is not the smaller by area. A tap cell between columns, as first planned, cannot reach this floorplan's n-well, which runs down the middle of each column.
      - moderate
-     - None yet. A tap row needs body ports on the bitcell and through every bench, view and netlist, and it is left for the tile. ``doc/bitcell.md``, Taps, gives the figures, which were worked out by hand from the rule stack; the tap row's height and the kit's tap distance were not looked up or drawn.
+     - None yet. A tap row needs body ports on the bitcell and through every bench, view and netlist, and it is left for the tile. ``doc/bitcell.md``, Taps, gives the figures, computed from the rule stack with no script; the tap row's height and the kit's tap distance were not looked up or drawn.
      - the pitch of ``geometry-pitches``; a tap row, when drawn, by its own area
      - no, the tap row is not drawn
    * - R52

@@ -7,7 +7,7 @@
 # is the cell CELL_2x2.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout geometry.tcl]
-source [file join $root layout drc.tcl]
+source [file join $root layout magic.tcl]
 
 if {[info exists env(ASAKI_SIZES)]} {
     set sizes_file $env(ASAKI_SIZES)
@@ -27,9 +27,6 @@ if {[info exists env(ASAKI_OUT)]} {
     set lef_dir [file join $root build lef]
 }
 set array ${cell}_2x2
-
-# the array's ports in the order of its schematic
-set ports {WL0 WL1 BL0 BLB0 BL1 BLB1 VDD VSS}
 
 proc array_schematic {cell array source} {
     set lines [list "* $array, written by layout/array.tcl from $source: $cell in four orientations" \
@@ -54,10 +51,6 @@ if {[catch {
         error "no [file join $out_dir $cell.mag]: draw the bitcell first"
     }
     addpath $out_dir
-
-    proc um {nm} {
-        format %.3fum [expr {$nm / 1000.0}]
-    }
 
     load $array
     box values -100um -100um 100um 100um

@@ -5,7 +5,7 @@
 # ASAKI_OUT one folder for all outputs.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout geometry.tcl]
-source [file join $root layout drc.tcl]
+source [file join $root layout magic.tcl]
 
 if {[info exists env(ASAKI_SIZES)]} {
     source $env(ASAKI_SIZES)
@@ -38,10 +38,6 @@ if {[catch {
     erase
     erase labels
 
-    proc um {nm} {
-        format %.3fum [expr {$nm / 1000.0}]
-    }
-
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
         box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -65,7 +61,6 @@ if {[catch {
         port class $class
     }
 
-    # full rules, rechecked over the whole cell because drc check covers only the box
     # the LEF gives the pitch, which signoff's lef check takes though the
     # shared structures reach past it
     property FIXED_BBOX "0 0 [expr {$width / 10}] [expr {$height / 10}]"

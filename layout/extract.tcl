@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout magic.tcl]
 
 # ASAKI_GDS names another layout, ASAKI_CELL its cell, ASAKI_SIZES the sizes
 # file whose devices it holds, and ASAKI_OUT one folder for all outputs
@@ -103,20 +104,8 @@ if {[catch {
         port $name class $class
     }
 
-    extract style ngspice()
-    extract path $out_dir
-    extract do capacitance
-    extract do coupling
-    extract no resistance
-    extract all
-
-    # the default cthresh drops every capacitor under 2 fF
-    ext2spice format ngspice
-    ext2spice scale off
-    ext2spice cthresh 0
-    ext2spice subcircuits top on
     set temporary $netlist.[pid].tmp
-    ext2spice -p $out_dir -o $temporary
+    extract_netlist $out_dir $temporary
     check_netlist $temporary $cell $ports $devices
     file rename -force $temporary $netlist
     puts "extract: wrote $netlist"

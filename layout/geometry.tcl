@@ -170,10 +170,10 @@ proc geometry::place {sizesName} {
 
     # NL from the top: the bit-line contact on the top edge, the pass gate,
     # Q and the pull-down. Q sits low enough that the pull-down's gate keeps a
-    # poly space from the word-line contact's pad
-    # Where PD and PG differ in width, NL steps a diff_gate_step beyond the
-    # wider device's gate, clear of Q's contact and, for a wider PD, a poly to
-    # diffusion space below PG's word line
+    # poly space from the word-line contact's pad. Where PD and PG differ in
+    # width, NL steps a diff_gate_step beyond the wider device's gate, clear of
+    # Q's contact and, for a wider PD, a poly to diffusion space below PG's
+    # word line
     set top_q [expr {max(2 * $contact_gate + $contact + $pg_l,
         [half $poly_space] + 2 * $pad_half + $poly_space - $contact_gate - $half_contact)}]
     if {$pg_w > $pd_w} {
@@ -221,11 +221,6 @@ proc geometry::pitch {sizesName} {
     list [expr {[dict get $at width] / 1000.0}] [expr {[dict get $at height] / 1000.0}]
 }
 
-proc geometry::cell_size {sizesName} {
-    upvar 1 $sizesName sizes
-    pitch sizes
-}
-
 # the pitch's area in um2, which is what the cell costs in the array
 proc geometry::cell_area {sizesName} {
     upvar 1 $sizesName sizes
@@ -251,19 +246,10 @@ proc geometry::shapes {sizesName} {
     set W $width
 
     set half {}
-    proc add {listName layer x1 y1 x2 y2} {
-        upvar 1 $listName list
-        lappend list [list $layer $x1 $y1 $x2 $y2]
-    }
-    proc cut {listName layer x y half_width} {
-        upvar 1 $listName list
-        lappend list [list $layer [expr {$x - $half_width}] [expr {$y - $half_width}] \
-            [expr {$x + $half_width}] [expr {$y + $half_width}]]
-    }
 
-    # NL: p-tap on the bottom edge, VSS source, PD0, Q, PG0, bit-line contact on the top edge
-    # the bit-line contact's diffusion stops short of the mirrored cell's pass
-    # gate, taking its end enclosure across the strip
+    # NL: p-tap on the bottom edge, VSS source, PD0, Q, PG0, bit-line contact
+    # on the top edge. The bit-line contact's diffusion stops short of the
+    # mirrored cell's pass gate, taking its end enclosure across the strip
     set nd_top [expr {$H + $hc + $diff_contact}]
     # The tap is butted on both sides in the array. The lone cell draws the
     # mirrored cell's source beyond the edge as well, with its contact, so that
@@ -387,8 +373,6 @@ proc geometry::shapes {sizesName} {
         lassign $shape layer x1 y1 x2 y2
         lappend shapes $shape [list $layer [expr {$W - $x2}] [expr {$H - $y2}] [expr {$W - $x1}] [expr {$H - $y1}]]
     }
-    rename add {}
-    rename cut {}
 
     set labels [list \
         [list WL metal1 $x_w0 $y_w0] \
@@ -399,6 +383,18 @@ proc geometry::shapes {sizesName} {
         [list Q locali $x_q $y_q] \
         [list QB locali [expr {$W - $x_q}] [expr {$H - $y_q}]]]
     list $shapes $labels
+}
+
+# rectangles into a shapes list: a box, and a square cut centred on x, y
+proc geometry::add {listName layer x1 y1 x2 y2} {
+    upvar 1 $listName list
+    lappend list [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc geometry::cut {listName layer x y half_width} {
+    upvar 1 $listName list
+    lappend list [list $layer [expr {$x - $half_width}] [expr {$y - $half_width}] \
+        [expr {$x + $half_width}] [expr {$y + $half_width}]]
 }
 
 # the drawn box of the cell in um as {x1 y1 x2 y2}, from the pitch's lower left

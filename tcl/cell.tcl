@@ -712,14 +712,20 @@ proc asaki::cell::judge {stats row} {
         limit $limit sense [dict get $row sense] met $met count $count missing $missing
 }
 
-# A candidate's capacitance at BL per cell of its column, in F, estimated from
-# its floorplan at the supply and temperature of the read. Sizes the floorplan
-# cannot draw have no bit line and are refused with the limit they break.
-proc asaki::cell::bitline {n p pd pg pu temp vdd} {
+# a cell's devices as the sizes array of layout/geometry.tcl
+proc asaki::cell::sizes_array {arrayName n p pd pg pu} {
+    upvar 1 $arrayName sizes
     array set sizes [list nfet sky130_fd_pr__$n pfet sky130_fd_pr__$p]
     foreach role {pd pg pu} {
         lassign [set $role] sizes(${role}_w) sizes(${role}_l)
     }
+}
+
+# A candidate's capacitance at BL per cell of its column, in F, estimated from
+# its floorplan at the supply and temperature of the read. Sizes the floorplan
+# cannot draw have no bit line and are refused with the limit they break.
+proc asaki::cell::bitline {n p pd pg pu temp vdd} {
+    sizes_array sizes $n $p $pd $pg $pu
     if {[catch {asaki::bitline::estimate sizes $temp $vdd} estimate]} {
         error "the bit-line estimate: $estimate"
     }

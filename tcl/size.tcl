@@ -3,8 +3,6 @@
 # ranked table. The screening and the finalists' Monte Carlo are not written
 # yet, so no command calls these.
 
-source [file join $asaki::root layout geometry.tcl]
-
 namespace eval asaki::size {
     # the search grid in um; the pull-up is 0.42 um wide
     variable grid [dict create \
@@ -22,18 +20,11 @@ namespace eval asaki::size {
     variable stretch {read_snm_0v4 leakage_85c read_time_ss}
 }
 
-proc asaki::size::sizes_array {arrayName n pd pg pu} {
-    upvar 1 $arrayName sizes
-    variable pfet
-    array set sizes [list nfet sky130_fd_pr__$n pfet sky130_fd_pr__$pfet]
-    foreach role {pd pg pu} {
-        lassign [set $role] sizes(${role}_w) sizes(${role}_l)
-    }
-}
-
 # the pitch of a candidate in um2, from the floorplan the layout script draws
+# (layout/geometry.tcl, which tcl/bitline.tcl loads)
 proc asaki::size::pitch_area {n pd pg pu} {
-    sizes_array sizes $n $pd $pg $pu
+    variable pfet
+    asaki::cell::sizes_array sizes $n $pfet $pd $pg $pu
     geometry::cell_area sizes
 }
 

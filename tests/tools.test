@@ -186,7 +186,7 @@ source layout/geometry.tcl
 proc tests::tools::cell_size {changes} {
     source layout/sizes.tcl
     array set sizes $changes
-    list {*}[geometry::cell_size sizes] [format %.4f [geometry::cell_area sizes]]
+    list {*}[geometry::pitch sizes] [format %.4f [geometry::cell_area sizes]]
 }
 
 # each drawn size set: its name, sizes file, and the folders of its GDS and .mag and of its LEF
