@@ -88,7 +88,7 @@ The findings of the design review of the architecture, R1 to R12, the cases of a
    * - R13
      - A row read right after it is written starts with a half-charged storage node. The n-channel pass gate cannot lift the 1 side at 0.6 V, so the 6 um pull-up alone finishes the write: after a 4 ns write the new 1 is at 20 mV at sf and needs 300 ns to reach 0.9 vdd, and a read 1 ns later leaves Q at 0.18 V and QB at 0.21 V (``benches/studies/write_recovery.sp``, schematic cell, ``doc/bitcell.md``). A pattern that writes every row before reading any reports no error.
      - serious
-     - Rule for the sequencer: a write is followed by its own recovery count before the next access, sized at sf and -40 C with the pull-up as drawn. The pattern test reads a row right after writing it, also at the ends of the operating range.
+     - Rule for the sequencer: a write is followed by its own recovery count before the next access, sized on the extracted cell at sf, -40 C and 0.57 V, with margin for mismatch. The pattern test reads a row right after writing it, also at the ends of the operating range.
      - pattern test with a read of the row just written at sf; ``benches/studies/write_recovery.sp`` outside CI
      - the study exists; the pattern test does not, the sequencer is not built
    * - R14

@@ -216,7 +216,7 @@ The write bench ramps BL from vdd to 0 over 1 s in a transient with Q storing 1,
 
 ## Write completion
 
-A write pulls the 0 side down through its pass gate, but an n-channel pass gate cannot lift the other node far at 0.6 V, so the 1 side is raised by its 6 um pull-up alone after the cell has tipped. `benches/studies/write_recovery.sp` writes Q from 1 to 0 with a 4 ns word-line pulse on the schematic cell. QB is still at 0 V (tt) and 20 mV (sf) when the word line falls, and reaches 0.9 vdd 74 ns later at tt and 300 ns later at sf (ngspice 45, 27 C, 0.6 V, 2026-12-25). A 4 ns read that starts 1 ns after the write at sf, with both bit lines held at vdd, ends with Q at 0.18 V and QB at 0.21 V, so the read sees a differential of 32 mV across the cell and a pull-down with 0.2 V on its gate. The cell then settles in the written state within 3 us. The sequencer must give a write its own recovery count before the next access to the same row, sized at sf with this pull-up (design review R13).
+A write pulls the 0 side down through its pass gate, but an n-channel pass gate cannot lift the other node far at 0.6 V, so the 1 side is raised by its 6 um pull-up alone after the cell has tipped. `benches/studies/write_recovery.sp` writes Q from 1 to 0 with a 4 ns word-line pulse on the schematic cell. QB is still at 0 V (tt) and 20 mV (sf) when the word line falls, and reaches 0.9 vdd 74 ns later at tt and 300 ns later at sf (ngspice 45, 27 C, 0.6 V, 2026-12-25). A 4 ns read that starts 1 ns after the write at sf, with both bit lines held at vdd, ends with Q at 0.18 V and QB at 0.21 V, so the read sees a differential of 32 mV across the cell and a pull-down with 0.2 V on its gate. The cell then settles in the written state within 3 us. The sequencer must give a write its own recovery count before the next access to the same row, sized on the extracted cell at sf, -40 C and 0.57 V, where the pull-up is slowest, with margin for mismatch (design review R13). The figures above, at 27 C, are far shorter than the recovery there.
 
 ## Bit-line capacitance and read current
 
